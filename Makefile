@@ -1,0 +1,109 @@
+# ==============================================================================
+# Makefile     MUSCAT slicer build, benches and checks
+# ==============================================================================
+
+SHELL   := /bin/bash
+PYTHON  ?= python3
+CELLS   := tia stepgen core bias iobuf
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIMDIR  := build/signoff/muscat.sim
+BUILD   := build
+NETDIR  := $(BUILD)/netlist
+XHOME   := $(abspath $(BUILD)/xschem_home)
+XSCHEM  := HOME=$(XHOME) xschem -n -s -q -x --rcfile xschem/xschemrc
+
+# ------------------------------------------------------------------------------
+# Main job
+# ------------------------------------------------------------------------------
+
+all: build
+	signoff sim signoff/muscat.toml packet --corner tt
+	@for run in $(SIMDIR).packet/spec/packet/*/; do \
+	    echo "$$run"; SIGNOFF_DIR=$$run SIGNOFF_VDD=1.8 $(PYTHON) -m muscat.post packet; \
+	done
+	signoff sim signoff/muscat.toml acquire --corner tt
+
+build: netlist rtl
+
+# ------------------------------------------------------------------------------
+# Checks run by continuous integration
+# ------------------------------------------------------------------------------
+
+test: build
+	$(PYTHON) -m pytest -q
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log; \
+	    status=$${PIPESTATUS[0]}; \
+	    verdict=$$(tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log); \
+	    case "$$verdict" in \
+	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	        *) echo "error: $$config ended with '$$verdict' (exit $$status)" >&2; exit 1 ;; \
+	    esac; \
+	    test $$status = 0 || { echo "error: signoff exited with $$status" >&2; exit 1; }; \
+	done
+	@echo "== pending"; grep -vE '^\s*(#|$$)' signoff/pending
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+# xschem writes the top cell as a commented subcircuit, so the markers are
+# restored here to let the decks instantiate it by name.
+$(NETDIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p $(NETDIR) $(XHOME)/.xschem
+	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set" >&2; exit 1; }
+	$(XSCHEM) -o $(abspath $(NETDIR)) -N $*.raw.spice $<
+	@test -s $(NETDIR)/$*.raw.spice || { echo "error: xschem wrote no netlist for $*" >&2; exit 1; }
+	awk '/^\*\*\.subckt /  { sub(/^\*\*/, ""); header = 1; print; next } \
+	     header && /^\*\+/ { sub(/^\*/, ""); print; next } \
+	     { header = 0 } \
+	     /^\*\*\.ends/       { sub(/^\*\*/, "") } \
+	     !/^\.end$$/        { print }' $(NETDIR)/$*.raw.spice > $@
+	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ holds no subcircuit $*" >&2; exit 1; }
+
+netlist: $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all build test netlist
+
+$(NETDIR)/core.spice: $(wildcard xschem/preamp.sch xschem/latch.sch xschem/cpump.sch xschem/core_*.sch)
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+
+$(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ $^
+
+rtl: $(BUILD)/rtl/sequencer.vvp
+
+.PHONY: rtl
+
+# ------------------------------------------------------------------------------
+# Recorded sweeps (too long for continuous integration)
+# ------------------------------------------------------------------------------
+
+# Each target keeps what signoff sim printed, failures included.
+define record
+	@mkdir -p results
+	{ echo "# $(1).txt: written by 'make $(1)' from signoff sim, not by hand"; \
+	  for bench in $(2); do \
+	      signoff sim signoff/muscat.toml $$bench $(3) --out $(BUILD)/$(1) 2>&1; \
+	      echo "# $$bench: exit status $$?"; \
+	  done; } > results/$(1).txt
+	cat results/$(1).txt
+endef
+
+# Supply ramps of 10 and 100 us with EN high, through READY and the threshold
+# error, at the three corners.
+ramps: build
+	$(call record,ramps,ramp,--at tramp=10u$(comma)100u)
+
+# Block benches of the core at the three corners.
+blocks: build
+	$(call record,blocks,preamp cpump,)
+
+comma := ,
+
+.PHONY: ramps blocks

@@ -1,0 +1,67 @@
+* MUSCAT acquisition, threshold error and time to ready
+* ==============================================================================
+* acquire.sp     Acquisition, threshold ramp and lit level
+* ==============================================================================
+
+.param ibg=1u imod=4u
+.include spice/muscat.sp
+
+xchip vdd 0 pd iref clk_pin en_pin swing1_pin swing0_pin data ready muscat
+vdd vdd 0 {vdd}
+
+* ------------------------------------------------------------------------------
+* Pins
+* ------------------------------------------------------------------------------
+
+* Unlit preamble, background sample at 2.0 us, then a ramp of 1.2 uA (about
+* 0.5 mV a cycle on 25 kOhm) centred on half the modulation, then the lit level.
+cpd   pd 0 1p
+ipd   pd 0 pwl(0 {ibg} 2.001u {ibg} 2.002u {ibg+imod/2-0.6u} 4.46u {ibg+imod/2+0.6u}
++              4.461u {ibg+imod})
+vmark mark 0 pwl(0 0 2.0u 0 2.0001u 1 2.06u 1 2.0601u 2 4.46u 2 4.4601u 1 4.76u 1 4.7601u 0)
+
+iiref 0 iref 1u
+riref iref 0 100meg
+ciref iref 0 2p
+
+vclk  clk_src 0 pulse(0 {vdd} 5n 1n 1n 19n 40n)
+rclk  clk_src clk_pin 100
+cclk  clk_pin 0 0.5p
+
+ven   en_src 0 pwl(0 0 100n 0 101n {vdd})
+ren   en_src en_pin 1k
+vsw1  swing1_src 0 {vdd}
+rsw1  swing1_src swing1_pin 1k
+vsw0  swing0_src 0 {vdd}
+rsw0  swing0_src swing0_pin 1k
+
+cdata  data 0 50f
+cready ready 0 50f
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+.save v(xchip.xanalog.tia) v(xchip.xanalog.hold) v(xchip.clk_core) v(xchip.xanalog.dec)
++     v(en_pin) v(ready) v(xchip.xanalog.preset) v(xchip.xanalog.coarse)
++     v(xchip.xanalog.fine) v(mark)
+* The default reltol of 1e-3 leaves the latch deciding wrongly on inputs of a
+* few millivolts, so the tolerance is tightened for every run of the chain.
+.option reltol=1e-4
+.tran 0.5n 4.8u
+
+.control
+run
+let tia = v(xchip.xanalog.tia)
+let hold = v(xchip.xanalog.hold)
+let clk = v(xchip.clk_core)
+let dec = v(xchip.xanalog.dec)
+let en = v(en_pin)
+let preset = v(xchip.xanalog.preset)
+let coarse = v(xchip.xanalog.coarse)
+let fine = v(xchip.xanalog.fine)
+set wr_singlescale
+set wr_vecnames
+wrdata acquire.dat tia hold clk dec en ready preset coarse fine mark
+.endc
+.end

@@ -1,0 +1,56 @@
+* MUSCAT PRBS-7 packet after acquisition
+* ==============================================================================
+* packet.sp     127-bit PRBS-7 packet decoded after acquisition
+* ==============================================================================
+
+.param ibg=1u imod=4u
+.include spice/muscat.sp
+
+xchip vdd 0 pd iref clk_pin en_pin swing1_pin swing0_pin data ready muscat
+vdd vdd 0 {vdd}
+
+* ------------------------------------------------------------------------------
+* Pins
+* ------------------------------------------------------------------------------
+
+* Unlit preamble, then the packet from 2.025 us, each bit centred on a rising
+* clock edge.
+cpd   pd 0 1p
+.include benches/packet_pd.inc
+
+iiref 0 iref 1u
+riref iref 0 100meg
+ciref iref 0 2p
+
+vclk  clk_src 0 pulse(0 {vdd} 5n 1n 1n 19n 40n)
+rclk  clk_src clk_pin 100
+cclk  clk_pin 0 0.5p
+
+ven   en_src 0 pwl(0 0 100n 0 101n {vdd})
+ren   en_src en_pin 1k
+vsw1  swing1_src 0 {vdd}
+rsw1  swing1_src swing1_pin 1k
+vsw0  swing0_src 0 {vdd}
+rsw0  swing0_src swing0_pin 1k
+
+cdata  data 0 50f
+cready ready 0 50f
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+.save v(xchip.clk_core) v(bits) v(data) v(ready) v(xchip.xanalog.tia) v(xchip.xanalog.hold)
+* The default reltol of 1e-3 leaves the latch deciding wrongly on inputs of a
+* few millivolts, so the tolerance is tightened for every run of the chain.
+.option reltol=1e-4
+.tran 0.5n 7.2u
+
+.control
+run
+let clk = v(xchip.clk_core)
+set wr_singlescale
+set wr_vecnames
+wrdata packet.dat clk bits data
+.endc
+.end

@@ -1,0 +1,190 @@
+.. =============================================================================
+.. design_review.rst     Review findings of the MUSCAT plan
+.. =============================================================================
+
+MUSCAT design review
+====================
+
+1. Plan review
+--------------
+
+The plan was reviewed before any circuit existed, by reading and hand
+calculation only. Every finding below was fixed in the plan, and each names the
+bench or run that covers it. A run marked *CI* is part of every landing, a run
+marked *recorded* is a make target whose result is kept in ``results/``, and a
+run marked *not built* does not exist yet and stands in the pending list.
+
+The findings of the first pass are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 34 26 22
+
+   * - Name
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1 preset dead zone
+     - serious
+     - ss_cold, 1 uA background: a transmission gate between tia and hold
+       does not conduct near 0.8 to 0.9 V, so SETTLE ends far from balance.
+     - Bootstrapped nfet preset switch, below 10 kOhm from 0.9 to 1.5 V.
+     - cpump bench prints ``r_preset_max_kohm`` (recorded, ``make blocks``);
+       acquire prints ``preset_mv`` (CI); threshold_error at ss_cold (CI).
+   * - DR-2 TIA transimpedance error
+     - serious
+     - ss_cold: a weak-inversion inverter has gm·Rf near 10, so an IR-drop
+       step misses the swing by 3 to 7 mV.
+     - The step comes from a half-size replica of the TIA, so it carries the
+       same error.
+     - tia_loop prints ``gmrf``, ``t0_db``, ``zt_tia_1u_kohm``,
+       ``zt_tia_8u_kohm`` and ``zt_replica_kohm`` at every corner (CI);
+       threshold_error at every corner (CI).
+   * - DR-3 preamplifier input floor
+     - serious
+     - ss_cold, 1 uA: tia below the floor of the nfet pair and its tail.
+     - Ioff of 6 uA lifts tia 150 to 450 mV above the trip point.
+     - tia_loop prints ``tia_min_v`` and ``trip_v`` (CI); preamp bench prints
+       ``tail_vds_v`` at 0.9 V (recorded, ``make blocks``).
+   * - DR-4 no power-on reset
+     - serious
+     - Supply ramp with EN high: the state register keeps its power-up value.
+     - supply_ok from the bias block clears the sequencer with EN.
+     - startup ramps VDD with EN high (CI); ``make ramps`` runs 10 and 100 us
+       ramps to READY at three corners (recorded); the reset test (not built).
+   * - DR-5 model agreement against resolution
+     - serious
+     - A 2 mV ramp quantises the threshold to 1 mV and spends the 3 mV
+       agreement.
+     - Ramp of 0.5 mV a cycle, interpolated with the edge before.
+     - acquire (CI); model_agreement (not built).
+   * - DR-6 READY without convergence
+     - serious
+     - Pump currents from the beta multiplier spread 0.63 to 1.52, so COARSE
+       can end 17 mV away and READY still rises.
+     - Pump currents mirrored from IREF; READY only after 4 reversals in FINE.
+     - acquire prints ``retries`` at every corner (CI); cocotb cases for a
+       late reversal and no convergence (not built).
+   * - DR-7 EN only through the synchroniser
+     - moderate
+     - EN falling leaves READY high for up to 120 ns; a short EN pulse is
+       missed.
+     - EN low clears the synchroniser and the state at once.
+     - cocotb EN-pulse cases and 30 ns EN pulses in COARSE and READY (not
+       built).
+   * - DR-8 fine step set by charge sharing
+     - moderate
+     - A switched-off source's drain dumps 0.8 to 1.8 fC on hold at each step.
+     - Sources stay on and are steered to a dump node.
+     - cpump bench prints the four steps with the real sequence (recorded,
+       ``make blocks``).
+   * - DR-9 noise ends FINE early
+     - moderate
+     - Near balance the decisions are coin tosses, so 4 reversals can come
+       1 to 1.5 mV away.
+     - FINE always runs 12 cycles.
+     - Sequencer (rtl); the model's random part from .noise (not built).
+   * - DR-10 step not ready at STEP
+     - moderate
+     - The IREF mirror gates collapse with EN low and take 1.2 us to recover.
+     - IREF device stays biased while EN is low.
+     - acquire prints ``step_left_mv`` (CI).
+   * - DR-11 supply current without the logic
+     - moderate
+     - d_cosim draws nothing from VDD.
+     - The README states that the supply figure leaves out the logic.
+     - supply_current (CI), with the logic on standard cells once the flow
+       exists (not built).
+   * - DR-12 drawn core not checked
+     - moderate
+     - One configuration of kind models never runs DRC and LVS on the core.
+     - The core's layout key and a configuration of kind analog.
+     - Core layout (not built).
+
+A second pass checked the fixes themselves and found the findings in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 34 26 22
+
+   * - Name
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-13 Ioff follows the bias
+     - serious
+     - Ioff from the beta multiplier gives only 105 to 117 mV of lift at
+       ss_cold.
+     - Ioff and the replica's share mirrored from IREF.
+     - tia_loop prints the tia range at every corner (CI); acquire at
+       ss_cold (CI).
+   * - DR-14 READY partway up a slow ramp
+     - serious
+     - ff_hot, 100 us ramp with EN high: FINE converges while the supply
+       still rises.
+     - supply_ok as power-on reset; Ch on vtrip, so hold follows tia.
+     - startup prints ``supply_ok_rise_v`` (CI); ``make ramps`` (recorded);
+       a 50 mV supply step after READY (not built).
+   * - DR-15 READY late after a retry
+     - moderate
+     - Bias start and retries push READY past 2 us.
+     - Bias start inside SETTLE, one FINE extension before a retry, dump
+       node held at hold.
+     - acquire prints ``retries`` and ``ready_us`` (CI); cpump bench prints
+       the four steps (recorded).
+   * - DR-16 replica matches only near zero background
+     - moderate
+     - At 8 uA the stage and its replica lose different shares of Rf.
+     - Stage sized for gm·Rf of at least 20 at ss_cold.
+     - tia_loop prints the transimpedance at both backgrounds (CI);
+       threshold_error at 8 uA (CI).
+   * - DR-17 pump ends on the decision edge
+     - moderate
+     - Pump current in the replica output leaves hold 1.35 mV off at the
+       next decision.
+     - Pump runs from completion to the falling edge; half-size replica.
+     - cpump bench prints ``settle_err_mv`` (recorded); acquire at every
+       corner (CI).
+
+2. Second review of the plan
+----------------------------
+
+A later reading of the plan and the specification, with no simulation, raised
+three more cases. Each was checked by simulation of the built blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 34 26 22
+
+   * - Name
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-18 TIA gain against its current
+     - serious
+     - A self-biased inverter sized for gm·Rf of 20 at ss_cold draws about
+       270 uA at tt, and the chain then exceeds 400 uA.
+     - The stage is an nfet common-source amplifier with a cascode and a pfet
+       current-source load from the constant-gm bias (section 3 of the
+       datasheet), so its gm follows 1/R of the same poly as Rf.
+     - tia_loop prints ``gmrf`` at every corner (CI); supply_current (CI).
+   * - DR-19 supply_ok window too narrow
+     - serious
+     - A threshold of 1.45 to 1.6 V from MOS devices can sit above 1.62 V on
+       a slow die and hold it in reset.
+     - supply_ok rises near 1.42 V at the three corners with about 60 mV of
+       hysteresis, a safe reset rather than a supply check.
+     - startup prints ``supply_ok_rise_v`` and ``supply_ok_fall_v`` (CI);
+       crossed corners of resistor and transistor (not run in CI, see the
+       pending list).
+   * - DR-20 start-up from a ramp not judged
+     - moderate
+     - A bias kicked only by the EN edge can stay off on a supply ramp with
+       EN high while bias_startup still passes.
+     - ``t_start_ns`` is the worse of the start from EN and from the end of a
+       10 us ramp with EN high, and the deck fails if either never starts.
+     - startup (CI).

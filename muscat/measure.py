@@ -1,0 +1,168 @@
+# =============================================================================
+# measure.py     Figures of the MUSCAT benches
+# =============================================================================
+
+import numpy as np
+
+from muscat.prbs import prbs7
+from muscat.waves import MeasureError, column, crossings, first_crossing, sample, window
+
+
+# -----------------------------------------------------------------------------
+# Bench markers
+# -----------------------------------------------------------------------------
+
+def ramp_marks(waves):
+    """Instants that the bench's marker source gives.
+
+    The marker steps 0, 1, 2, 1, 0: background sample, ramp start, ramp end,
+    lit sample.
+    """
+    time, mark = waves["time"], column(waves, "mark")
+    background = first_crossing(time, mark, 0.5, "rise")
+    ramp_start = first_crossing(time, mark, 1.5, "rise", after=background)
+    ramp_end = first_crossing(time, mark, 1.5, "fall", after=ramp_start)
+    lit = first_crossing(time, mark, 0.5, "fall", after=ramp_end)
+    return background, ramp_start, ramp_end, lit
+
+
+def clock_period(time, clk, vdd):
+    edges = crossings(time, clk, vdd / 2, "rise")
+    if edges.size < 3:
+        raise MeasureError("fewer than three rising clock edges")
+    return float(np.median(np.diff(edges)))
+
+
+# -----------------------------------------------------------------------------
+# Threshold on a ramp
+# -----------------------------------------------------------------------------
+
+def ramp_threshold(time, clk, tia, dec, vdd, start, end):
+    """tia where the decision first turns to 1, averaged with the edge before.
+
+    Each decision is taken on a rising clock edge and read at the next
+    falling edge, where the sequencer samples it.
+    """
+    rising = crossings(time, clk, vdd / 2, "rise")
+    rising = rising[(rising >= start) & (rising <= end)]
+    falling = crossings(time, clk, vdd / 2, "fall")
+
+    levels, decisions = [], []
+    for edge in rising:
+        later = falling[falling > edge]
+        if later.size == 0:
+            break
+        levels.append(sample(time, tia, edge))
+        decisions.append(sample(time, dec, later[0]) > vdd / 2)
+    if len(decisions) < 2:
+        raise MeasureError("fewer than two decisions on the ramp")
+    if decisions[0]:
+        raise MeasureError("the decision is already 1 at the ramp's first edge")
+
+    for index in range(1, len(decisions)):
+        if decisions[index] and not decisions[index - 1]:
+            return 0.5 * (levels[index - 1] + levels[index])
+    raise MeasureError("the decision never turns to 1 on the ramp")
+
+
+# -----------------------------------------------------------------------------
+# Acquisition
+# -----------------------------------------------------------------------------
+
+def count_retries(time, clk, coarse, fine, vdd):
+    """FINE extensions plus returns to COARSE."""
+    period = clock_period(time, clk, vdd)
+    coarse_starts = crossings(time, coarse, vdd / 2, "rise")
+    if coarse_starts.size == 0:
+        raise MeasureError("COARSE never starts")
+    fine_starts = crossings(time, fine, vdd / 2, "rise")
+    fine_ends = crossings(time, fine, vdd / 2, "fall")
+    extensions = 0
+    for begin in fine_starts:
+        ends = fine_ends[fine_ends > begin]
+        if ends.size == 0:
+            raise MeasureError("FINE never ends")
+        if ends[0] - begin > 12.5 * period:
+            extensions += 1
+    return extensions + coarse_starts.size - 1
+
+
+def acquire_figures(waves, vdd):
+    """thr_err_mv, ready_us, preset_mv, step_left_mv and retries."""
+    time = waves["time"]
+    tia, hold = column(waves, "tia"), column(waves, "hold")
+    clk, dec = column(waves, "clk"), column(waves, "dec")
+    background, ramp_start, ramp_end, lit = ramp_marks(waves)
+
+    figures = {}
+    threshold = ramp_threshold(time, clk, tia, dec, vdd, ramp_start, ramp_end)
+    midpoint = 0.5 * (sample(time, tia, background) + sample(time, tia, lit))
+    figures["thr_err_mv"] = 1e3 * (midpoint - threshold)
+
+    enable = first_crossing(time, column(waves, "en"), vdd / 2, "rise")
+    ready = first_crossing(time, column(waves, "ready"), vdd / 2, "rise", after=enable)
+    if ready > background:
+        raise MeasureError("READY rises after the ramp has begun")
+    figures["ready_us"] = 1e6 * (ready - enable)
+
+    preset_end = first_crossing(time, column(waves, "preset"), vdd / 2, "fall", after=enable)
+    before = preset_end - 1e-9
+    figures["preset_mv"] = 1e3 * (sample(time, hold, before) - sample(time, tia, before))
+    figures["step_left_mv"] = 1e3 * (sample(time, hold, background) - sample(time, hold, ready))
+    figures["retries"] = count_retries(time, clk, column(waves, "coarse"),
+                                       column(waves, "fine"), vdd)
+    return figures
+
+
+def offset_figure(waves, vdd):
+    """Threshold minus the frozen hold, with the loop bypassed."""
+    time = waves["time"]
+    _, ramp_start, ramp_end, _ = ramp_marks(waves)
+    threshold = ramp_threshold(time, column(waves, "clk"), column(waves, "tia"),
+                               column(waves, "dec"), vdd, ramp_start, ramp_end)
+    return 1e3 * (threshold - sample(time, column(waves, "hold"), ramp_start))
+
+
+# -----------------------------------------------------------------------------
+# Packet
+# -----------------------------------------------------------------------------
+
+def packet_bits(waves, vdd, count=127, latency_bits=2):
+    """DATA bits of a packet, read latency_bits bit periods after each bit starts.
+
+    The marker column 'bits' carries the transmitted pattern (0 or 1) and
+    must be PRBS-7 from its first rising edge.
+    """
+    time, pattern = waves["time"], column(waves, "bits")
+    period = clock_period(time, column(waves, "clk"), vdd)
+    start = first_crossing(time, pattern, 0.5, "rise")
+
+    centres = start + (np.arange(count) + 0.5) * period
+    sent = (sample(time, pattern, centres) > 0.5).astype(int)
+    expected = np.array(prbs7(count))
+    if not np.array_equal(sent, expected):
+        raise MeasureError("the transmitted pattern is not PRBS-7 from its first 1")
+
+    at = start + (np.arange(count) + latency_bits) * period
+    received = (sample(time, column(waves, "data"), at) > vdd / 2).astype(int)
+    return int(np.sum(received == expected)), received
+
+
+# -----------------------------------------------------------------------------
+# Worst of several
+# -----------------------------------------------------------------------------
+
+def lowest(figures, names):
+    """The smallest of the named figures; every one must be present."""
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError(f"figures missing: {', '.join(missing)}")
+    return min(figures[name] for name in names)
+
+
+def highest(figures, names):
+    """The largest of the named figures; every one must be present."""
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError(f"figures missing: {', '.join(missing)}")
+    return max(figures[name] for name in names)

@@ -1,0 +1,179 @@
+# =============================================================================
+# test_measure.py     Bench figures on signals with known answers
+# =============================================================================
+
+import numpy as np
+import pytest
+
+from conftest import PERIOD, VDD, clock, step
+from muscat import measure
+from muscat.prbs import prbs7
+from muscat.waves import MeasureError
+
+# -----------------------------------------------------------------------------
+# Synthetic acquisition
+# -----------------------------------------------------------------------------
+
+BACKGROUND = 0.95
+LIT = 1.05
+EDGE0 = 2.0455e-6
+
+
+def decisions(time, clk, tia, threshold, delay=3e-9):
+    """dec after each rising edge, changing delay after it, as the latch does."""
+    dec = np.zeros_like(time)
+    edges = measure.crossings(time, clk, VDD / 2, "rise")
+    for edge, following in zip(edges, list(edges[1:]) + [time[-1] + 1]):
+        level = np.interp(edge, time, tia)
+        span = (time >= edge + delay) & (time < following + delay)
+        dec[span] = VDD if level > threshold else 0.0
+    return dec
+
+
+def acquisition(time, threshold, phases=((505e-9, 625e-9, 1105e-9),), ready=1265e-9):
+    clk = clock(time)
+    tia = np.full_like(time, BACKGROUND)
+    ramp = (time >= 2.001e-6) & (time < 4.46e-6)
+    tia[ramp] = 0.985 + 0.0005 * (time[ramp] - EDGE0) / PERIOD
+    tia[time >= 4.46e-6] = LIT
+
+    hold = np.full_like(time, BACKGROUND + 0.002)
+    step_start = phases[-1][2]
+    rising = time > step_start
+    hold[rising] += 0.05 * (1 - np.exp(-(time[rising] - step_start) / 30e-9))
+
+    coarse = np.zeros_like(time)
+    fine = np.zeros_like(time)
+    for coarse_start, fine_start, fine_end in phases:
+        coarse += step(time, coarse_start) - step(time, fine_start)
+        fine += step(time, fine_start) - step(time, fine_end)
+
+    mark = (step(time, 2.0e-6, high=1) + step(time, 2.06e-6, high=1)
+            - step(time, 4.46e-6, high=1) - step(time, 4.76e-6, high=1))
+    return {
+        "time": time,
+        "v(clk)": clk,
+        "v(tia)": tia,
+        "v(hold)": hold,
+        "v(dec)": decisions(time, clk, tia, threshold),
+        "v(en)": step(time, 100e-9),
+        "v(preset)": step(time, 185e-9) - step(time, 505e-9),
+        "v(coarse)": coarse,
+        "v(fine)": fine,
+        "v(ready)": step(time, ready),
+        "v(mark)": mark,
+    }
+
+
+def test_threshold_interpolates_with_the_edge_before(timebase):
+    waves = acquisition(timebase, threshold=1.0051)
+    level = measure.ramp_threshold(timebase, waves["v(clk)"], waves["v(tia)"], waves["v(dec)"],
+                                   VDD, 2.06e-6, 4.46e-6)
+    assert level == pytest.approx(1.00525, abs=1e-6)
+
+
+def test_acquire_figures(timebase):
+    figures = measure.acquire_figures(acquisition(timebase, threshold=1.0051), VDD)
+    assert figures["thr_err_mv"] == pytest.approx(-5.25, abs=1e-3)
+    assert figures["ready_us"] == pytest.approx(1.165, abs=1e-4)
+    assert figures["preset_mv"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["step_left_mv"] == pytest.approx(50 * np.exp(-160 / 30), abs=2e-3)
+    assert figures["retries"] == 0
+
+
+def test_threshold_below_the_midpoint_is_positive(timebase):
+    figures = measure.acquire_figures(acquisition(timebase, threshold=0.9921), VDD)
+    assert figures["thr_err_mv"] == pytest.approx(7.75, abs=1e-3)
+
+
+def test_retries_count_extension_and_return(timebase):
+    phases = ((505e-9, 625e-9, 1425e-9), (1425e-9, 1545e-9, 1785e-9))
+    waves = acquisition(timebase, threshold=1.0051, phases=phases, ready=1945e-9)
+    assert measure.acquire_figures(waves, VDD)["retries"] == 2
+
+
+def test_threshold_outside_the_window_fails(timebase):
+    with pytest.raises(MeasureError, match="already 1"):
+        measure.acquire_figures(acquisition(timebase, threshold=0.97), VDD)
+    with pytest.raises(MeasureError, match="never turns"):
+        measure.acquire_figures(acquisition(timebase, threshold=1.04), VDD)
+
+
+def test_missing_ready_fails(timebase):
+    waves = acquisition(timebase, threshold=1.0051)
+    waves["v(ready)"] = np.zeros_like(timebase)
+    with pytest.raises(MeasureError):
+        measure.acquire_figures(waves, VDD)
+
+
+def test_missing_column_fails(timebase):
+    waves = acquisition(timebase, threshold=1.0051)
+    del waves["v(hold)"]
+    with pytest.raises(MeasureError, match="hold"):
+        measure.acquire_figures(waves, VDD)
+
+
+# -----------------------------------------------------------------------------
+# Packet
+# -----------------------------------------------------------------------------
+
+def packet(time, latency_bits=2, flips=()):
+    start = 2.025e-6
+    bits = prbs7(127)
+    pattern = np.zeros_like(time)
+    data = np.zeros_like(time)
+    for index, bit in enumerate(bits):
+        begin = start + index * PERIOD
+        pattern[(time >= begin) & (time < begin + PERIOD)] = bit
+        shown = bit ^ (index in flips)
+        data_begin = begin + (latency_bits - 0.5) * PERIOD
+        data[(time >= data_begin) & (time < data_begin + PERIOD)] = VDD * shown
+    return {"time": time, "v(clk)": clock(time), "v(bits)": pattern, "v(data)": data}
+
+
+def test_packet_counts_good_bits():
+    time = np.arange(0, 7.5e-6, 0.5e-9)
+    good, received = measure.packet_bits(packet(time), VDD)
+    assert good == 127
+    assert list(received[:8]) == [1] * 7 + [0]
+
+
+def test_packet_counts_flipped_bits():
+    time = np.arange(0, 7.5e-6, 0.5e-9)
+    assert measure.packet_bits(packet(time, flips=(0, 64, 126)), VDD)[0] == 124
+
+
+def test_packet_one_bit_late_fails_many():
+    time = np.arange(0, 7.5e-6, 0.5e-9)
+    assert measure.packet_bits(packet(time, latency_bits=3), VDD)[0] < 80
+
+
+def test_packet_wrong_pattern_fails():
+    time = np.arange(0, 7.5e-6, 0.5e-9)
+    waves = packet(time)
+    middle = (time > 2.025e-6 + 60.2 * PERIOD) & (time < 2.025e-6 + 60.8 * PERIOD)
+    waves["v(bits)"][middle] = 1 - waves["v(bits)"][middle]
+    with pytest.raises(MeasureError, match="PRBS-7"):
+        measure.packet_bits(waves, VDD)
+
+
+# -----------------------------------------------------------------------------
+# Offset and worst cases
+# -----------------------------------------------------------------------------
+
+def test_offset_is_threshold_minus_hold(timebase):
+    waves = acquisition(timebase, threshold=1.0051)
+    waves["v(hold)"] = np.full_like(timebase, 1.001)
+    assert measure.offset_figure(waves, VDD) == pytest.approx(4.25, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(41.0, 63.0), (63.0, 41.0)])
+def test_lowest_and_highest_in_both_orders(first, second):
+    figures = {"pm_a": first, "pm_b": second}
+    assert measure.lowest(figures, ["pm_a", "pm_b"]) == 41.0
+    assert measure.highest(figures, ["pm_a", "pm_b"]) == 63.0
+
+
+def test_worst_of_a_missing_figure_fails():
+    with pytest.raises(MeasureError, match="pm_b"):
+        measure.lowest({"pm_a": 50.0}, ["pm_a", "pm_b"])

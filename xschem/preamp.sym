@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -40 -60 40 -60 {}
+L 4 40 -60 40 60 {}
+L 4 40 60 -40 60 {}
+L 4 -40 60 -40 -60 {}
+B 5 -62.5 -42.5 -57.5 -37.5 {name=VDD dir=inout}
+T {VDD} -35 -46 0 0 0.15 0.15 {}
+L 4 -60 -40 -40 -40 {}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=VSS dir=inout}
+T {VSS} -35 -26 0 0 0.15 0.15 {}
+L 4 -60 -20 -40 -20 {}
+B 5 -62.5 -2.5 -57.5 2.5 {name=inp dir=in}
+T {inp} -35 -6 0 0 0.15 0.15 {}
+L 4 -60 0 -40 0 {}
+B 5 -62.5 17.5 -57.5 22.5 {name=inn dir=in}
+T {inn} -35 14 0 0 0.15 0.15 {}
+L 4 -60 20 -40 20 {}
+B 5 -62.5 37.5 -57.5 42.5 {name=vbn dir=in}
+T {vbn} -35 34 0 0 0.15 0.15 {}
+L 4 -60 40 -40 40 {}
+B 5 57.5 -42.5 62.5 -37.5 {name=outp dir=out}
+T {outp} 35 -46 0 1 0.15 0.15 {}
+L 4 60 -40 40 -40 {}
+B 5 57.5 -22.5 62.5 -17.5 {name=outn dir=out}
+T {outn} 35 -26 0 1 0.15 0.15 {}
+L 4 60 -20 40 -20 {}
+T {@name} -35 -80 0 0 0.2 0.2 {}
+T {@symname} -35 65 0 0 0.2 0.2 {}

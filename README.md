@@ -1,0 +1,177 @@
+# MUSCAT
+
+MUSCAT is a 25 Mb/s data slicer for the optical downlink of a light-powered
+transceiver, built from transistors on SKY130. During the unlit preamble a
+bang-bang charge pump moves the slicer's threshold until its decisions
+alternate, and a switched-capacitor step then lifts it by half the set swing.
+The latch and preamplifier offsets and the background light therefore drop out
+of the decision.
+
+```
+ PD ─┬─[ tia: nfet stage, Rf 25k, Ioff ]── tia ─┬─────[ preamp ]─[ StrongARM + SR ]── dec ─┬─► sequencer ─► DATA, READY
+     │ 1 pF                                    │ preset     │ hold                         │      │ preset, coarse,
+   bench                                       └────┐       │                              │      │ fine, step
+ IREF ─[ stepgen: mirrors, half replica, vtrip ]── vstep, vtrip ─►[ cpump: sources, Ch, Cs ]◄┘◄─────┘
+ EN ───[ bias: beta multiplier, start-up, bias_ok, supply_ok ]──► stage loads, preamp tail, sequencer reset
+```
+
+## 1. Results
+
+The figures below come from the schematic (every block as transistors, with
+junction areas and estimated wire loads) and the sequencer in d_cosim, run by
+`signoff run signoff/muscat.toml` in continuous integration. None comes from an
+extracted layout or from the model yet. The corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff,
+1.98 V, 85 C, low resistance and capacitance).
+
+RESULTS_TABLE
+
+Rows that are not met or not built yet stand in `signoff/pending`, which CI
+prints. The supply figure leaves out the logic: the sequencer runs in d_cosim,
+which draws nothing from VDD, until it runs on the kit's standard-cell
+transistors.
+
+## 2. Getting started
+
+With the tools of section 3 installed and `PDK_ROOT` pointing at the kit:
+
+```
+make          # netlists, sequencer, then the packet and acquire benches at tt
+make test     # the checks that CI runs: pytest, then signoff run on signoff/*.toml
+```
+
+`make` prints the decoded packet bits and the threshold error at tt.
+`make test` ends with the verdict of `signoff run` and the pending list.
+`bash .ci/run` installs the Python packages into `build/venv` and runs
+`make test` with a scratch HOME.
+
+Longer sweeps are make targets whose results are kept in `results/`:
+
+| Target | Content |
+|---|---|
+| `make ramps` | supply ramps of 10 and 100 us with EN high, through READY and the threshold error, at the three corners |
+| `make blocks` | the preamplifier and charge-pump block benches at the three corners |
+
+## 3. Tools
+
+The project needs the following tools.
+
+| Tool | Use |
+|---|---|
+| sky130A under `$PDK_ROOT` | device models and xschem symbols |
+| xschem | netlists the cells from `xschem/*.sch` |
+| ngspice 45 with XSPICE and the `ivlng` library | every bench; d_cosim runs the sequencer |
+| Icarus Verilog | compiles `rtl/` for d_cosim |
+| Python 3 with numpy and pytest | `muscat/`, the measurement package, and its tests |
+| `signoff` | the project's sign-off |
+
+`signoff run` ends with one verdict line. Only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failing item stands in the pending list, which
+CI accepts while the design is unfinished, and `SIGNOFF FAIL` or
+`SIGNOFF ERROR` fails CI.
+
+## 4. Pins
+
+The pins and the drive that every bench gives them are listed below.
+
+| Pin | Direction | Function | Bench drive or load |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | ideal supply |
+| PD | analog in | photodiode cathode; light draws current out of it | Ibg + Imod·bit, 1 ns edges, beside 1 pF |
+| IREF | analog in | reference current, 1.0 uA into the pin | 1.0 uA with 100 MOhm and 2 pF |
+| CLK | in | 25 MHz, 50 % duty | 0 to VDD, 1 ns edges, 100 Ohm, 0.5 pF |
+| EN | in | high enables; low powers down and restarts acquisition | 1 ns edges, 1 kOhm |
+| SWING[1:0] | in | 00, 01, 10, 11 for 1.5, 2, 3, 4 uA of modulation; changed only while EN is low | as EN |
+| DATA | out | retimed decision, 1 when lit | 50 fF |
+| READY | out | asserted once the threshold is frozen | 50 fF |
+
+DATA carries the decision of a bit one clock period after the rising edge that
+took it. The packet bench reads bit k two bit periods after the bit begins.
+
+## 5. Design
+
+The chain has five analog cells, each one xschem schematic in `xschem/`
+with the reason for every size beside its device. The devices are nfet_01v8,
+pfet_01v8, res_high_po and cap_mim_m3_1 only. The cells and their currents at
+tt, from the supply bench and the block figures, are listed below.
+
+| Cell | Content | Current at tt |
+|---|---|---|
+| tia | nfet common-source stage (W = 24 um, L = 0.25 um) with a cascode, a 14-unit pfet load from vbp, Rf = 25 kOhm of res_high_po, Cf = 146 fF, Ioff of 6 uA from IREF, power-down at the cascode gate | 75 uA |
+| stepgen | IREF device with a follower on the mirror gates, vrefp, code mirrors with a cascode, the half-size replica with two Rf units (output vstep), vtrip | 86 uA |
+| core | preamplifier (nfet pair, 37 kOhm loads, 25 uA tail), StrongARM with SR latch and completion, charge pump with four steered sources from IREF, dump follower, bootstrapped preset switch, Ch and Cs of 4 x 0.5 pF each | 33 uA |
+| bias | weak-inversion beta multiplier (K = 8, 15.7 kOhm), start-up kick, bias_ok timer, supply_ok detector with hysteresis | 22 uA |
+| iobuf | input buffers, the dec receiver, drivers for the sequencer's controls and for DATA and READY | 7 uA |
+
+The transimpedance stage is an nfet common-source amplifier rather than a
+self-biased CMOS inverter. At ss_cold Vthn + |Vthp| is close to the supply,
+so an inverter sized for gm·Rf of 20 there would draw about 270 uA at tt. The
+stage's load current comes from the constant-gm bias, whose gm follows the
+same poly resistor as Rf, so gm·Rf holds at 22 to 30 over the corners. The
+trip point is the nfet's gate voltage at its bias current, vtrip is a diode
+copy of it, and the replica is the same stage at half width and half current
+with two Rf units in series.
+
+The bias nets and the reference lines that the cells share are listed below.
+
+| Net | From | Unit device | Unit current |
+|---|---|---|---|
+| vbp | bias | pfet W = 2 um, L = 1 um | 5.0 uA at tt, 3.7 to 6.8 uA over the corners |
+| vbn | bias | nfet W = 1 um, L = 1 um | as vbp |
+| vrefn | stepgen | nfet W = 2 um, L = 4 um | IREF/8 = 125 nA |
+| vrefp | stepgen | pfet W = 2 um, L = 4 um | 125 nA |
+
+Ioff is 48 reference units, the replica's share 24, Icode/2 is 6, 8, 12 or 16
+units for SWING 00 to 11, a fine pump step one unit and a coarse step six.
+The pump runs from the latch's completion, delayed so the window is about
+15.7 ns, to the falling edge of CLK, and steers up when dec is 1.
+
+## 6. Acquisition sequence
+
+The sequencer (`rtl/sequencer.sv`) runs on the falling edge of CLK, where it
+samples dec, so its controls change while the latch precharges. EN low or
+supply_ok low clears it at once.
+
+| Phase | Cycles | Leaves on | What acts |
+|---|---|---|---|
+| OFF | | EN synchronised by two flops | bias and stages off, READY low |
+| SETTLE | 8, and until bias_ok | count | preset joins hold to tia |
+| COARSE | 8 at most | 2 reversals | coarse pump in the direction of dec |
+| FINE | 12, once extended by 8 | count; STEP after 4 reversals, else the extension, else COARSE | fine pump |
+| STEP | 4 | count | pumps off, Icode/2 into the replica input |
+| READY | | EN low | READY high, DATA valid |
+
+## 7. Benches
+
+Each bench is a plain ngspice deck in `benches/`. The full chain is
+`spice/muscat.sp`, which adds the sequencer in d_cosim to the analog chain of
+`spice/muscat_analog.sp`.
+
+| Bench | Content | Figures |
+|---|---|---|
+| acquire | EN, acquisition, a 0.5 mV a cycle ramp about the eye midpoint, the lit level | thr_err_mv, ready_us, preset_mv, step_left_mv, retries |
+| packet | acquisition, then a 127-bit PRBS-7 packet at 4 uA | bits_ok |
+| droop | acquisition, then 10 us frozen | droop_mv |
+| supply | acquisition, then PRBS data on 8 uA of background | idd_ua |
+| tia_loop | loop gain by double injection of the TIA with both loads, the replica and the dump follower | pm_deg, gmrf, t0_db, zt_tia_1u_kohm, zt_tia_8u_kohm, zt_replica_kohm, tia_min_v, tia_max_v, trip_v, bw_mhz |
+| startup | bias from an EN edge and from a 10 us supply ramp with EN high | t_start_ns, supply_ok_rise_v, supply_ok_fall_v, bias_ok_ns |
+| offset | analog chain with hold preset and frozen, threshold ramp | offset_mv |
+| preamp, cpump | block benches of the core (`make blocks`) | gain, bandwidth, tail_vds_v, t_resolve_ns, the four pump steps, r_preset_max_kohm, settle_err_mv, leak_na |
+| ramp | supply ramp with EN high, then the acquire sequence (`make ramps`) | as acquire, supply_ok_rise_v |
+
+The measurement code for the acquire, packet and offset benches, and the worst
+case of tia_loop and startup, is the `muscat` package, run after each
+simulation. Its tests in `tests/` use signals with known answers.
+
+## 8. Repository
+
+| Path | Content |
+|---|---|
+| `xschem/` | one schematic for each cell |
+| `spice/` | the chain in hand-written SPICE |
+| `rtl/` | the sequencer and its d_cosim wrapper |
+| `benches/` | ngspice decks and the packet stimulus |
+| `muscat/` | measurement and stimulus code |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `doc/` | design review and design failures |
+| `results/` | recorded results of the long make targets |
