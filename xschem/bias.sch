@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {==================================================================
+bias.sch     Constant-gm bias, start-up and supply monitor
+==================================================================} -420 -620 0 0 0.3 0.3 {}
 T {Beta multiplier} 0 -480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP1 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=VDD}

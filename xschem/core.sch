@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {==================================================================
+core.sch     Slicer core: preamplifier, latch and charge pump
+==================================================================} -420 -620 0 0 0.3 0.3 {}
 T {core.sch   Preamplifier, latch and charge pump} -400 -620 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -520 0 0 {name=pin1 lab=VDD}
 C {iopin.sym} -400 -500 0 0 {name=pin2 lab=VSS}

@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {==================================================================
+core_boot.sch     Bootstrapped preset switch
+==================================================================} -420 -620 0 0 0.3 0.3 {}
 T {core_boot.sch   Bootstrapped nfet preset switch} -400 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -300 0 0 {name=pin1 lab=VDD}
 C {iopin.sym} -400 -280 0 0 {name=pin2 lab=VSS}

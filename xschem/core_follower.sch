@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {==================================================================
+core_follower.sch     Dump node follower
+==================================================================} -420 -620 0 0 0.3 0.3 {}
 T {core_follower.sch   Dump node follower} -400 -420 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -320 0 0 {name=pin1 lab=VDD}
 C {iopin.sym} -400 -300 0 0 {name=pin2 lab=VSS}
@@ -41,3 +44,10 @@ T {inverting input (dfb), matched half} 460 40 0 0 0.2 0.2 {}
 T {one vbn unit, 5 uA} 880 40 0 0 0.2 0.2 {}
 T {mirror load} 40 240 0 0 0.2 0.2 {}
 T {mirror output, sources or sinks 0.75 uA} 460 240 0 0 0.2 0.2 {}
+C {capa.sym} 0 400 0 0 {name=Cw1 value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 0 370 0 1 {name=lw1 lab=mir}
+C {lab_pin.sym} 0 430 0 1 {name=lw2 lab=VSS}
+C {capa.sym} 420 400 0 0 {name=Cw2 value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 420 370 0 1 {name=lw3 lab=tail}
+C {lab_pin.sym} 420 430 0 1 {name=lw4 lab=VSS}
+T {wire estimates} 380 440 0 0 0.15 0.15 {}

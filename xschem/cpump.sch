@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {==================================================================
+cpump.sch     Charge pump, preset switch and hold capacitors
+==================================================================} -420 -620 0 0 0.3 0.3 {}
 T {cpump.sch   Steered charge pump, hold and step capacitors} -400 -660 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -560 0 0 {name=pin1 lab=VDD}
 C {iopin.sym} -400 -540 0 0 {name=pin2 lab=VSS}

@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {==================================================================
+latch.sch     StrongARM latch with SR output and completion
+==================================================================} -420 -620 0 0 0.3 0.3 {}
 T {latch.sch   StrongARM latch, SR latch, completion} -400 -460 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -360 0 0 {name=pin1 lab=VDD}
 C {iopin.sym} -400 -340 0 0 {name=pin2 lab=VSS}

@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {==================================================================
+preamp.sch     Resistively loaded preamplifier
+==================================================================} -420 -620 0 0 0.3 0.3 {}
 T {preamp.sch   Resistively loaded nfet preamplifier} -400 -440 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -340 0 0 {name=pin1 lab=VDD}
 C {iopin.sym} -400 -320 0 0 {name=pin2 lab=VSS}
