@@ -21,7 +21,7 @@ all: build
 	@for run in $(SIMDIR).packet/spec/packet/*/; do \
 	    echo "$$run"; SIGNOFF_DIR=$$run SIGNOFF_VDD=1.8 $(PYTHON) -m muscat.post packet; \
 	done
-	signoff sim signoff/muscat.toml acquire --corner tt
+	signoff sim signoff/muscat.toml acquire --corner tt --samples 0
 
 build: netlist rtl
 

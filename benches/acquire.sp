@@ -18,7 +18,7 @@ vdd vdd 0 {vdd}
 cpd   pd 0 1p
 ipd   pd 0 pwl(0 {ibg} 2.001u {ibg} 2.002u {ibg+imod/2-0.6u} 4.46u {ibg+imod/2+0.6u}
 +              4.461u {ibg+imod})
-vmark mark 0 pwl(0 0 2.0u 0 2.0001u 1 2.06u 1 2.0601u 2 4.46u 2 4.4601u 1 4.76u 1 4.7601u 0)
+vmark mark 0 pwl(0 0 2.0u 0 2.0001u 1 2.06u 1 2.0601u 2 4.46u 2 4.4601u 1 4.56u 1 4.5601u 0)
 
 iiref 0 iref 1u
 riref iref 0 100meg
@@ -48,7 +48,7 @@ cready ready 0 50f
 * The default reltol of 1e-3 leaves the latch deciding wrongly on inputs of a
 * few millivolts, so the tolerance is tightened for every run of the chain.
 .option reltol=1e-4
-.tran 0.5n 4.8u
+.tran 0.5n 4.6u
 
 .control
 run

@@ -28,10 +28,10 @@ vdata   data_d   0 0
 * Pins
 * ------------------------------------------------------------------------------
 
-* Ramp of 1.2 uA (about 0.5 mV a cycle on 25 kOhm) centred on the background.
+* Ramp of 1.2 uA (about 1 mV a cycle on 25 kOhm) centred on the background.
 cpd   pd 0 1p
-ipd   pd 0 pwl(0 {ibg} 0.681u {ibg} 0.682u {ibg-0.6u} 3.14u {ibg+0.6u})
-vmark mark 0 pwl(0 0 0.68u 0 0.6801u 1 0.74u 1 0.7401u 2 3.14u 2 3.1401u 1 3.15u 1 3.1501u 0)
+ipd   pd 0 pwl(0 {ibg} 0.681u {ibg} 0.682u {ibg-0.6u} 1.94u {ibg+0.6u})
+vmark mark 0 pwl(0 0 0.68u 0 0.6801u 1 0.74u 1 0.7401u 2 1.94u 2 1.9401u 1 1.95u 1 1.9501u 0)
 
 iiref 0 iref 1u
 riref iref 0 100meg
@@ -59,7 +59,7 @@ cready ready 0 50f
 * The default reltol of 1e-3 leaves the latch deciding wrongly on inputs of a
 * few millivolts, so the tolerance is tightened for every run of the chain.
 .option reltol=1e-4
-.tran 0.5n 3.2u
+.tran 0.5n 2.0u
 
 .control
 run

@@ -24,7 +24,39 @@ extracted layout or from the model yet. The corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff,
 1.98 V, 85 C, low resistance and capacitance).
 
-RESULTS_TABLE
+The rows of the specification and their figures are listed in the following
+table. Each figure is the worst over the corners and backgrounds that its row
+names, from the CI run of `signoff run signoff/muscat.toml` on this revision.
+
+| Row | Limit | Figure | Worst at | Source |
+|---|---|---|---|---|
+| threshold_error | within 12 mV | 2.15 mV | ss_cold, 1 uA | schematic |
+| threshold_error_mismatch | within 12 mV | 1.96 mV | tt, 1 uA, sample 6 of 10 | schematic |
+| ready_time | at most 2 us | 1.17 us | ss_cold, 1 uA | schematic |
+| hold_droop | within 3 mV over 10 us at 85 C | -1.15 mV | tt at 85 C | schematic |
+| packet_typical | 127 of 127 bits | 127 | tt, 1 and 8 uA | schematic |
+| packet | 127 of 127 bits | 127 | every corner, 1 and 8 uA | schematic |
+| supply_current | at most 400 uA | 222 uA | tt, 8 uA, without the logic | schematic |
+| tia_phase_margin | at least 45 deg | 82.9 deg | ff_hot, 12 uA | schematic |
+| bias_startup | at most 300 ns | 117 ns | ss_cold | schematic |
+| offset_bypassed (stretch) | baseline, no limit | 3.27 mV sigma | tt, 10 samples | schematic |
+| model_agreement | within 3 mV | not built | | model |
+| sensitivity (stretch) | at most 1.5 uA | not built | | model |
+| sequencer and flow rows | 0 failures, no negative slack | not built | | logic |
+
+The recorded sweeps give the following figures, from `make ramps` and
+`make blocks` on the schematic (`results/`).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| thr_err_mv after a 10 us supply ramp with EN high | 1.00 | 1.63 | 0.05 |
+| thr_err_mv after a 100 us supply ramp with EN high | 0.07 | 1.12 | 0.05 |
+| VDD where supply_ok rises, 100 us ramp (V) | 1.412 | 1.422 | 1.417 |
+| preamplifier gain | 7.6 | 7.7 | 7.8 |
+| preamplifier tail Vds at 0.9 V input (V) | 0.295 | 0.215 | 0.366 |
+| fine pump step up / down (mV) | 0.51 / 0.50 | 0.39 / 0.38 | 0.62 / 0.59 |
+| coarse pump step up / down (mV) | 2.96 / 3.01 | 2.26 / 2.36 | 3.63 / 3.56 |
+| preset switch, highest resistance from 0.9 to 1.5 V (kOhm) | 5.7 | 11.0 | 5.4 |
 
 Rows that are not met or not built yet stand in `signoff/pending`, which CI
 prints. The supply figure leaves out the logic: the sequencer runs in d_cosim,
