@@ -33,23 +33,7 @@ cpd   pd 0 1p
 ipd   pd 0 pwl(0 {ibg} 0.681u {ibg} 0.682u {ibg-0.6u} 1.94u {ibg+0.6u})
 vmark mark 0 pwl(0 0 0.68u 0 0.6801u 1 0.74u 1 0.7401u 2 1.94u 2 1.9401u 1 1.95u 1 1.9501u 0)
 
-iiref 0 iref 1u
-riref iref 0 100meg
-ciref iref 0 2p
-
-vclk  clk_src 0 pulse(0 {vdd} 5n 1n 1n 19n 40n)
-rclk  clk_src clk_pin 100
-cclk  clk_pin 0 0.5p
-
-ven   en_src 0 pwl(0 0 100n 0 101n {vdd})
-ren   en_src en_pin 1k
-vsw1  swing1_src 0 {vdd}
-rsw1  swing1_src swing1_pin 1k
-vsw0  swing0_src 0 {vdd}
-rsw0  swing0_src swing0_pin 1k
-
-cdata  data 0 50f
-cready ready 0 50f
+.include benches/pins.inc
 
 * ------------------------------------------------------------------------------
 * Run

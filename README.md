@@ -26,7 +26,8 @@ ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff,
 
 The rows of the specification and their figures are listed in the following
 table. Each figure is the worst over the corners and backgrounds that its row
-names, from the CI run of `signoff run signoff/muscat.toml` on this revision.
+names, from a CI run of `bash .ci/run` in a fresh clone (SIGNOFF OPEN, 19
+minutes on 8 cores).
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
@@ -39,7 +40,7 @@ names, from the CI run of `signoff run signoff/muscat.toml` on this revision.
 | supply_current | at most 400 uA | 222 uA | tt, 8 uA, without the logic | schematic |
 | tia_phase_margin | at least 45 deg | 82.9 deg | ff_hot, 12 uA | schematic |
 | bias_startup | at most 300 ns | 117 ns | ss_cold | schematic |
-| offset_bypassed (stretch) | baseline, no limit | 3.27 mV sigma | tt, 10 samples | schematic |
+| offset_bypassed (stretch) | baseline, no limit | 3.19 mV sigma | tt, 10 samples | schematic |
 | model_agreement | within 3 mV | not built | | model |
 | sensitivity (stretch) | at most 1.5 uA | not built | | model |
 | sequencer and flow rows | 0 failures, no negative slack | not built | | logic |
