@@ -56,8 +56,10 @@ schematic simulations at the named corner.
 
 3.1 Latch decisions at the default tolerance
    With ngspice's default reltol of 1e-3 the latch gave the opposite of its
-   previous decision for inputs of plus or minus 1 mV. The block benches run
-   at reltol 1e-5.
+   previous decision for inputs of plus or minus 1 mV, and on the offset
+   bench it decided wrongly at up to 4 mV. The block benches run at reltol
+   1e-5, and the chain decks that judge decisions near balance (acquire,
+   offset, ramp) at 1e-4, which gave the same thresholds as 1e-5.
 
 3.2 Unequal load on the StrongARM outputs
    The SR latch and the completion gate loaded the two StrongARM outputs
