@@ -16,6 +16,9 @@ MUSCAT core: preamplifier and latch
 * Supplies and pins
 * ------------------------------------------------------------------------------
 
+* SPICE names ignore case, so pin nets carry a pin_ prefix to stay apart from
+* iobuf's buffered copies (CLK and clk would be one node).
+
 vdd     VDD     0       {vdd}
 vddc    VDDC    0       {vdd}
 
@@ -24,17 +27,17 @@ riref   IREF    0       100Meg
 ciref   IREF    0       2p
 
 vclk    clksrc  0       pulse(0 {vdd} 10n 1n 1n 19n 40n)
-rclk    clksrc  CLK     100
-cclk    CLK     0       0.5p
+rclk    clksrc  pin_clk 100
+cclk    pin_clk 0       0.5p
 
 ven     ensrc   0       {vdd}
-ren     ensrc   EN      1k
+ren     ensrc   pin_en  1k
 vsw1    sw1src  0       0
-rsw1    sw1src  SWING1  1k
+rsw1    sw1src  pin_sw1 1k
 vsw0    sw0src  0       0
-rsw0    sw0src  SWING0  1k
-cdata   DATA    0       50f
-cready  READY   0       50f
+rsw0    sw0src  pin_sw0 1k
+cdata   pin_data 0      50f
+cready  pin_rdy 0       50f
 
 * logic drivers, 0.2 ns edges
 vpre    preset_d 0      pwl(0 0 31n 0 31.2n {pre_on*vdd} 351n {pre_on*vdd} 351.2n 0)
@@ -73,7 +76,7 @@ xtia    VDD 0 pd pd tia en vbp vrefn tia
 xstep   VDD 0 IREF swing1 swing0 step en vbp vrefn vrefp vstep vtrip rin rin stepgen
 xcore   VDDC 0 tia hold vtrip vstep clk preset coarse fine vbn vrefn vrefp dec dump dump core
 xbias   VDD 0 en vbp vbn bias_ok supply_ok bias
-xio     VDD 0 CLK EN SWING1 SWING0 DATA READY clk en swing1 swing0 dec dec_d
+xio     VDD 0 pin_clk pin_en pin_sw1 pin_sw0 pin_data pin_rdy clk en swing1 swing0 dec dec_d
 +       preset_d coarse_d fine_d step_d ready_d data_d preset coarse fine step iobuf
 
 .control

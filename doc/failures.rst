@@ -113,7 +113,10 @@ schematic simulations at the named corner.
 5.1 Pins and buffered copies on one node
    SPICE names ignore case, so CLK and clk, EN and en were one node, and the
    EN pin sat at 0.16 V. The buffered copies are named clk_core, en_core,
-   swing1_core and swing0_core.
+   swing1_core and swing0_core in the chain, and the pin nets of the block
+   benches carry a pin\_ prefix. The preamp and cpump benches had the same
+   fault until their rerun, which moved the latch resolve time from 0.48 to
+   0.39 ns at tt and the pump steps by less than 0.02 mV.
 
 5.2 Commented port continuation
    xschem writes a long top-level port list on a second line that starts

@@ -55,8 +55,8 @@ The recorded sweeps give the following figures, from `make ramps` and
 | VDD where supply_ok rises, 100 us ramp (V) | 1.412 | 1.422 | 1.417 |
 | preamplifier gain | 7.6 | 7.7 | 7.8 |
 | preamplifier tail Vds at 0.9 V input (V) | 0.295 | 0.215 | 0.366 |
-| fine pump step up / down (mV) | 0.51 / 0.50 | 0.39 / 0.38 | 0.62 / 0.59 |
-| coarse pump step up / down (mV) | 2.96 / 3.01 | 2.26 / 2.36 | 3.63 / 3.56 |
+| fine pump step up / down (mV) | 0.51 / 0.50 | 0.39 / 0.39 | 0.62 / 0.59 |
+| coarse pump step up / down (mV) | 2.97 / 3.02 | 2.27 / 2.37 | 3.63 / 3.56 |
 | preset switch, highest resistance from 0.9 to 1.5 V (kOhm) | 5.7 | 11.0 | 5.4 |
 
 Rows that are not met or not built yet stand in `signoff/pending`, which CI
