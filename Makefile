@@ -23,7 +23,7 @@ all: build
 	done
 	signoff sim signoff/muscat.toml acquire --corner tt --samples 0
 
-build: netlist rtl
+build: netlist rtl layout
 
 # ------------------------------------------------------------------------------
 # Checks run by continuous integration
@@ -50,23 +50,63 @@ test: build
 
 # xschem writes the top cell as a commented subcircuit, so the markers are
 # restored here to let the decks instantiate it by name.
+RESTORE := awk '/^\*\*\.subckt /  { sub(/^\*\*/, ""); header = 1; print; next } \
+	            header && /^\*\+/ { sub(/^\*/, ""); print; next } \
+	            { header = 0 } \
+	            /^\*\*\.ends/       { sub(/^\*\*/, "") } \
+	            !/^\.end$$/        { print }'
+
 $(NETDIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p $(NETDIR) $(XHOME)/.xschem
 	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set" >&2; exit 1; }
 	$(XSCHEM) -o $(abspath $(NETDIR)) -N $*.raw.spice $<
 	@test -s $(NETDIR)/$*.raw.spice || { echo "error: xschem wrote no netlist for $*" >&2; exit 1; }
-	awk '/^\*\*\.subckt /  { sub(/^\*\*/, ""); header = 1; print; next } \
-	     header && /^\*\+/ { sub(/^\*/, ""); print; next } \
-	     { header = 0 } \
-	     /^\*\*\.ends/       { sub(/^\*\*/, "") } \
-	     !/^\.end$$/        { print }' $(NETDIR)/$*.raw.spice > $@
+	$(RESTORE) $(NETDIR)/$*.raw.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ holds no subcircuit $*" >&2; exit 1; }
 
-netlist: $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)))
+# The drawn core is compared with a netlist that leaves out the schematic's
+# wire-load estimates (lvs_ignore).
+$(NETDIR)/core.lvs.spice: xschem/core.sch $(wildcard xschem/*.sym) xschem/xschemrc $(NETDIR)/core.spice
+	@mkdir -p $(NETDIR) $(XHOME)/.xschem
+	$(XSCHEM) --tcl 'set lvs_ignore 1' -o $(abspath $(NETDIR)) -N core.lvs.raw.spice $<
+	@test -s $(NETDIR)/core.lvs.raw.spice || { echo "error: xschem wrote no LVS netlist for core" >&2; exit 1; }
+	$(RESTORE) $(NETDIR)/core.lvs.raw.spice > $@
+	@grep -q '^\.subckt core ' $@ || { echo "error: $@ holds no subcircuit core" >&2; exit 1; }
+	@! grep -q '^Cw' $@ || { echo "error: $@ still holds wire loads" >&2; exit 1; }
+
+netlist: $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS))) $(NETDIR)/core.lvs.spice
 
 .PHONY: all build test netlist
 
 $(NETDIR)/core.spice: $(wildcard xschem/preamp.sch xschem/latch.sch xschem/cpump.sch xschem/core_*.sch)
+
+# ------------------------------------------------------------------------------
+# Layout of the core
+# ------------------------------------------------------------------------------
+
+LAYDIR  := $(BUILD)/layout
+MAGIC   := HOME=$(XHOME) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCKS  := core_amp core_pump core_caps
+
+# Each block script saves its cell and the generated devices in build/layout,
+# where the core script finds them.
+$(LAYDIR)/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p $(LAYDIR) $(XHOME)
+	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set" >&2; exit 1; }
+	@rm -f $@
+	$(MAGIC) $< > $(LAYDIR)/$*.log 2>&1 < /dev/null
+	@grep -E '^$*: ' $(LAYDIR)/$*.log || true
+	@test -s $@ || { echo "error: magic wrote no $@; see $(LAYDIR)/$*.log" >&2; exit 1; }
+
+$(LAYDIR)/core.gds: $(addprefix $(LAYDIR)/,$(addsuffix .gds,$(BLOCKS)))
+
+layout: $(LAYDIR)/core.gds
+
+# The committed picture of the layout, made from the built GDS
+doc/core_layout.png: $(LAYDIR)/core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ --width 900
+
+.PHONY: layout
 
 # ------------------------------------------------------------------------------
 # Logic

@@ -22,7 +22,7 @@ ipd   pd 0 dc {ibg}
 * Run
 * ------------------------------------------------------------------------------
 
-.save v(vdd) v(ready) v(xchip.xanalog.hold)
+.save v(vdd) v(ready) v(xchip.xanalog.hold) v(xchip.clk_core)
 * The default reltol of 1e-3 can flip decisions on inputs of a few millivolts.
 * This bench only reads decisions far from balance, so it keeps the default
 * and runs in about 60 % of the time.
@@ -32,13 +32,24 @@ ipd   pd 0 dc {ibg}
 run
 let half = mean(v(vdd)) / 2
 meas tran tready when v(ready)=$&half rise=1
-let tstart = tready + 0.1u
-let tend = tready + 10u
+
+* Hold carries a ripple at the clock rate, so both ends are read at the same
+* phase, 0.5 ns before a rising edge of the core's clock, 250 periods apart.
+let tfrom = tready + 0.1u
+meas tran tedge when v(xchip.clk_core)=$&half rise=1 td=$&tfrom
+let tstart = tedge - 0.5n
+let tend = tstart + 10u
 if tend < 11.99u
   meas tran hold_start find v(xchip.xanalog.hold) at=$&tstart
   meas tran hold_end find v(xchip.xanalog.hold) at=$&tend
-  let droop = 1e3 * (hold_end - hold_start)
-  echo "droop_mv = $&droop"
+  meas tran clk_start find v(xchip.clk_core) at=$&tstart
+  meas tran clk_end find v(xchip.clk_core) at=$&tend
+  if clk_start < half & clk_end < half
+    let droop = 1e3 * (hold_end - hold_start)
+    echo "droop_mv = $&droop"
+  else
+    echo "error: the droop window does not end before a rising clock edge"
+  end
 else
   echo "error: READY did not rise in time for the droop window"
 end

@@ -25,7 +25,7 @@ xiobuf_a   vdd_a 0 clk_pin_a en_pin_a swing1_pin_a swing0_pin_a data_a ready_a
 +          0 0 0 0 0 0 preset_a coarse_a fine_a step_a iobuf
 xtia_a     vdd_a 0 pd_a pd_a tia_a en_a vbp_a vrefn_a tia
 xstepgen_a vdd_a 0 iref_a swing1_a swing0_a step_a en_a vbp_a vrefn_a vrefp_a
-+          vstep_a vtrip_a rin_a rin_a stepgen
++          vstep_a vtrip_a rin_a rin_a iref_a stepgen
 xcore_a    vdd_a 0 tia_a hold_a vtrip_a vstep_a clk_a preset_a coarse_a fine_a
 +          vbn_a vrefn_a vrefp_a dec_a dump_a dump_a core
 
@@ -71,7 +71,7 @@ xiobuf_b   vdd_b 0 clk_pin_b en_pin_b swing1_pin_b swing0_pin_b data_b ready_b
 +          0 0 0 0 0 0 preset_b coarse_b fine_b step_b iobuf
 xtia_b     vdd_b 0 pd_b pd_b tia_b en_b vbp_b vrefn_b tia
 xstepgen_b vdd_b 0 iref_b swing1_b swing0_b step_b en_b vbp_b vrefn_b vrefp_b
-+          vstep_b vtrip_b rin_b rin_b stepgen
++          vstep_b vtrip_b rin_b rin_b iref_b stepgen
 xcore_b    vdd_b 0 tia_b hold_b vtrip_b vstep_b clk_b preset_b coarse_b fine_b
 +          vbn_b vrefn_b vrefp_b dec_b dump_b dump_b core
 
@@ -107,7 +107,7 @@ vsense_b sense_b 0 0.9
 * ------------------------------------------------------------------------------
 
 .save v(vdd_a) v(en_pin_a) v(bias_ok_a) i(vsense_a) i(vba) v(vdd_b) v(supply_ok_b) i(vsense_b)
-.tran 0.1n 15u 0 2n
+.tran 0.1n 17u 0 2n
 
 .control
 run
@@ -163,7 +163,7 @@ let ok_low_max = -1
 meas tran t_low when v(vdd_b)=0.8 rise=1
 meas tran t_mid when v(vdd_b)=1.2 rise=1
 meas tran t_rise when ok_margin=0 rise=1 from=$&t_low to=11u
-meas tran t_fall when ok_margin=0 fall=1 from=11u to=15u
+meas tran t_fall when ok_margin=0 fall=1 from=11u to=17u
 meas tran ok_low_max max v(supply_ok_b) from=$&t_low to=$&t_mid
 
 if started = 0

@@ -22,7 +22,7 @@ cpd   pd 0 1p
 * Run
 * ------------------------------------------------------------------------------
 
-.save v(vdd) v(ready) i(vdd)
+.save v(vdd) v(ready) i(vdd) v(xchip.clk_core)
 * The default reltol of 1e-3 can flip decisions on inputs of a few millivolts.
 * This bench only reads decisions far from balance, so it keeps the default
 * and runs in about 60 % of the time.
@@ -32,8 +32,15 @@ cpd   pd 0 1p
 run
 let half = mean(v(vdd)) / 2
 meas tran tready when v(ready)=$&half rise=1
-let tstart = tready + 0.1u
-let tend = tready + 1.1u
+
+* The window holds 25 clock periods of PRBS data, which starts at 2.025 us,
+* from the first rising edge of the core's clock after both it and READY.
+let tfrom = 2.025u
+if tready > tfrom
+  let tfrom = tready
+end
+meas tran tstart when v(xchip.clk_core)=$&half rise=1 td=$&tfrom
+let tend = tstart + 1u
 if tend < 3.19u
   meas tran iavg avg i(vdd) from=$&tstart to=$&tend
   let idd = -1e6 * iavg

@@ -30,8 +30,8 @@ Cclk     pin_clk  0        0.5p
 Cdata    pin_data 0        50f
 Cready   pin_rdy  0        50f
 
-* logic outputs, held in data mode (step on, pump idle)
-Vpreset  preset_d 0        0
+* logic outputs, held in data mode (step on, pump idle) for the ac cases
+Vpreset  preset_d 0        pwl(0 0 20n 0 21n {vdd})
 Vcoarse  coarse_d 0        0
 Vfine    fine_d   0        0
 Vstep    step_d   0        {vdd}
@@ -46,17 +46,17 @@ Xbias    VDD 0 en vbp vbn bias_ok supply_ok bias
 Xio      VDD 0 pin_clk pin_en pin_sw1 pin_sw0 pin_data pin_rdy clk en swing1 swing0 dec dec_d
 +        preset_d coarse_d fine_d step_d ready_d data_d preset coarse fine step iobuf
 Xtia     VDD 0 pd tfb tia en vbp vrefn tia
-Xstepgen VDD 0 pin_iref swing1 swing0 step en vbp vrefn vrefp vstep vtrip rin rfb stepgen
+Xstepgen VDD 0 pin_iref swing1 swing0 step en vbp vrefn vrefp vstep vtrip rin rfb ifb
++        stepgen
 Xcore    VDD 0 tia hold vtrip vstep clk preset coarse fine vbn vrefn vrefp dec dump dfb core
 
-* The bootstrapped preset switch has no operating point of its own, because
-* its boost capacitor floats at DC. It stays open here, and the preset case
-* joins hold to tia through 4.7 kOhm of res_high_po, below the switch's lowest
-* resistance at any corner. A bench conductance opens that path in the data
-* case.
-.param preset_g=0
-Xpreset  tia preset_mid 0 sky130_fd_pr__res_high_po W=1.41 L=19.2
-Bpreset  preset_mid hold I = {preset_g} * v(preset_mid, hold)
+* Hold has no DC path of its own once frozen, so the operating point would
+* put it anywhere. It is held at its frozen level, half the 4 uA swing from tia
+* towards the other level, through 1e12 H, which is open above 1 Hz.
+.param hold_shift = {ipd < 6u ? 50m : -50m}
+Ehold    hold_dc  0        tia 0 1
+Vhshift  hold_ref hold_dc  {hold_shift}
+Lhold    hold_ref hold     1e12
 
 * photodiode
 Ipd      pd       0        DC {ipd} AC 0
@@ -71,12 +71,27 @@ Ibr      0        rfb      DC 0 AC 0
 Vbd      dfb      dump     DC 0 AC 0
 Ibd      0        dump     DC 0 AC 0
 
+Vbi      ifb      pin_iref DC 0 AC 0
+Ibi      0        pin_iref DC 0 AC 0
+
+* output impedance probes
+Izt      0        tia      DC 0 AC 0
+Izs      0        vstep    DC 0 AC 0
+Izv      0        vtrip    DC 0 AC 0
+
 * replica test current, swept for its transimpedance
 Irt      rin      0        DC 0
 
+* Small steps into the TIA and the replica during SETTLE, with preset on and
+* step off; the markers bound the windows that the overshoot is read in.
+Ipstep   pd       0        pwl(0 0 400n 0 401n 0.2u)
+Irstep   rin      0        pwl(0 0 700n 0 701n 0.1u)
+Vmtia    mark_tia 0        pwl(0 0 400n 0 400.01n 1 650n 1 650.01n 0)
+Vmrep    mark_rep 0        pwl(0 0 700n 0 700.01n 1 950n 1 950.01n 0)
+
 .control
 save v(pd) v(tfb) i(Vbt) v(rin) v(rfb) i(Vbr) v(dfb) v(dump) i(Vbd) v(tia)
-+ v(vstep) v(vtrip) v(VDD)
++ v(vstep) v(vtrip) v(VDD) v(hold) v(ifb) v(pin_iref) i(Vbi) v(mark_tia) v(mark_rep)
 
 * ------------------------------------------------------------------------------
 * Operating point
@@ -101,6 +116,10 @@ end
 if trip_v > 0.3
   echo "trip_v = $&trip_v"
 end
+let tia_data_v = v(tia)
+let hold_data_v = v(hold)
+echo "tia_data_v = $&tia_data_v"
+echo "hold_data_v = $&hold_data_v"
 
 * ------------------------------------------------------------------------------
 * Transimpedance and range from DC sweeps
@@ -239,6 +258,23 @@ end
 alter @Ibd[acmag] = 0
 set plot_dump = $curplot
 
+* Output impedances that drive the core, in data mode: the TIA at the clock
+* rate, where its loop gain has fallen, and the replica and vtrip at DC,
+* because Ch and Cs load them above a few MHz.
+alter @Izt[acmag] = 1
+ac dec 40 100k 100meg
+meas ac zout_tia_ohm find vm(tia) at=25meg
+echo "zout_tia_ohm = $&zout_tia_ohm"
+alter @Izt[acmag] = 0
+dc Izs -1u 1u 0.25u
+let zs = deriv(v(vstep))
+meas dc zout_vstep_ohm find zs at=0
+echo "zout_vstep_ohm = $&zout_vstep_ohm"
+dc Izv -1u 1u 0.25u
+let zv = deriv(v(vtrip))
+meas dc zout_vtrip_ohm find zv at=0
+echo "zout_vtrip_ohm = $&zout_vtrip_ohm"
+
 * closed-loop transimpedance bandwidth with the data load
 alter @Ipd[acmag] = 1
 ac dec 40 10 10g
@@ -258,59 +294,60 @@ if m_peak > 0
 end
 alter @Ipd[acmag] = 0
 
-* tia with its preset load, hold joined to tia
-alterparam preset_g=1e3
-reset
-alter @Vbt[acmag] = 1
-ac dec 40 10 10g
-set plot_v = $curplot
-let tv = -v(tfb) / v(pd)
-alter @Vbt[acmag] = 0
-alter @Ibt[acmag] = 1
-ac dec 40 10 10g
-let ix = -i(Vbt)
-let ti = (1 - ix) / ix
-let tl = ({$plot_v}.tv * ti - 1) / ({$plot_v}.tv + ti + 2)
-let tdb = db(tl)
-let tph = 180 / pi * cph(tl)
-let m_fc = -1
-meas ac m_fc when tdb=0 fall=1
-let pm_tia_preset_deg = -1000
-let m_phase = -1000
-if m_fc > 0
-  meas ac m_phase find tph at=m_fc
+* IREF follower loop: the pin, XMfollow, vrefn, XMrcas and XMref, with the
+* bench's 2 pF and with a 0.3 pF pad
+foreach pin_cap 2p 0.3p
+  alter Ciref = $pin_cap
+  alter @Vbi[acmag] = 1
+  ac dec 40 10 10g
+  set plot_v = $curplot
+  let tv = -v(pin_iref) / v(ifb)
+  alter @Vbi[acmag] = 0
+  alter @Ibi[acmag] = 1
+  ac dec 40 10 10g
+  let ix = -i(Vbi)
+  let ti = (1 - ix) / ix
+  let tl = ({$plot_v}.tv * ti - 1) / ({$plot_v}.tv + ti + 2)
+  let tdb = db(tl)
+  let tph = 180 / pi * cph(tl)
+  let m_fc = -1
+  meas ac m_fc when tdb=0 fall=1
+  let pm_iref = -1000
+  let m_phase = -1000
+  if m_fc > 0
+    meas ac m_phase find tph at=m_fc
+  end
+  if m_phase > -999
+    let pm_iref = 180 + m_phase
+    let cpin = $pin_cap
+    if cpin > 1p
+      echo "pm_iref_deg = $&pm_iref"
+    else
+      echo "pm_iref_pad_deg = $&pm_iref"
+    end
+  end
+  alter @Ibi[acmag] = 0
 end
-if m_phase > -999
-  let pm_tia_preset_deg = 180 + m_phase
-  echo "pm_tia_preset_deg = $&pm_tia_preset_deg"
-end
-alter @Ibt[acmag] = 0
+alter Ciref = 2p
 
-* replica with Cs on vstep, hold joined to tia
-alter @Vbr[acmag] = 1
-ac dec 40 10 10g
-set plot_v = $curplot
-let tv = -v(rfb) / v(rin)
-alter @Vbr[acmag] = 0
-alter @Ibr[acmag] = 1
-ac dec 40 10 10g
-let ix = -i(Vbr)
-let ti = (1 - ix) / ix
-let tl = ({$plot_v}.tv * ti - 1) / ({$plot_v}.tv + ti + 2)
-let tdb = db(tl)
-let tph = 180 / pi * cph(tl)
-let m_fc = -1
-meas ac m_fc when tdb=0 fall=1
-let pm_replica_preset_deg = -1000
-let m_phase = -1000
-if m_fc > 0
-  meas ac m_phase find tph at=m_fc
-end
-if m_phase > -999
-  let pm_replica_preset_deg = 180 + m_phase
-  echo "pm_replica_preset_deg = $&pm_replica_preset_deg"
-end
-alter @Ibr[acmag] = 0
+* ------------------------------------------------------------------------------
+* Preset load by small steps, on the real switch
+* ------------------------------------------------------------------------------
+
+* The bootstrapped switch has no operating point with its boost capacitor
+* charged, so this case runs in a transient: preset turns on at 20 ns, step
+* stays low as in SETTLE, and the overshoot of each step gives the margin.
+alter Vstep = 0
+tran 0.1n 960n
+meas tran hold_preset_v find v(hold) at=399n
+meas tran tia_preset_v find v(tia) at=399n
+echo "tia_preset_v = $&tia_preset_v"
+echo "hold_preset_v = $&hold_preset_v"
+let mark_tia = v(mark_tia)
+let mark_replica = v(mark_rep)
+set wr_singlescale
+set wr_vecnames
+wrdata preset.dat tia vstep mark_tia mark_replica
 
 .endc
 .end

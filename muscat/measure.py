@@ -166,3 +166,41 @@ def highest(figures, names):
     if missing:
         raise MeasureError(f"figures missing: {', '.join(missing)}")
     return max(figures[name] for name in names)
+
+
+# -----------------------------------------------------------------------------
+# Phase margin from a small step
+# -----------------------------------------------------------------------------
+
+CRITICAL_MARGIN_DEG = 76.35
+
+
+def margin_from_damping(zeta):
+    """Phase margin of the two-pole loop whose closed loop has damping zeta."""
+    root = np.sqrt(np.sqrt(1 + 4 * zeta**4) - 2 * zeta**2)
+    return float(np.degrees(np.arctan(2 * zeta / root)))
+
+
+def step_phase_margin(time, values, step_at, end):
+    """Phase margin read from the overshoot of a small-signal step response.
+
+    The loop is taken as two-pole, so the overshoot gives the damping and the
+    damping the margin. A response without overshoot is critically damped or
+    slower, and gives the margin at critical damping as a lower bound.
+    """
+    if not time[0] < step_at < end <= time[-1]:
+        raise MeasureError(f"step at {step_at:g} s and end {end:g} s lie outside the record")
+    initial = sample(time, values, step_at - 1e-9)
+    tail = (time >= end - 0.1 * (end - step_at)) & (time <= end)
+    final = float(np.mean(values[tail]))
+    inside = (time >= step_at) & (time <= end)
+    swing = final - initial
+    if abs(swing) < 1e-4:
+        raise MeasureError(f"the step moved the output by only {1e3 * swing:.3g} mV")
+    peak = values[inside].max() if swing > 0 else values[inside].min()
+    overshoot = (peak - final) / swing
+    if overshoot <= 1e-4:
+        return CRITICAL_MARGIN_DEG
+    logarithm = np.log(overshoot)
+    zeta = -logarithm / np.sqrt(np.pi**2 + logarithm**2)
+    return margin_from_damping(zeta)

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from muscat import measure
-from muscat.waves import MeasureError, read_wrdata
+from muscat.waves import MeasureError, column, read_wrdata, window
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -69,6 +69,21 @@ def offset(arguments):
     return {"offset_mv": measure.offset_figure(waves, supply())}
 
 
+def loop(arguments):
+    """Phase margins of the preset steps beside the ac ones, and the lowest."""
+    figures = read_figures(run_folder() / arguments.log)
+    waves = read_wrdata(run_folder() / arguments.data)
+    time = waves["time"]
+    margins = {}
+    for name, output, marker in (("pm_tia_preset_deg", "tia", "mark_tia"),
+                                 ("pm_replica_preset_deg", "vstep", "mark_replica")):
+        start, end = window(time, column(waves, marker))
+        margins[name] = measure.step_phase_margin(time, column(waves, output), start, end)
+    figures.update(margins)
+    margins["pm_deg"] = measure.lowest(figures, arguments.names + list(margins))
+    return margins
+
+
 def worst(arguments):
     figures = read_figures(run_folder() / arguments.log)
     pick = measure.lowest if arguments.kind == "lowest" else measure.highest
@@ -82,6 +97,11 @@ def main(argv=None):
         command = commands.add_parser(name)
         command.add_argument("--data", default=f"{name}.dat")
         command.set_defaults(function=function)
+    command = commands.add_parser("loop")
+    command.add_argument("names", nargs="+")
+    command.add_argument("--data", default="preset.dat")
+    command.add_argument("--log", default="run.log")
+    command.set_defaults(function=loop)
     for kind in ("lowest", "highest"):
         command = commands.add_parser(kind)
         command.add_argument("name")

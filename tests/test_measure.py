@@ -177,3 +177,44 @@ def test_lowest_and_highest_in_both_orders(first, second):
 def test_worst_of_a_missing_figure_fails():
     with pytest.raises(MeasureError, match="pm_b"):
         measure.lowest({"pm_a": 50.0}, ["pm_a", "pm_b"])
+
+
+# -----------------------------------------------------------------------------
+# Phase margin from a step
+# -----------------------------------------------------------------------------
+
+def second_order_step(time, at, zeta, natural_hz, initial, final):
+    """Closed-loop step response of a two-pole loop with damping zeta."""
+    omega = 2 * np.pi * natural_hz
+    t = np.clip(time - at, 0, None)
+    damped = omega * np.sqrt(1 - zeta**2)
+    phase = np.arccos(zeta)
+    response = 1 - np.exp(-zeta * omega * t) * np.sin(damped * t + phase) / np.sqrt(1 - zeta**2)
+    return initial + (final - initial) * response
+
+
+@pytest.mark.parametrize("zeta, margin", [(0.5, 51.83), (0.25, 28.03), (0.7, 65.16)])
+def test_step_margin_from_damping(zeta, margin):
+    time = np.arange(0, 600e-9, 0.05e-9)
+    tia = second_order_step(time, 400e-9, zeta, 40e6, 1.000, 1.005)
+    assert measure.step_phase_margin(time, tia, 400e-9, 599e-9) == pytest.approx(margin, abs=0.3)
+
+
+def test_step_margin_of_a_falling_step():
+    time = np.arange(0, 600e-9, 0.05e-9)
+    vstep = second_order_step(time, 400e-9, 0.5, 40e6, 1.005, 1.000)
+    assert measure.step_phase_margin(time, vstep, 400e-9, 599e-9) == pytest.approx(51.83, abs=0.3)
+
+
+def test_step_margin_without_overshoot_is_the_critical_bound():
+    time = np.arange(0, 600e-9, 0.05e-9)
+    slow = 1.0 + 0.005 * (1 - np.exp(-np.clip(time - 400e-9, 0, None) / 10e-9))
+    assert measure.step_phase_margin(time, slow, 400e-9, 599e-9) == pytest.approx(76.35)
+
+
+def test_step_margin_needs_a_step():
+    time = np.arange(0, 600e-9, 0.05e-9)
+    with pytest.raises(MeasureError, match="only"):
+        measure.step_phase_margin(time, np.full_like(time, 1.0), 400e-9, 599e-9)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.step_phase_margin(time, np.full_like(time, 1.0), 400e-9, 700e-9)

@@ -2,6 +2,8 @@
 # test_post.py     Command line of the bench figures
 # =============================================================================
 
+import pytest
+
 from muscat import post
 
 
@@ -31,3 +33,46 @@ def test_garbled_supply_fails(tmp_path, monkeypatch, capsys):
     (tmp_path / "acquire.dat").write_text("time v(tia)\n0 1\n1e-9 1\n")
     assert post.main(["acquire"]) == 1
     assert "SIGNOFF_VDD" in capsys.readouterr().err
+
+
+def write_preset_steps(folder):
+    import numpy as np
+    from conftest import write_wrdata
+    from test_measure import second_order_step
+
+    time = np.arange(0, 1000e-9, 0.05e-9)
+    waves = {
+        "time": time,
+        "tia": second_order_step(time, 400e-9, 0.25, 40e6, 1.000, 1.005),
+        "vstep": second_order_step(time, 700e-9, 0.7, 40e6, 1.050, 1.055),
+        "mark_tia": ((time >= 400e-9) & (time < 650e-9)).astype(float),
+        "mark_replica": ((time >= 700e-9) & (time < 950e-9)).astype(float),
+    }
+    write_wrdata(folder / "preset.dat", waves)
+
+
+def test_loop_adds_the_preset_margins(tmp_path, monkeypatch, capsys):
+    write_preset_steps(tmp_path)
+    (tmp_path / "run.log").write_text("pm_a = 61.5\npm_b = 48.25\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["loop", "pm_a", "pm_b"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["pm_tia_preset_deg"]) == pytest.approx(28.0, abs=0.5)
+    assert float(printed["pm_replica_preset_deg"]) == pytest.approx(65.2, abs=0.5)
+    assert float(printed["pm_deg"]) == pytest.approx(28.0, abs=0.5)
+
+
+def test_loop_picks_an_ac_margin_below_the_steps(tmp_path, monkeypatch, capsys):
+    write_preset_steps(tmp_path)
+    (tmp_path / "run.log").write_text("pm_a = 12.5\npm_b = 48.25\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["loop", "pm_b", "pm_a"]) == 0
+    assert "pm_deg = 12.5" in capsys.readouterr().out
+
+
+def test_loop_fails_on_a_missing_ac_margin(tmp_path, monkeypatch, capsys):
+    write_preset_steps(tmp_path)
+    (tmp_path / "run.log").write_text("pm_a = 61.5\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["loop", "pm_a", "pm_b"]) == 1
+    assert "pm_b" in capsys.readouterr().err

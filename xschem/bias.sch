@@ -153,18 +153,18 @@ C {lab_pin.sym} 3870 -230 0 1 {name=l93 lab=VSS}
 T {minimum, drives the logic input} 3830 -185 0 0 0.2 0.2 {}
 T {Supply monitor} 0 300 0 0 0.4 0.4 {}
 T {MN11 trips near the current where its Vgs is the same at tt, ss_cold and ff_hot (about 1.18 V).} 0 340 0 0 0.2 0.2 {}
-T {The divider sets the trip at VDD = 1.42 V, and MP7 shorts R20 once supply_ok is high.} 0 365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 500 0 0 {name=R20 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+T {The divider sets the trip near VDD = 1.39 V (1.24 to 1.52 V over the crossed corners), and MP7 shorts R20 once supply_ok is high.} 0 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 500 0 0 {name=R20 W=0.35 L=28 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 470 0 1 {name=l94 lab=VDD}
 C {lab_pin.sym} 0 530 0 1 {name=l95 lab=monitor_top}
 C {lab_pin.sym} -20 500 0 0 {name=l96 lab=VSS}
-T {hysteresis, about 60 mV} -20 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=R21 W=0.35 L=48 model=res_high_po spiceprefix=X mult=1}
+T {hysteresis, about 50 mV} -20 545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=R21 W=0.35 L=23 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 470 0 1 {name=l97 lab=monitor_top}
 C {lab_pin.sym} 200 530 0 1 {name=l98 lab=divider_1}
 C {lab_pin.sym} 180 500 0 0 {name=l99 lab=VSS}
 T {upper divider, ratio trim} 180 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 500 0 0 {name=R22 W=0.35 L=47 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 500 0 0 {name=R22 W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 470 0 1 {name=l100 lab=divider_1}
 C {lab_pin.sym} 400 530 0 1 {name=l101 lab=monitor_tap}
 C {lab_pin.sym} 380 500 0 0 {name=l102 lab=VSS}
@@ -258,17 +258,17 @@ C {lab_pin.sym} 1380 500 0 0 {name=l165 lab=monitor_tap}
 C {lab_pin.sym} 1420 530 0 1 {name=l166 lab=VSS}
 C {lab_pin.sym} 1420 500 0 1 {name=l167 lab=VSS}
 T {W/L 0.05, so the common-Vgs current is small} 1380 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 430 0 0 {name=MI3p W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 430 0 0 {name=MI3p W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 400 0 1 {name=l168 lab=VDD}
 C {lab_pin.sym} 1780 430 0 0 {name=l169 lab=monitor_out}
 C {lab_pin.sym} 1820 460 0 1 {name=l170 lab=monitor_ok}
 C {lab_pin.sym} 1820 430 0 1 {name=l171 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 570 0 0 {name=MI3n W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 570 0 0 {name=MI3n W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 540 0 1 {name=l172 lab=monitor_ok}
 C {lab_pin.sym} 1780 570 0 0 {name=l173 lab=monitor_out}
 C {lab_pin.sym} 1820 600 0 1 {name=l174 lab=VSS}
 C {lab_pin.sym} 1820 570 0 1 {name=l175 lab=VSS}
-T {balanced, its threshold sets the trip current} 1780 615 0 0 0.2 0.2 {}
+T {long, so its threshold mismatch moves the trip by 5 mV rms, not 22} 1780 615 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 430 0 0 {name=MI4p W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 400 0 1 {name=l176 lab=VDD}
 C {lab_pin.sym} 2080 430 0 0 {name=l177 lab=monitor_ok}

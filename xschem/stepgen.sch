@@ -21,6 +21,7 @@ C {opin.sym} -400 -100 0 0 {name=p11 lab=vstep}
 C {opin.sym} -400 -80 0 0 {name=p12 lab=vtrip}
 C {iopin.sym} -400 -60 0 0 {name=p13 lab=rin}
 C {iopin.sym} -400 -40 0 0 {name=p14 lab=rfb}
+C {iopin.sym} -400 -20 0 0 {name=p15 lab=ifb}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mref W=16 L=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l15 lab=xref}
 C {lab_pin.sym} -20 0 0 0 {name=l16 lab=vrefn}
@@ -30,7 +31,7 @@ T {IREF device, 8 vrefn units, its gate driven
 by Mfollow. It stays biased while en is low.} -40 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 340 0 0 0 {name=Mfollow W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 -30 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 320 0 0 0 {name=l20 lab=iref}
+C {lab_pin.sym} 320 0 0 0 {name=l20 lab=ifb}
 C {lab_pin.sym} 360 30 0 1 {name=l21 lab=vrefn}
 C {lab_pin.sym} 360 0 0 1 {name=l211 lab=VSS}
 T {Follower driving the mirror gates. The
@@ -284,3 +285,8 @@ C {capa.sym} 1360 1820 0 0 {name=Cwicode m=1 value=3f lvs_ignore=open}
 C {lab_pin.sym} 1360 1790 0 0 {name=l160 lab=icode}
 C {lab_pin.sym} 1360 1850 0 0 {name=l161 lab=VSS}
 T {Wire, estimate} 1320 1870 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1820 0 0 {name=Cpin model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1700 1790 0 1 {name=l162 lab=iref}
+C {lab_pin.sym} 1700 1850 0 1 {name=l163 lab=VSS}
+T {0.5 pF on the reference node. A 0.3 pF pad
+alone leaves the follower loop near 41 deg at ss_cold.} 1660 1870 0 0 0.15 0.15 {}
