@@ -124,12 +124,13 @@ rtl: $(BUILD)/rtl/sequencer.vvp
 # Recorded sweeps (too long for continuous integration)
 # ------------------------------------------------------------------------------
 
-# Each target keeps what signoff sim printed, failures included.
+# Each target keeps what signoff sim printed, failures included. The fourth
+# argument names the configuration, signoff/muscat.toml by default.
 define record
 	@mkdir -p results
 	{ echo "# $(1).txt: written by 'make $(1)' from signoff sim, not by hand"; \
 	  for bench in $(2); do \
-	      signoff sim signoff/muscat.toml $$bench $(3) --out $(BUILD)/$(1) 2>&1; \
+	      signoff sim $(or $(4),signoff/muscat.toml) $$bench $(3) --out $(BUILD)/$(1) 2>&1; \
 	      echo "# $$bench: exit status $$?"; \
 	  done; } > results/$(1).txt
 	cat results/$(1).txt
@@ -140,10 +141,19 @@ endef
 ramps: build
 	$(call record,ramps,ramp,--at tramp=10u$(comma)100u)
 
-# Block benches of the core at the three corners.
+# Block benches of the core at the three corners, on the schematic, because
+# they probe nets inside the core.
 blocks: build
-	$(call record,blocks,preamp cpump,)
+	$(call record,blocks,preamp cpump,--schematic)
+
+# The shortest bench of each block, and the chain's acquisition, at the
+# crossings of process, supply, temperature and passives that the
+# specification's ranges allow (benches/crossed.toml).
+CROSSED := ss_cold_hv,ff_hot_lv,ss_hot_lv,ff_cold_lv,ss_cold_rc_low,ff_hot_rc_high
+
+crossed: build
+	$(call record,crossed,startup tia_loop core_acquire acquire,--corner $(CROSSED) --samples 0,benches/crossed.toml)
 
 comma := ,
 
-.PHONY: ramps blocks
+.PHONY: ramps blocks crossed

@@ -114,6 +114,43 @@ def acquire_figures(waves, vdd):
     return figures
 
 
+def core_figures(waves, vdd):
+    """thr_err_mv, preset_mv and step_ratio of the core alone.
+
+    The step ratio is hold's step over vstep's, each read 0.5 ns before a
+    rising clock edge, the last one before the step and the last one before
+    the background sample.
+    """
+    time = waves["time"]
+    tia, hold = column(waves, "tia"), column(waves, "hold")
+    clk, dec = column(waves, "clk"), column(waves, "dec")
+    vstep = column(waves, "vstep")
+    background, ramp_start, ramp_end, lit = ramp_marks(waves)
+
+    figures = {}
+    threshold = ramp_threshold(time, clk, tia, dec, vdd, ramp_start, ramp_end)
+    midpoint = 0.5 * (sample(time, tia, background) + sample(time, tia, lit))
+    figures["thr_err_mv"] = 1e3 * (midpoint - threshold)
+
+    preset_end = first_crossing(time, column(waves, "preset"), vdd / 2, "fall")
+    before = preset_end - 1e-9
+    figures["preset_mv"] = 1e3 * (sample(time, hold, before) - sample(time, tia, before))
+
+    low, high = vstep[0], vstep[time <= background][-1]
+    step_at = first_crossing(time, vstep, 0.5 * (low + high), "rise")
+    edges = crossings(time, clk, vdd / 2, "rise")
+    ahead = edges[edges < step_at]
+    behind = edges[edges < background]
+    if ahead.size == 0 or behind.size == 0 or behind[-1] <= step_at:
+        raise MeasureError("no clock edge on both sides of the step")
+    start, end = ahead[-1] - 0.5e-9, behind[-1] - 0.5e-9
+    vstep_step = sample(time, vstep, end) - sample(time, vstep, start)
+    if abs(vstep_step) < 1e-3:
+        raise MeasureError(f"vstep moved by only {1e3 * vstep_step:.3g} mV")
+    figures["step_ratio"] = (sample(time, hold, end) - sample(time, hold, start)) / vstep_step
+    return figures
+
+
 def offset_figure(waves, vdd):
     """Threshold minus the frozen hold, with the loop bypassed."""
     time = waves["time"]

@@ -57,6 +57,11 @@ def acquire(arguments):
     return measure.acquire_figures(waves, supply())
 
 
+def core_acquire(arguments):
+    waves = read_wrdata(run_folder() / arguments.data)
+    return measure.core_figures(waves, supply())
+
+
 def packet(arguments):
     waves = read_wrdata(run_folder() / arguments.data)
     good, received = measure.packet_bits(waves, supply())
@@ -93,7 +98,8 @@ def worst(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m muscat.post")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, function in (("acquire", acquire), ("packet", packet), ("offset", offset)):
+    for name, function in (("acquire", acquire), ("core_acquire", core_acquire),
+                           ("packet", packet), ("offset", offset)):
         command = commands.add_parser(name)
         command.add_argument("--data", default=f"{name}.dat")
         command.set_defaults(function=function)

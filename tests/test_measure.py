@@ -114,6 +114,45 @@ def test_missing_column_fails(timebase):
 
 
 # -----------------------------------------------------------------------------
+# Core alone
+# -----------------------------------------------------------------------------
+
+def core_run(time, threshold, hold_step=0.048):
+    waves = acquisition(time, threshold=threshold)
+    rise = np.clip((time - 1146e-9) / 20e-9, 0, 1)
+    waves["v(vstep)"] = 0.92 + 0.1 * rise
+    waves["v(hold)"] = BACKGROUND + 0.002 + hold_step * rise
+    return waves
+
+
+def test_core_figures(timebase):
+    figures = measure.core_figures(core_run(timebase, threshold=1.0051), VDD)
+    assert figures["thr_err_mv"] == pytest.approx(-5.25, abs=1e-3)
+    assert figures["preset_mv"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["step_ratio"] == pytest.approx(0.48, abs=1e-6)
+
+
+def test_core_step_ratio_follows_hold(timebase):
+    figures = measure.core_figures(core_run(timebase, threshold=0.9921, hold_step=0.025), VDD)
+    assert figures["step_ratio"] == pytest.approx(0.25, abs=1e-6)
+    assert figures["thr_err_mv"] == pytest.approx(7.75, abs=1e-3)
+
+
+def test_core_without_a_step_fails(timebase):
+    waves = core_run(timebase, threshold=1.0051)
+    waves["v(vstep)"] = np.full_like(timebase, 0.92)
+    with pytest.raises(MeasureError):
+        measure.core_figures(waves, VDD)
+
+
+def test_core_without_vstep_fails(timebase):
+    waves = core_run(timebase, threshold=1.0051)
+    del waves["v(vstep)"]
+    with pytest.raises(MeasureError, match="vstep"):
+        measure.core_figures(waves, VDD)
+
+
+# -----------------------------------------------------------------------------
 # Packet
 # -----------------------------------------------------------------------------
 
