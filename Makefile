@@ -4,6 +4,7 @@
 
 SHELL   := /bin/bash
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 CELLS   := tia stepgen core bias iobuf
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIMDIR  := build/signoff/muscat.sim

@@ -100,7 +100,9 @@ The findings of the first pass are listed in the following table.
      - moderate
      - One configuration of kind models never runs DRC and LVS on the core.
      - The core's layout key and a configuration of kind analog.
-     - Core layout (not built).
+     - ``signoff run signoff/core.toml``: DRC, LVS and core_threshold_error
+       on the extracted core (CI); every row of ``signoff/muscat.toml`` on
+       the extracted core (CI).
 
 A second pass checked the fixes themselves and found the findings in the
 following table.
@@ -179,8 +181,9 @@ three more cases. Each was checked by simulation of the built blocks.
      - supply_ok rises near 1.42 V at the three corners with about 60 mV of
        hysteresis, a safe reset rather than a supply check.
      - startup prints ``supply_ok_rise_v`` and ``supply_ok_fall_v`` (CI);
-       crossed corners of resistor and transistor (not run in CI, see the
-       pending list).
+       ``make crossed`` runs startup at six crossings (recorded). The trip
+       was lowered and its mismatch cut after ss, -40 C with low resistors
+       gave 1.58 V (failure note 6.3).
    * - DR-20 start-up from a ramp not judged
      - moderate
      - A bias kicked only by the EN edge can stay off on a supply ramp with
@@ -188,3 +191,88 @@ three more cases. Each was checked by simulation of the built blocks.
      - ``t_start_ns`` is the worse of the start from EN and from the end of a
        10 us ramp with EN high, and the deck fails if either never starts.
      - startup (CI).
+
+3. Review of the built chain
+----------------------------
+
+Once the whole chain ran at the three corners, its netlists, benches and
+waveforms were read again, by reading and hand calculation, and each finding
+was checked by rerunning the bench it names. The findings and their repairs
+are listed in the following table. Figures marked *schematic* come from
+tia_loop with the core's schematic, figures marked *extracted* from runs with
+the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 30 30 22
+
+   * - Name
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-21 hold floating in the loop-gain bench
+     - moderate
+     - tia_loop's data and dump-follower cases left hold with no DC path, so
+       the operating point put it at 0.648 V against tia at 0.952 V at
+       ss_cold.
+     - Hold is held at its frozen level, half the 4 uA swing from tia
+       towards the other level, through 1e12 H, which is open above 1 Hz.
+       The deck prints ``hold_data_v`` beside ``tia_data_v`` (1.002 V
+       against 0.952 V at ss_cold, 1 uA, schematic) and ``hold_preset_v``
+       beside ``tia_preset_v``.
+     - tia_phase_margin (CI).
+   * - DR-22 behavioural switch in the preset case
+     - moderate
+     - Bpreset, a 4.7 kOhm B-source, stood in for the bootstrapped switch,
+       with step in its READY state.
+     - Bpreset is gone. The preset cases run on the real switch in a
+       transient of SETTLE (preset on, step off), with small steps into PD
+       and into the replica. The margin is read from the overshoot of a
+       two-pole loop, or is the 76.3 deg of critical damping where there is
+       none (72.1 and 72.3 deg at ss_cold, 1 uA, schematic).
+     - tia_phase_margin (CI); the overshoot reading has its own tests.
+   * - DR-23 droop read at opposite clock phases
+     - serious
+     - The window's ends were 247.5 periods apart, so ``droop_mv`` of
+       -1.15 mV at tt, 85 C was the clock-rate ripple on hold.
+     - Both ends are read 0.5 ns before a rising edge of the core's clock,
+       250 periods (10 us) apart, and the deck fails if either is not
+       before a rising edge. The figure at tt, 85 C is now +0.0025 mV
+       (extracted).
+     - hold_droop (CI).
+   * - DR-24 reference follower loop not shown stable
+     - moderate
+     - The loop of the IREF pin, XMfollow, vrefn, XMrcas and XMref had no
+       loop-gain case; with a 0.3 pF pad it has 40.9 deg at ss_cold
+       (schematic).
+     - stepgen has a loop-break port (ifb) at the follower's gate, and
+       tia_loop measures the loop by double injection with the bench's 2 pF
+       and with a 0.3 pF pad. A 0.5 pF MIM capacitor on the reference node
+       gives 81.8 and 67.0 deg at ss_cold (schematic).
+     - tia_phase_margin (CI).
+   * - DR-25 supply window before the data
+     - moderate
+     - ``idd_ua`` averaged READY + 0.1 us to READY + 1.1 us, of which only
+       0.35 us held PRBS data.
+     - The window starts at the first rising edge of the core's clock after
+       both READY and the start of the data, and spans 25 periods.
+     - supply_current (CI).
+   * - DR-26 schematics that do not read as circuits
+     - moderate
+     - Every leaf schematic placed its devices on a grid joined only by
+       labels.
+     - core, preamp, latch, cpump, core_boot and core_follower are redrawn
+       with wires. netgen matched each new netlist uniquely with the netlist
+       of its former schematic (8, 41, 72, 13, 7 and 8 devices), and the
+       sorted device lines of the whole core are identical. tia, stepgen,
+       bias and iobuf are still drawn with labels and stand in the pending
+       list.
+     - netgen, run once for each cell (not in CI).
+
+The crossed corners that the specification's ranges allow (slow and cold at
+1.98 V, fast and hot at 1.62 V, slow at 85 C and 1.62 V, fast at -40 C and
+1.62 V, and slow or fast process against fast or slow passives) are run by
+``make crossed`` and recorded in ``results/crossed.txt``. Their one failure,
+supply_ok rising at 1.58 V at ss, -40 C with low resistors and capacitors,
+was mended (failure note 6.3).

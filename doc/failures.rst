@@ -122,3 +122,49 @@ schematic simulations at the named corner.
    xschem writes a long top-level port list on a second line that starts
    with ``*+``, and the netlist rule restored only the first line, so iobuf
    had too few ports. The rule now restores the continuation lines too.
+
+6. Review repairs and crossed corners
+-------------------------------------
+
+6.1 Droop read at opposite clock phases
+   hold_droop read hold at READY + 0.1 us and READY + 10 us, 247.5 clock
+   periods apart, and reported -1.15 mV at tt, 85 C. That figure was the
+   clock-rate ripple on hold, not droop. Both ends are now read 0.5 ns before
+   a rising edge of the core's clock, 250 periods apart, and the same corner
+   gives +0.0025 mV (droop at tt, 85 C, extracted core).
+
+6.2 Reference follower loop with a small pad
+   With the bench's 2 pF on IREF the follower loop had 79.5 deg of margin at
+   ss_cold, but with a 0.3 pF pad only 40.9 deg (tia_loop at ss_cold, 1 uA,
+   schematic). A 0.5 pF MIM capacitor on the reference node raises it to
+   67.0 deg.
+
+6.3 supply_ok at the crossed corners
+   At ss, -40 C with low resistors supply_ok rose at 1.58 V on the 10 us
+   ramp, 40 mV below the lowest supply, and a 10-sample mismatch run of the
+   monitor alone (DC sweep, fixed seeds) gave 22 mV rms. Most of the spread
+   came from the minimum-size output inverter, whose threshold sets the trip
+   current. The inverter is now L = 1 um (5 mV rms), and the divider trips
+   about 30 mV lower. The DC trip spans 1.24 to 1.52 V over the locked and
+   crossed corners, and 1.37 to 1.42 V at the locked ones.
+
+6.4 Ramp-down window past the end of the run
+   At ff, 85 C with high resistors supply_ok fell below 1.19 V, after the
+   startup deck's window and run had ended at 15 us, so the deck reported
+   that supply_ok never fell. The run and the window now end at 17 us.
+
+6.5 Operating point lost between ac analyses
+   Three further ac analyses for the output impedances made the operating
+   point of tia_loop fail at tt (gmin and source stepping both failed, with
+   the READY driver's node singular). The replica's and vtrip's impedances
+   come from DC sweeps now, and only the TIA's needs an ac run.
+
+6.6 Figures lost with the next analysis
+   A meas result belongs to the plot of its analysis, so an echo placed
+   after the next analysis found no such variable and the run was void.
+   Each figure is printed right after its measurement.
+
+6.7 Generated device cells not saved
+   The first layout scripts saved only their own cell, so a .mag that placed
+   kit devices could not be read again from build/layout. The shared finish
+   procedure writes every cell in memory.
