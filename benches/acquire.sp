@@ -31,7 +31,9 @@ vmark mark 0 pwl(0 0 2.0u 0 2.0001u 1 2.06u 1 2.0601u 2 4.46u 2 4.4601u 1 4.56u 
 +     v(xchip.xanalog.fine) v(mark)
 * The default reltol of 1e-3 leaves the latch deciding wrongly on inputs of a
 * few millivolts, so the tolerance is tightened for every run of the chain.
-.option reltol=1e-4
+* KLU ran the acquire deck at tt about a sixth faster than the default
+* sparse solver, with the same figures to five digits.
+.option reltol=1e-4 klu
 .tran 0.5n 4.6u
 
 .control

@@ -83,8 +83,8 @@ Rcoa    coa_src coarse  1.5k
 Vfin    fin_src 0       pwl(0 0 666n 0 666.3n {vdd} 1146n {vdd} 1146.3n 0)
 Rfin    fin_src fine    1.5k
 
-* the sequencer's input, which the latch drives in the chain
-Cdec    dec     0       5f
+* dec's load in the chain: iobuf's receiver (about 3 fF) and 5 fF of wire
+Cdec    dec     0       8f
 
 * ------------------------------------------------------------------------------
 * Run

@@ -26,6 +26,9 @@ ipd   pd 0 dc {ibg}
 * The default reltol of 1e-3 can flip decisions on inputs of a few millivolts.
 * This bench only reads decisions far from balance, so it keeps the default
 * and runs in about 60 % of the time.
+* KLU ran the acquire deck at tt about a sixth faster than the default
+* sparse solver, with the same figures to five digits.
+.option klu
 .tran 0.5n 12u
 
 .control

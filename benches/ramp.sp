@@ -49,7 +49,9 @@ cready ready 0 50f
 +     v(xchip.xanalog.fine) v(mark) v(vdd) v(xchip.supply_ok)
 * The default reltol of 1e-3 leaves the latch deciding wrongly on inputs of a
 * few millivolts, so the tolerance is tightened for every run of the chain.
-.option reltol=1e-4
+* KLU ran the acquire deck at tt about a sixth faster than the default
+* sparse solver, with the same figures to five digits.
+.option reltol=1e-4 klu
 .tran 0.5n {tramp+4.8u}
 
 .control

@@ -87,17 +87,33 @@ def count_retries(time, clk, coarse, fine, vdd):
     return extensions + coarse_starts.size - 1
 
 
+def threshold_error_mv(waves, vdd):
+    """Eye midpoint minus the threshold on the ramp, both on tia."""
+    time, tia = waves["time"], column(waves, "tia")
+    clk, dec = column(waves, "clk"), column(waves, "dec")
+    background, ramp_start, ramp_end, lit = ramp_marks(waves)
+    threshold = ramp_threshold(time, clk, tia, dec, vdd, ramp_start, ramp_end)
+    midpoint = 0.5 * (sample(time, tia, background) + sample(time, tia, lit))
+    return 1e3 * (midpoint - threshold)
+
+
+def preset_mv(waves, vdd, after=-np.inf):
+    """hold minus tia 1 ns before preset opens."""
+    time = waves["time"]
+    opens = first_crossing(time, column(waves, "preset"), vdd / 2, "fall", after=after)
+    before = opens - 1e-9
+    return 1e3 * (sample(time, column(waves, "hold"), before)
+                  - sample(time, column(waves, "tia"), before))
+
+
 def acquire_figures(waves, vdd):
     """thr_err_mv, ready_us, preset_mv, step_left_mv and retries."""
     time = waves["time"]
-    tia, hold = column(waves, "tia"), column(waves, "hold")
-    clk, dec = column(waves, "clk"), column(waves, "dec")
-    background, ramp_start, ramp_end, lit = ramp_marks(waves)
+    hold = column(waves, "hold")
+    clk = column(waves, "clk")
+    background = ramp_marks(waves)[0]
 
-    figures = {}
-    threshold = ramp_threshold(time, clk, tia, dec, vdd, ramp_start, ramp_end)
-    midpoint = 0.5 * (sample(time, tia, background) + sample(time, tia, lit))
-    figures["thr_err_mv"] = 1e3 * (midpoint - threshold)
+    figures = {"thr_err_mv": threshold_error_mv(waves, vdd)}
 
     enable = first_crossing(time, column(waves, "en"), vdd / 2, "rise")
     ready = first_crossing(time, column(waves, "ready"), vdd / 2, "rise", after=enable)
@@ -105,9 +121,7 @@ def acquire_figures(waves, vdd):
         raise MeasureError("READY rises after the ramp has begun")
     figures["ready_us"] = 1e6 * (ready - enable)
 
-    preset_end = first_crossing(time, column(waves, "preset"), vdd / 2, "fall", after=enable)
-    before = preset_end - 1e-9
-    figures["preset_mv"] = 1e3 * (sample(time, hold, before) - sample(time, tia, before))
+    figures["preset_mv"] = preset_mv(waves, vdd, after=enable)
     figures["step_left_mv"] = 1e3 * (sample(time, hold, background) - sample(time, hold, ready))
     figures["retries"] = count_retries(time, clk, column(waves, "coarse"),
                                        column(waves, "fine"), vdd)
@@ -122,19 +136,11 @@ def core_figures(waves, vdd):
     the background sample.
     """
     time = waves["time"]
-    tia, hold = column(waves, "tia"), column(waves, "hold")
-    clk, dec = column(waves, "clk"), column(waves, "dec")
+    hold, clk = column(waves, "hold"), column(waves, "clk")
     vstep = column(waves, "vstep")
-    background, ramp_start, ramp_end, lit = ramp_marks(waves)
+    background = ramp_marks(waves)[0]
 
-    figures = {}
-    threshold = ramp_threshold(time, clk, tia, dec, vdd, ramp_start, ramp_end)
-    midpoint = 0.5 * (sample(time, tia, background) + sample(time, tia, lit))
-    figures["thr_err_mv"] = 1e3 * (midpoint - threshold)
-
-    preset_end = first_crossing(time, column(waves, "preset"), vdd / 2, "fall")
-    before = preset_end - 1e-9
-    figures["preset_mv"] = 1e3 * (sample(time, hold, before) - sample(time, tia, before))
+    figures = {"thr_err_mv": threshold_error_mv(waves, vdd), "preset_mv": preset_mv(waves, vdd)}
 
     low, high = vstep[0], vstep[time <= background][-1]
     step_at = first_crossing(time, vstep, 0.5 * (low + high), "rise")
