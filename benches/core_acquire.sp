@@ -28,8 +28,9 @@ Xcore   VDD 0 tia hold vtrip vstep clk preset coarse fine vbn vrefn vrefp dec
 * Stage outputs through their impedances
 * ------------------------------------------------------------------------------
 
-* Output impedances from tia_loop at ss_cold, the highest of the three
-* corners: the TIA at 25 MHz, the replica and vtrip at DC.
+* Output impedances from tia_loop at ss_cold and 1 uA, the highest of the
+* three corners at the background the bench sits at: the TIA at 25 MHz, the
+* replica and vtrip at DC.
 * tia: background, then a ramp of 0.5 mV a cycle across 30 mV either side of
 * the midpoint from 1.402 us, then the lit level. The marker steps 0, 1, 2,
 * 1, 0: background sample, ramp start, ramp end, lit sample.
