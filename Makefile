@@ -142,6 +142,20 @@ endef
 ramps: build
 	$(call record,ramps,ramp,--at tramp=10u$(comma)100u)
 
+# EN pulses of 30 ns in COARSE and in READY, each followed by a whole
+# acquisition, then the threshold error, at the three corners.
+pulses: build
+	$(call record,pulses,pulses)
+
+# A 50 mV supply step after READY, either way, against none: the threshold
+# moves by the difference of thr_err_mv, at the three corners.
+supply_step: build
+	$(call record,supply_step,supply_step,--at dvdd=0$(comma)50m$(comma)-50m)
+
+# The four SWING codes on the chain at tt, each with its own modulation.
+swing: build
+	$(call record,swing,acquire,--corner tt --samples 0 --at code=0$(comma)1$(comma)2$(comma)3)
+
 # Block benches of the core at the three corners, on the schematic, because
 # they probe nets inside the core.
 blocks: build
@@ -157,4 +171,4 @@ crossed: build
 
 comma := ,
 
-.PHONY: ramps blocks crossed
+.PHONY: ramps blocks crossed pulses supply_step swing

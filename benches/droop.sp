@@ -3,7 +3,7 @@
 * droop.sp     Frozen hold over 10 us after ready
 * ==============================================================================
 
-.param ibg=1u imod=4u
+.param ibg=1u
 .include spice/muscat.sp
 
 xchip vdd 0 pd iref clk_pin en_pin swing1_pin swing0_pin data ready muscat

@@ -167,6 +167,43 @@ def offset_figure(waves, vdd):
 
 
 # -----------------------------------------------------------------------------
+# EN pulses
+# -----------------------------------------------------------------------------
+
+def pulse_figures(waves, vdd):
+    """Response to two short EN pulses, one in COARSE and one in READY.
+
+    Each pulse is a fall of EN followed by its rise. The figures are the
+    level of coarse and READY as each pulse starts (1 or 0), how long the
+    controls take to drop after EN falls, the time from each pulse's end to
+    READY, and the threshold error on the ramp after the last READY.
+    """
+    time = waves["time"]
+    en, ready, coarse = column(waves, "en"), column(waves, "ready"), column(waves, "coarse")
+    enable = first_crossing(time, en, vdd / 2, "rise")
+    falls = crossings(time, en, vdd / 2, "fall")
+    falls = falls[falls > enable]
+    if falls.size != 2:
+        raise MeasureError(f"expected two EN pulses after enable, found {falls.size}")
+
+    figures = {}
+    for name, fall, control in (("coarse", falls[0], coarse), ("ready", falls[1], ready)):
+        end = first_crossing(time, en, vdd / 2, "rise", after=fall)
+        figures[f"{name}_at_pulse"] = int(sample(time, control, fall) > vdd / 2)
+        if figures[f"{name}_at_pulse"]:
+            dropped = first_crossing(time, control, vdd / 2, "fall", after=fall)
+            figures[f"{name}_off_ns"] = 1e9 * (dropped - fall)
+        again = first_crossing(time, ready, vdd / 2, "rise", after=end)
+        figures[f"ready_after_{name}_pulse_us"] = 1e6 * (again - end)
+
+    background = ramp_marks(waves)[0]
+    if first_crossing(time, ready, vdd / 2, "rise", after=falls[1]) > background:
+        raise MeasureError("READY rises after the ramp has begun")
+    figures["thr_err_mv"] = threshold_error_mv(waves, vdd)
+    return figures
+
+
+# -----------------------------------------------------------------------------
 # Packet
 # -----------------------------------------------------------------------------
 

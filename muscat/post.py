@@ -62,6 +62,11 @@ def core_acquire(arguments):
     return measure.core_figures(waves, supply())
 
 
+def pulses(arguments):
+    waves = read_wrdata(run_folder() / arguments.data)
+    return measure.pulse_figures(waves, supply())
+
+
 def packet(arguments):
     waves = read_wrdata(run_folder() / arguments.data)
     good, received = measure.packet_bits(waves, supply())
@@ -99,7 +104,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m muscat.post")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, function in (("acquire", acquire), ("core_acquire", core_acquire),
-                           ("packet", packet), ("offset", offset)):
+                           ("packet", packet), ("offset", offset),
+                           ("pulses", pulses)):
         command = commands.add_parser(name)
         command.add_argument("--data", default=f"{name}.dat")
         command.set_defaults(function=function)

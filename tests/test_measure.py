@@ -257,3 +257,48 @@ def test_step_margin_needs_a_step():
         measure.step_phase_margin(time, np.full_like(time, 1.0), 400e-9, 599e-9)
     with pytest.raises(MeasureError, match="outside"):
         measure.step_phase_margin(time, np.full_like(time, 1.0), 400e-9, 700e-9)
+
+
+# -----------------------------------------------------------------------------
+# EN pulses
+# -----------------------------------------------------------------------------
+
+def pulsed(time, coarse_drop=523e-9, ready_drop=1304e-9):
+    waves = acquisition(time, threshold=1.0051)
+    waves["v(en)"] = (step(time, 100e-9) - step(time, 520e-9) + step(time, 550e-9)
+                      - step(time, 1300e-9) + step(time, 1330e-9))
+    waves["v(coarse)"] = step(time, 505e-9) - step(time, coarse_drop) + step(time, 900e-9) - step(time, 960e-9)
+    waves["v(ready)"] = (step(time, 1200e-9) - step(time, ready_drop) + step(time, 1930e-9))
+    return waves
+
+
+def test_pulse_figures(timebase):
+    figures = measure.pulse_figures(pulsed(timebase), VDD)
+    assert figures["coarse_at_pulse"] == 1
+    assert figures["coarse_off_ns"] == pytest.approx(3.0, abs=1e-3)
+    assert figures["ready_after_coarse_pulse_us"] == pytest.approx(0.65, abs=1e-5)
+    assert figures["ready_at_pulse"] == 1
+    assert figures["ready_off_ns"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["ready_after_ready_pulse_us"] == pytest.approx(0.6, abs=1e-5)
+    assert figures["thr_err_mv"] == pytest.approx(-5.25, abs=1e-3)
+
+
+def test_pulse_figures_keep_the_order_of_the_pulses(timebase):
+    figures = measure.pulse_figures(pulsed(timebase, coarse_drop=530e-9, ready_drop=1301e-9), VDD)
+    assert figures["coarse_off_ns"] == pytest.approx(10.0, abs=1e-3)
+    assert figures["ready_off_ns"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_pulse_outside_its_phase_reads_zero(timebase):
+    waves = pulsed(timebase)
+    waves["v(coarse)"] = np.zeros_like(timebase)
+    figures = measure.pulse_figures(waves, VDD)
+    assert figures["coarse_at_pulse"] == 0
+    assert "coarse_off_ns" not in figures
+
+
+def test_missing_pulse_fails(timebase):
+    waves = pulsed(timebase)
+    waves["v(en)"] = step(timebase, 100e-9) - step(timebase, 520e-9) + step(timebase, 550e-9)
+    with pytest.raises(MeasureError, match="two EN pulses"):
+        measure.pulse_figures(waves, VDD)

@@ -7,286 +7,416 @@ E {}
 T {==================================================================
 stepgen.sch     Reference mirrors, code step, replica and trip copy
 ==================================================================} -420 -420 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -280 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -400 -260 0 0 {name=p3 lab=iref}
-C {ipin.sym} -400 -240 0 0 {name=p4 lab=swing1}
-C {ipin.sym} -400 -220 0 0 {name=p5 lab=swing0}
-C {ipin.sym} -400 -200 0 0 {name=p6 lab=step}
-C {ipin.sym} -400 -180 0 0 {name=p7 lab=en}
-C {ipin.sym} -400 -160 0 0 {name=p8 lab=vbp}
-C {opin.sym} -400 -140 0 0 {name=p9 lab=vrefn}
-C {opin.sym} -400 -120 0 0 {name=p10 lab=vrefp}
-C {opin.sym} -400 -100 0 0 {name=p11 lab=vstep}
-C {opin.sym} -400 -80 0 0 {name=p12 lab=vtrip}
-C {iopin.sym} -400 -60 0 0 {name=p13 lab=rin}
-C {iopin.sym} -400 -40 0 0 {name=p14 lab=rfb}
-C {iopin.sym} -400 -20 0 0 {name=p15 lab=ifb}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mref W=16 L=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l15 lab=xref}
-C {lab_pin.sym} -20 0 0 0 {name=l16 lab=vrefn}
-C {lab_pin.sym} 20 30 0 1 {name=l17 lab=VSS}
-C {lab_pin.sym} 20 0 0 1 {name=l18 lab=VSS}
+T {0.5 pF on the reference node. A 0.3 pF pad
+alone leaves the follower loop near 41 deg at ss_cold.} -150 -40 0 0 0.15 0.15 {}
+T {Cascode diode. It sets the IREF device's
+drain a little below vrefn, as the code mirror
+cascode does for the code current.} 350 -45 0 0 0.15 0.15 {}
 T {IREF device, 8 vrefn units, its gate driven
-by Mfollow. It stays biased while en is low.} -40 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 0 0 0 {name=Mfollow W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 360 -30 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 320 0 0 0 {name=l20 lab=ifb}
-C {lab_pin.sym} 360 30 0 1 {name=l21 lab=vrefn}
-C {lab_pin.sym} 360 0 0 1 {name=l211 lab=VSS}
+by Mfollow. It stays biased while en is low.} 350 120 0 0 0.15 0.15 {}
 T {Follower driving the mirror gates. The
 drains of about 10 pF of mirrors kick vrefn
 when the stages start; the IREF device alone
-would recover in 0.5 us.} 300 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2040 0 0 0 {name=Mrcas W=0.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2060 -30 0 1 {name=l215 lab=iref}
-C {lab_pin.sym} 2020 0 0 0 {name=l216 lab=iref}
-C {lab_pin.sym} 2060 30 0 1 {name=l217 lab=xref}
-C {lab_pin.sym} 2060 0 0 1 {name=l218 lab=VSS}
-T {Cascode diode. It sets the IREF device's
-drain a little below vrefn, as the code mirror
-cascode does for the code current.} 2000 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2040 260 0 0 {name=Mccas W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2060 230 0 1 {name=l219 lab=icas}
-C {lab_pin.sym} 2020 260 0 0 {name=l220 lab=iref}
-C {lab_pin.sym} 2060 290 0 1 {name=l221 lab=icode}
-C {lab_pin.sym} 2060 260 0 1 {name=l222 lab=VSS}
-T {Code cascode, twice Mrcas for 16 units, so
-the code mirrors see the IREF device's drain
-voltage whatever rin does.} 2000 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1700 0 0 0 {name=Rfollow W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1700 -30 0 0 {name=l212 lab=vrefn}
-C {lab_pin.sym} 1700 30 0 0 {name=l213 lab=VSS}
-C {lab_pin.sym} 1680 0 0 0 {name=l214 lab=VSS}
+would recover in 0.5 us.} 670 -255 0 0 0.15 0.15 {}
 T {Follower load, about 10 uA, kept
-on while en is low} 1660 50 0 0 0.15 0.15 {} 300 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 0 0 0 {name=Mprefn W=16 L=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 -30 0 1 {name=l22 lab=vrefp}
-C {lab_pin.sym} 660 0 0 0 {name=l23 lab=vrefn}
-C {lab_pin.sym} 700 30 0 1 {name=l24 lab=VSS}
-C {lab_pin.sym} 700 0 0 1 {name=l25 lab=VSS}
-T {1 uA into the vrefp diode} 640 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 0 0 0 {name=Mprefp W=16 L=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1040 30 0 1 {name=l26 lab=vrefp}
-C {lab_pin.sym} 1000 0 0 0 {name=l27 lab=vrefp}
-C {lab_pin.sym} 1040 -30 0 1 {name=l28 lab=VDD}
-C {lab_pin.sym} 1040 0 0 1 {name=l29 lab=VDD}
-T {vrefp diode, 8 vrefp units} 980 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 0 0 0 {name=Meinvp W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 30 0 1 {name=l30 lab=en_b}
-C {lab_pin.sym} 1340 0 0 0 {name=l31 lab=en}
-C {lab_pin.sym} 1380 -30 0 1 {name=l32 lab=VDD}
-C {lab_pin.sym} 1380 0 0 1 {name=l33 lab=VDD}
-T {Enable inverter} 1320 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=Meinvn W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l34 lab=en_b}
-C {lab_pin.sym} -20 260 0 0 {name=l35 lab=en}
-C {lab_pin.sym} 20 290 0 1 {name=l36 lab=VSS}
-C {lab_pin.sym} 20 260 0 1 {name=l37 lab=VSS}
-T {Enable inverter} -40 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 260 0 0 {name=Mcode6 W=12 L=4 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 360 230 0 1 {name=l38 lab=icode}
-C {lab_pin.sym} 320 260 0 0 {name=l39 lab=vrefn}
-C {lab_pin.sym} 360 290 0 1 {name=l40 lab=VSS}
-C {lab_pin.sym} 360 260 0 1 {name=l41 lab=VSS}
-T {6 units, always on} 300 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 260 0 0 {name=Mcode2 W=4 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 230 0 1 {name=l42 lab=code2}
-C {lab_pin.sym} 660 260 0 0 {name=l43 lab=vrefn}
-C {lab_pin.sym} 700 290 0 1 {name=l44 lab=VSS}
-C {lab_pin.sym} 700 260 0 1 {name=l45 lab=VSS}
-T {2 units for codes 01, 10 and 11} 640 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 260 0 0 {name=Mcode4a W=8 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1040 230 0 1 {name=l46 lab=code4a}
-C {lab_pin.sym} 1000 260 0 0 {name=l47 lab=vrefn}
-C {lab_pin.sym} 1040 290 0 1 {name=l48 lab=VSS}
-C {lab_pin.sym} 1040 260 0 1 {name=l49 lab=VSS}
-T {4 units for codes 10 and 11} 980 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 260 0 0 {name=Mcode4b W=8 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 230 0 1 {name=l50 lab=code4b}
-C {lab_pin.sym} 1340 260 0 0 {name=l51 lab=vrefn}
-C {lab_pin.sym} 1380 290 0 1 {name=l52 lab=VSS}
-C {lab_pin.sym} 1380 260 0 1 {name=l53 lab=VSS}
-T {4 units for code 11} 1320 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=Msel2a W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 490 0 1 {name=l54 lab=icode}
-C {lab_pin.sym} -20 520 0 0 {name=l55 lab=swing0}
-C {lab_pin.sym} 20 550 0 1 {name=l56 lab=code2}
-C {lab_pin.sym} 20 520 0 1 {name=l57 lab=VSS}
-T {Parallel switches: swing1 or swing0} -40 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 520 0 0 {name=Msel2b W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 360 490 0 1 {name=l58 lab=icode}
-C {lab_pin.sym} 320 520 0 0 {name=l59 lab=swing1}
-C {lab_pin.sym} 360 550 0 1 {name=l60 lab=code2}
-C {lab_pin.sym} 360 520 0 1 {name=l61 lab=VSS}
-T {Code switch} 300 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 520 0 0 {name=Msel4a W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 490 0 1 {name=l62 lab=icode}
-C {lab_pin.sym} 660 520 0 0 {name=l63 lab=swing1}
-C {lab_pin.sym} 700 550 0 1 {name=l64 lab=code4a}
-C {lab_pin.sym} 700 520 0 1 {name=l65 lab=VSS}
-T {Code switch} 640 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 520 0 0 {name=Msel4b1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1040 490 0 1 {name=l66 lab=code4m}
-C {lab_pin.sym} 1000 520 0 0 {name=l67 lab=swing1}
-C {lab_pin.sym} 1040 550 0 1 {name=l68 lab=code4b}
-C {lab_pin.sym} 1040 520 0 1 {name=l69 lab=VSS}
-T {Series switches: swing1 and swing0} 980 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 520 0 0 {name=Msel4b2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 490 0 1 {name=l70 lab=icode}
-C {lab_pin.sym} 1340 520 0 0 {name=l71 lab=swing0}
-C {lab_pin.sym} 1380 550 0 1 {name=l72 lab=code4m}
-C {lab_pin.sym} 1380 520 0 1 {name=l73 lab=VSS}
-T {Code switch} 1320 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=Mstep W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 750 0 1 {name=l74 lab=rin}
-C {lab_pin.sym} -20 780 0 0 {name=l75 lab=step}
-C {lab_pin.sym} 20 810 0 1 {name=l76 lab=icas}
-C {lab_pin.sym} 20 780 0 1 {name=l77 lab=VSS}
-T {Steers Icode/2 into the replica input while
-step is high} -40 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 780 0 0 {name=Mdump W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 360 750 0 1 {name=l78 lab=dump}
-C {lab_pin.sym} 320 780 0 0 {name=l79 lab=step_b}
-C {lab_pin.sym} 360 810 0 1 {name=l80 lab=icas}
-C {lab_pin.sym} 360 780 0 1 {name=l81 lab=VSS}
-T {Steers it to the dump otherwise} 300 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 680 780 0 0 {name=Msinvp W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 810 0 1 {name=l82 lab=step_b}
-C {lab_pin.sym} 660 780 0 0 {name=l83 lab=step}
-C {lab_pin.sym} 700 750 0 1 {name=l84 lab=VDD}
-C {lab_pin.sym} 700 780 0 1 {name=l85 lab=VDD}
-T {Step inverter} 640 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 780 0 0 {name=Msinvn W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1040 750 0 1 {name=l86 lab=step_b}
-C {lab_pin.sym} 1000 780 0 0 {name=l87 lab=step}
-C {lab_pin.sym} 1040 810 0 1 {name=l88 lab=VSS}
-C {lab_pin.sym} 1040 780 0 1 {name=l89 lab=VSS}
-T {Step inverter} 980 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 780 0 0 {name=Mdumpd W=2 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 750 0 1 {name=l90 lab=dump}
-C {lab_pin.sym} 1340 780 0 0 {name=l91 lab=dump}
-C {lab_pin.sym} 1380 810 0 1 {name=l92 lab=VSS}
-C {lab_pin.sym} 1380 780 0 1 {name=l93 lab=VSS}
+on while en is low} 710 250 0 0 0.15 0.15 {}
+T {1 uA into the vrefp diode} 1080 110 0 0 0.15 0.15 {}
+T {vrefp diode, 8 vrefp units} 1080 -50 0 0 0.15 0.15 {}
+T {Enable inverter} -280 600 0 0 0.15 0.15 {}
+T {Step inverter} -280 940 0 0 0.15 0.15 {}
 T {Dump diode at the gain device density. It
 holds icode near rin, so the step edge puts
-little charge on rin.} 1320 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=Mdumpl W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 1 {name=l94 lab=dumpl}
-C {lab_pin.sym} -20 1040 0 0 {name=l95 lab=vbp}
-C {lab_pin.sym} 20 1010 0 1 {name=l96 lab=VDD}
-C {lab_pin.sym} 20 1040 0 1 {name=l97 lab=VDD}
-T {One vbp unit} -40 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 340 1040 0 0 {name=Mdumpsw W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 360 1070 0 1 {name=l98 lab=dump}
-C {lab_pin.sym} 320 1040 0 0 {name=l99 lab=en_b}
-C {lab_pin.sym} 360 1010 0 1 {name=l100 lab=dumpl}
-C {lab_pin.sym} 360 1040 0 1 {name=l101 lab=VDD}
-T {Dump off while en is low} 300 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 1040 0 0 {name=Mrgain W=12 L=0.25 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 1010 0 1 {name=l102 lab=rmid}
-C {lab_pin.sym} 660 1040 0 0 {name=l103 lab=rin}
-C {lab_pin.sym} 700 1070 0 1 {name=l104 lab=VSS}
-C {lab_pin.sym} 700 1040 0 1 {name=l105 lab=VSS}
+little charge on rin.} 80 1340 0 0 0.15 0.15 {}
+T {6 units, always on} 410 1340 0 0 0.15 0.15 {}
+T {2 units for codes 01, 10 and 11} 780 1340 0 0 0.15 0.15 {}
+T {4 units for codes 10 and 11} 1520 1340 0 0 0.15 0.15 {}
+T {4 units for code 11} 1890 1340 0 0 0.15 0.15 {}
+T {Parallel switches:
+swing1 or swing0} 990 1098 0 0 0.15 0.15 {}
+T {Code switch} 1360 1098 0 0 0.15 0.15 {}
+T {Code switch} 1730 1098 0 0 0.15 0.15 {}
+T {Series switches:
+swing1 and swing0} 2100 1098 0 0 0.15 0.15 {}
+T {Code switch} 2100 998 0 0 0.15 0.15 {}
+T {Wire, estimate} 2260 990 0 0 0.15 0.15 {}
+T {Code cascode, twice Mrcas for 16 units, so
+the code mirrors see the IREF device's drain
+voltage whatever rin does.} 1090 895 0 0 0.15 0.15 {}
+T {Steers it to the dump otherwise} 590 850 0 0 0.15 0.15 {}
+T {Steers Icode/2 into the replica input while
+step is high} 1150 775 0 0 0.15 0.15 {}
+T {Dump off while en is low} 920 690 0 0 0.15 0.15 {}
+T {One vbp unit} 920 590 0 0 0.15 0.15 {}
+T {Ioff/2, 24 vrefn units (3 uA)} 2370 1340 0 0 0.15 0.15 {}
+T {Wire, estimate} 2600 1220 0 0 0.15 0.15 {}
 T {Half of the tia gain device, same current
-density} 640 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 1040 0 0 {name=Mrcasc W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1040 1010 0 1 {name=l106 lab=vstep}
-C {lab_pin.sym} 1000 1040 0 0 {name=l107 lab=rvcas}
-C {lab_pin.sym} 1040 1070 0 1 {name=l108 lab=rmid}
-C {lab_pin.sym} 1040 1040 0 1 {name=l109 lab=VSS}
-T {Half of the tia cascode} 980 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 1040 0 0 {name=Mrload W=14 L=1 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 1070 0 1 {name=l110 lab=vstep}
-C {lab_pin.sym} 1340 1040 0 0 {name=l111 lab=vbp}
-C {lab_pin.sym} 1380 1010 0 1 {name=l112 lab=VDD}
-C {lab_pin.sym} 1380 1040 0 1 {name=l113 lab=VDD}
-T {Half of the tia load, 7 vbp units} 1320 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=Mrcbias W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1330 0 1 {name=l114 lab=rcbias}
-C {lab_pin.sym} -20 1300 0 0 {name=l115 lab=vbp}
-C {lab_pin.sym} 20 1270 0 1 {name=l116 lab=VDD}
-C {lab_pin.sym} 20 1300 0 1 {name=l117 lab=VDD}
-T {Cascode bias as in tia} -40 1350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 340 1300 0 0 {name=Mrcsw W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 360 1330 0 1 {name=l118 lab=rvcas}
-C {lab_pin.sym} 320 1300 0 0 {name=l119 lab=en_b}
-C {lab_pin.sym} 360 1270 0 1 {name=l120 lab=rcbias}
-C {lab_pin.sym} 360 1300 0 1 {name=l121 lab=VDD}
-T {As in tia} 300 1350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 1300 0 0 {name=Mrcdiode W=0.5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 1270 0 1 {name=l122 lab=rvcas}
-C {lab_pin.sym} 660 1300 0 0 {name=l123 lab=rvcas}
-C {lab_pin.sym} 700 1330 0 1 {name=l124 lab=VSS}
-C {lab_pin.sym} 700 1300 0 1 {name=l125 lab=VSS}
-T {As in tia} 640 1350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 1300 0 0 {name=Mrcoff W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1040 1270 0 1 {name=l126 lab=rvcas}
-C {lab_pin.sym} 1000 1300 0 0 {name=l127 lab=en_b}
-C {lab_pin.sym} 1040 1330 0 1 {name=l128 lab=VSS}
-C {lab_pin.sym} 1040 1300 0 1 {name=l129 lab=VSS}
-T {Replica off while en is low} 980 1350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1360 1300 0 0 {name=Rr1 W=1.41 L=107.35 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1360 1270 0 0 {name=l130 lab=vstep}
-C {lab_pin.sym} 1360 1330 0 0 {name=l131 lab=rtap}
-C {lab_pin.sym} 1340 1300 0 0 {name=l132 lab=VSS}
+density} 2920 725 0 0 0.15 0.15 {}
+T {Half of the tia cascode} 2920 625 0 0 0.15 0.15 {}
+T {Half of the tia load, 7 vbp units} 2920 505 0 0 0.15 0.15 {}
 T {First unit of Rf, identical to the one in
-tia} 1320 1350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1560 0 0 {name=Rr2 W=1.41 L=107.35 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1530 0 0 {name=l133 lab=rtap}
-C {lab_pin.sym} 0 1590 0 0 {name=l134 lab=rfb}
-C {lab_pin.sym} -20 1560 0 0 {name=l135 lab=VSS}
-T {Second unit of Rf} -40 1610 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 1560 0 0 {name=Cfr model=cap_mim_m3_1 W=8.4 L=4.125 MF=1 spiceprefix=X}
-C {lab_pin.sym} 340 1530 0 0 {name=l136 lab=rfb}
-C {lab_pin.sym} 340 1590 0 0 {name=l137 lab=vstep}
+tia} 3320 605 0 0 0.15 0.15 {}
+T {Second unit of Rf} 3320 755 0 0 0.15 0.15 {}
 T {Half of Cf, so the feedback zero stays where
-it is in tia} 300 1610 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 1560 0 0 {name=Mroff W=48 L=4 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 1530 0 1 {name=l138 lab=rin}
-C {lab_pin.sym} 660 1560 0 0 {name=l139 lab=vrefn}
-C {lab_pin.sym} 700 1590 0 1 {name=l140 lab=VSS}
-C {lab_pin.sym} 700 1560 0 1 {name=l141 lab=VSS}
-T {Ioff/2, 24 vrefn units (3 uA)} 640 1610 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 1560 0 0 {name=Mtrip W=12 L=0.25 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1040 1530 0 1 {name=l142 lab=vtrip}
-C {lab_pin.sym} 1000 1560 0 0 {name=l143 lab=vtrip}
-C {lab_pin.sym} 1040 1590 0 1 {name=l144 lab=VSS}
-C {lab_pin.sym} 1040 1560 0 1 {name=l145 lab=VSS}
-T {Diode copy of the gain device at the same
-current density} 980 1610 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 1560 0 0 {name=Mtload W=12 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 1590 0 1 {name=l146 lab=vtload}
-C {lab_pin.sym} 1340 1560 0 0 {name=l147 lab=vbp}
-C {lab_pin.sym} 1380 1530 0 1 {name=l148 lab=VDD}
-C {lab_pin.sym} 1380 1560 0 1 {name=l149 lab=VDD}
+it is in tia} 3650 690 0 0 0.15 0.15 {}
+T {Wire to Cs, estimate} 3970 660 0 0 0.15 0.15 {}
+T {Cascode bias as in tia} 420 1585 0 0 0.15 0.15 {}
+T {As in tia} 420 1685 0 0 0.15 0.15 {}
+T {As in tia} 200 1910 0 0 0.15 0.15 {}
+T {Replica off while en is low} 530 1875 0 0 0.15 0.15 {}
 T {6 vbp units. 1/gm near 2 kOhm lets Ch settle
-within 20 ns of a pump step.} 1320 1610 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1820 0 0 {name=Mtsw W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1850 0 1 {name=l150 lab=vtrip}
-C {lab_pin.sym} -20 1820 0 0 {name=l151 lab=en_b}
-C {lab_pin.sym} 20 1790 0 1 {name=l152 lab=vtload}
-C {lab_pin.sym} 20 1820 0 1 {name=l153 lab=VDD}
+within 20 ns of a pump step.} 1220 1560 0 0 0.15 0.15 {}
 T {Switch on the drain side, where its drop
-leaves the load current alone} -40 1870 0 0 0.15 0.15 {}
-C {capa.sym} 340 1820 0 0 {name=Cwrin m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 340 1790 0 0 {name=l154 lab=rin}
-C {lab_pin.sym} 340 1850 0 0 {name=l155 lab=VSS}
-T {Wire, estimate} 300 1870 0 0 0.15 0.15 {}
-C {capa.sym} 680 1820 0 0 {name=Cwvstep m=1 value=15f lvs_ignore=open}
-C {lab_pin.sym} 680 1790 0 0 {name=l156 lab=vstep}
-C {lab_pin.sym} 680 1850 0 0 {name=l157 lab=VSS}
-T {Wire to Cs, estimate} 640 1870 0 0 0.15 0.15 {}
-C {capa.sym} 1020 1820 0 0 {name=Cwvtrip m=1 value=15f lvs_ignore=open}
-C {lab_pin.sym} 1020 1790 0 0 {name=l158 lab=vtrip}
-C {lab_pin.sym} 1020 1850 0 0 {name=l159 lab=VSS}
-T {Wire to Ch, estimate} 980 1870 0 0 0.15 0.15 {}
-C {capa.sym} 1360 1820 0 0 {name=Cwicode m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 1360 1790 0 0 {name=l160 lab=icode}
-C {lab_pin.sym} 1360 1850 0 0 {name=l161 lab=VSS}
-T {Wire, estimate} 1320 1870 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1820 0 0 {name=Cpin model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1700 1790 0 1 {name=l162 lab=iref}
-C {lab_pin.sym} 1700 1850 0 1 {name=l163 lab=VSS}
-T {0.5 pF on the reference node. A 0.3 pF pad
-alone leaves the follower loop near 41 deg at ss_cold.} 1660 1870 0 0 0.15 0.15 {}
+leaves the load current alone} 1220 1685 0 0 0.15 0.15 {}
+T {Diode copy of the gain device at the same
+current density} 1220 1845 0 0 0.15 0.15 {}
+T {Wire to Ch, estimate} 1480 1850 0 0 0.15 0.15 {}
+N -400 -300 630 -300 {lab=VDD}
+N 630 -300 970 -300 {lab=VDD}
+N -400 300 -250 300 {lab=VSS}
+N -250 300 280 300 {lab=VSS}
+N 280 300 630 300 {lab=VSS}
+N -400 -80 -250 -80 {lab=iref}
+N -250 -80 280 -80 {lab=iref}
+N 280 -80 280 -50 {lab=iref}
+N 280 -50 280 -30 {lab=iref}
+N 320 0 320 -50 {lab=iref}
+N 320 -50 280 -50 {lab=iref}
+N -250 -40 -250 -80 {lab=iref}
+N -250 20 -250 300 {lab=VSS}
+N 280 30 280 50 {lab=xref}
+N 280 50 280 70 {lab=xref}
+N 280 0 160 0 {lab=VSS}
+N 280 100 280 130 {lab=VSS}
+N 280 130 280 300 {lab=VSS}
+N -400 -160 590 -160 {lab=ifb}
+N 630 -190 630 -300 {lab=VDD}
+N 630 -160 750 -160 {lab=VSS}
+N 630 -130 630 100 {lab=vrefn}
+N 630 100 630 170 {lab=vrefn}
+N 630 100 320 100 {lab=vrefn}
+N 630 230 630 300 {lab=VSS}
+N 610 200 530 200 {lab=VSS}
+N 630 100 850 100 {lab=vrefn}
+N 850 100 930 100 {lab=vrefn}
+N 970 100 970 130 {lab=VSS}
+N 970 130 970 160 {lab=VSS}
+N 970 0 970 35 {lab=vrefp}
+N 970 35 970 70 {lab=vrefp}
+N 930 -30 930 35 {lab=vrefp}
+N 930 35 970 35 {lab=vrefp}
+N 970 -30 970 -60 {lab=VDD}
+N 970 -60 970 -300 {lab=VDD}
+N 970 35 4050 35 {lab=vrefp}
+N 850 100 850 240 {lab=vrefn}
+N 850 240 4050 240 {lab=vrefn}
+N -170 660 -170 720 {lab=en}
+N -170 720 -170 780 {lab=en}
+N -400 720 -170 720 {lab=en}
+N -130 690 -130 720 {lab=en_b}
+N -130 720 -130 750 {lab=en_b}
+N -130 720 -10 720 {lab=en_b}
+N -130 660 -130 630 {lab=VDD}
+N -130 630 -130 600 {lab=VDD}
+N -130 780 -130 810 {lab=VSS}
+N -130 810 -130 840 {lab=VSS}
+N -170 1000 -170 1060 {lab=step}
+N -170 1060 -170 1120 {lab=step}
+N -400 1060 -170 1060 {lab=step}
+N -130 1030 -130 1060 {lab=step_b}
+N -130 1060 -130 1090 {lab=step_b}
+N -130 1060 -10 1060 {lab=step_b}
+N -130 1000 -130 970 {lab=VDD}
+N -130 970 -130 940 {lab=VDD}
+N -130 1120 -130 1150 {lab=VSS}
+N -130 1150 -130 1180 {lab=VSS}
+N 430 1240 390 1240 {lab=vrefn}
+N 470 1240 470 1270 {lab=VSS}
+N 470 1270 470 1300 {lab=VSS}
+N 800 1240 760 1240 {lab=vrefn}
+N 840 1240 840 1270 {lab=VSS}
+N 840 1270 840 1300 {lab=VSS}
+N 1540 1240 1500 1240 {lab=vrefn}
+N 1580 1240 1580 1270 {lab=VSS}
+N 1580 1270 1580 1300 {lab=VSS}
+N 1910 1240 1870 1240 {lab=vrefn}
+N 1950 1240 1950 1270 {lab=VSS}
+N 1950 1270 1950 1300 {lab=VSS}
+N 800 1110 760 1110 {lab=swing0}
+N 840 1110 940 1110 {lab=VSS}
+N 1170 1110 1130 1110 {lab=swing1}
+N 1210 1110 1310 1110 {lab=VSS}
+N 1540 1110 1500 1110 {lab=swing1}
+N 1580 1110 1680 1110 {lab=VSS}
+N 1910 1110 1870 1110 {lab=swing1}
+N 1950 1110 2050 1110 {lab=VSS}
+N 1910 1010 1870 1010 {lab=swing0}
+N 1950 1010 2050 1010 {lab=VSS}
+N 470 1210 470 940 {lab=icode}
+N 840 1080 840 940 {lab=icode}
+N 1210 1080 1210 940 {lab=icode}
+N 1580 1080 1580 940 {lab=icode}
+N 1950 980 1950 940 {lab=icode}
+N 470 940 840 940 {lab=icode}
+N 840 940 940 940 {lab=icode}
+N 940 940 1210 940 {lab=icode}
+N 1210 940 1500 940 {lab=icode}
+N 1500 940 1580 940 {lab=icode}
+N 1580 940 1950 940 {lab=icode}
+N 1950 940 2230 940 {lab=icode}
+N 840 1140 840 1180 {lab=code2}
+N 840 1180 840 1210 {lab=code2}
+N 840 1180 1000 1180 {lab=code2}
+N 1000 1180 1210 1180 {lab=code2}
+N 1210 1180 1210 1140 {lab=code2}
+N 1580 1140 1580 1180 {lab=code4a}
+N 1580 1180 1580 1210 {lab=code4a}
+N 1950 1140 1950 1180 {lab=code4b}
+N 1950 1180 1950 1210 {lab=code4b}
+N 1950 1040 1950 1060 {lab=code4m}
+N 1950 1060 1950 1080 {lab=code4m}
+N 2230 1000 2230 1300 {lab=VSS}
+N 900 910 860 910 {lab=iref}
+N 940 910 1040 910 {lab=VSS}
+N 800 840 940 840 {lab=icas}
+N 940 840 1080 840 {lab=icas}
+N 940 880 940 860 {lab=icas}
+N 940 860 940 840 {lab=icas}
+N 760 810 720 810 {lab=step_b}
+N 1120 810 1160 810 {lab=step}
+N 800 810 880 810 {lab=VSS}
+N 1080 810 1000 810 {lab=VSS}
+N 800 780 800 760 {lab=dump}
+N 800 760 800 740 {lab=dump}
+N 800 760 350 760 {lab=dump}
+N 350 760 170 760 {lab=dump}
+N 170 760 170 1190 {lab=dump}
+N 170 1190 170 1210 {lab=dump}
+N 130 1240 130 1190 {lab=dump}
+N 130 1190 170 1190 {lab=dump}
+N 170 1240 170 1270 {lab=VSS}
+N 170 1270 170 1300 {lab=VSS}
+N 800 680 800 660 {lab=dumpl}
+N 800 660 800 640 {lab=dumpl}
+N 760 710 720 710 {lab=en_b}
+N 800 710 900 710 {lab=VDD}
+N 760 610 720 610 {lab=vbp}
+N 800 610 800 580 {lab=VDD}
+N 800 580 800 420 {lab=VDD}
+N 1080 780 1080 740 {lab=rin}
+N 1080 740 2210 740 {lab=rin}
+N 2210 740 2430 740 {lab=rin}
+N 2430 740 2570 740 {lab=rin}
+N 2570 740 2730 740 {lab=rin}
+N 2430 1210 2430 740 {lab=rin}
+N 2390 1240 2350 1240 {lab=vrefn}
+N 2430 1240 2430 1270 {lab=VSS}
+N 2430 1270 2430 1300 {lab=VSS}
+N 2570 1170 2570 740 {lab=rin}
+N 2570 1230 2570 1300 {lab=VSS}
+N 2770 740 2770 770 {lab=VSS}
+N 2770 770 2770 1300 {lab=VSS}
+N 2770 710 2770 690 {lab=rmid}
+N 2770 690 2770 670 {lab=rmid}
+N 2730 640 2690 640 {lab=rvcas}
+N 2770 640 2870 640 {lab=VSS}
+N 2770 610 2770 580 {lab=vstep}
+N 2770 580 2770 550 {lab=vstep}
+N 2730 520 2690 520 {lab=vbp}
+N 2770 520 2770 490 {lab=VDD}
+N 2770 490 2770 420 {lab=VDD}
+N 2770 580 3210 580 {lab=vstep}
+N 3210 580 3210 610 {lab=vstep}
+N 3210 580 3540 580 {lab=vstep}
+N 3540 580 3540 670 {lab=vstep}
+N 3210 670 3210 690 {lab=rtap}
+N 3210 690 3210 710 {lab=rtap}
+N 3210 770 3210 820 {lab=rfb}
+N 3210 820 3540 820 {lab=rfb}
+N 3540 820 3540 730 {lab=rfb}
+N 3190 640 3150 640 {lab=VSS}
+N 3190 740 3150 740 {lab=VSS}
+N 3540 820 4050 820 {lab=rfb}
+N 3540 580 3940 580 {lab=vstep}
+N 3940 580 4050 580 {lab=vstep}
+N 3940 610 3940 580 {lab=vstep}
+N 3940 670 3940 700 {lab=VSS}
+N -10 420 800 420 {lab=VDD}
+N 800 420 2770 420 {lab=VDD}
+N -10 1300 170 1300 {lab=VSS}
+N 170 1300 470 1300 {lab=VSS}
+N 470 1300 840 1300 {lab=VSS}
+N 840 1300 1580 1300 {lab=VSS}
+N 1580 1300 1950 1300 {lab=VSS}
+N 1950 1300 2230 1300 {lab=VSS}
+N 2230 1300 2430 1300 {lab=VSS}
+N 2430 1300 2570 1300 {lab=VSS}
+N 2570 1300 2770 1300 {lab=VSS}
+N 270 1600 270 1570 {lab=VDD}
+N 270 1570 270 1500 {lab=VDD}
+N 270 1630 270 1650 {lab=rcbias}
+N 270 1650 270 1670 {lab=rcbias}
+N 230 1600 190 1600 {lab=vbp}
+N 230 1700 190 1700 {lab=en_b}
+N 270 1700 370 1700 {lab=VDD}
+N 270 1730 270 1760 {lab=rvcas}
+N 270 1760 270 1800 {lab=rvcas}
+N 270 1800 270 1830 {lab=rvcas}
+N 230 1860 230 1800 {lab=rvcas}
+N 230 1800 270 1800 {lab=rvcas}
+N 270 1760 360 1760 {lab=rvcas}
+N 360 1760 450 1760 {lab=rvcas}
+N 450 1760 450 1830 {lab=rvcas}
+N 490 1860 530 1860 {lab=en_b}
+N 270 1860 270 1890 {lab=VSS}
+N 270 1890 270 2000 {lab=VSS}
+N 450 1860 450 1890 {lab=VSS}
+N 450 1890 450 2000 {lab=VSS}
+N 1070 1600 1070 1570 {lab=VDD}
+N 1070 1570 1070 1500 {lab=VDD}
+N 1070 1630 1070 1650 {lab=vtload}
+N 1070 1650 1070 1670 {lab=vtload}
+N 1030 1600 990 1600 {lab=vbp}
+N 1030 1700 990 1700 {lab=en_b}
+N 1070 1700 1170 1700 {lab=VDD}
+N 1070 1730 1070 1760 {lab=vtrip}
+N 1070 1760 1070 1800 {lab=vtrip}
+N 1070 1800 1070 1830 {lab=vtrip}
+N 1030 1860 1030 1800 {lab=vtrip}
+N 1030 1800 1070 1800 {lab=vtrip}
+N 1070 1760 1450 1760 {lab=vtrip}
+N 1450 1760 1450 1800 {lab=vtrip}
+N 1450 1760 4050 1760 {lab=vtrip}
+N 1070 1860 1070 1890 {lab=VSS}
+N 1070 1890 1070 2000 {lab=VSS}
+N 1450 1860 1450 2000 {lab=VSS}
+N -10 1500 270 1500 {lab=VDD}
+N 270 1500 1070 1500 {lab=VDD}
+N -10 2000 270 2000 {lab=VSS}
+N 270 2000 450 2000 {lab=VSS}
+N 450 2000 1070 2000 {lab=VSS}
+N 1070 2000 1450 2000 {lab=VSS}
+C {iopin.sym} -400 -300 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -400 300 0 1 {name=p2 lab=VSS}
+C {iopin.sym} -400 -80 0 1 {name=p3 lab=iref}
+C {ipin.sym} -400 1240 0 0 {name=p4 lab=swing1}
+C {ipin.sym} -400 1280 0 0 {name=p5 lab=swing0}
+C {ipin.sym} -400 1060 0 0 {name=p6 lab=step}
+C {ipin.sym} -400 720 0 0 {name=p7 lab=en}
+C {ipin.sym} -400 1200 0 0 {name=p8 lab=vbp}
+C {opin.sym} 4050 240 0 0 {name=p9 lab=vrefn}
+C {opin.sym} 4050 35 0 0 {name=p10 lab=vrefp}
+C {opin.sym} 4050 580 0 0 {name=p11 lab=vstep}
+C {opin.sym} 4050 1760 0 0 {name=p12 lab=vtrip}
+C {iopin.sym} 4050 920 0 0 {name=p13 lab=rin}
+C {iopin.sym} 4050 820 0 0 {name=p14 lab=rfb}
+C {iopin.sym} -400 -160 0 1 {name=p15 lab=ifb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -250 -10 0 0 {name=Cpin model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 1 {name=Mrcas W=0.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 1 {name=Mref W=16 L=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 610 -160 0 0 {name=Mfollow W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 630 200 0 0 {name=Rfollow W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 950 100 0 0 {name=Mprefn W=16 L=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 950 -30 0 0 {name=Mprefp W=16 L=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 280 50 0 0 {name=l1 lab=xref}
+C {lab_pin.sym} 160 0 0 0 {name=l2 lab=VSS}
+C {lab_pin.sym} 750 -160 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 530 200 0 0 {name=l4 lab=VSS}
+C {lab_pin.sym} 970 160 0 1 {name=l5 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -150 660 0 0 {name=Meinvp W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -150 780 0 0 {name=Meinvn W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -150 1000 0 0 {name=Msinvp W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -150 1120 0 0 {name=Msinvn W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -10 720 0 1 {name=l6 lab=en_b}
+C {lab_pin.sym} -130 600 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} -130 840 0 1 {name=l8 lab=VSS}
+C {lab_pin.sym} -10 1060 0 1 {name=l9 lab=step_b}
+C {lab_pin.sym} -130 940 0 1 {name=l10 lab=VDD}
+C {lab_pin.sym} -130 1180 0 1 {name=l11 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 150 1240 0 0 {name=Mdumpd W=2 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 450 1240 0 0 {name=Mcode6 W=12 L=4 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 390 1240 0 0 {name=l12 lab=vrefn}
+C {sky130_fd_pr/nfet_01v8.sym} 820 1240 0 0 {name=Mcode2 W=4 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 760 1240 0 0 {name=l13 lab=vrefn}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1240 0 0 {name=Mcode4a W=8 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1500 1240 0 0 {name=l14 lab=vrefn}
+C {sky130_fd_pr/nfet_01v8.sym} 1930 1240 0 0 {name=Mcode4b W=8 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1870 1240 0 0 {name=l15 lab=vrefn}
+C {sky130_fd_pr/nfet_01v8.sym} 820 1110 0 0 {name=Msel2a W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1190 1110 0 0 {name=Msel2b W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1110 0 0 {name=Msel4a W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1930 1110 0 0 {name=Msel4b1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1930 1010 0 0 {name=Msel4b2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 760 1110 0 0 {name=l16 lab=swing0}
+C {lab_pin.sym} 940 1110 0 1 {name=l17 lab=VSS}
+C {lab_pin.sym} 1130 1110 0 0 {name=l18 lab=swing1}
+C {lab_pin.sym} 1310 1110 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 1500 1110 0 0 {name=l20 lab=swing1}
+C {lab_pin.sym} 1680 1110 0 1 {name=l21 lab=VSS}
+C {lab_pin.sym} 1870 1110 0 0 {name=l22 lab=swing1}
+C {lab_pin.sym} 2050 1110 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 1870 1010 0 0 {name=l24 lab=swing0}
+C {lab_pin.sym} 2050 1010 0 1 {name=l25 lab=VSS}
+C {lab_wire.sym} 1500 940 0 0 {name=l26 lab=icode}
+C {lab_wire.sym} 1000 1180 0 0 {name=l27 lab=code2}
+C {lab_wire.sym} 1580 1180 0 0 {name=l28 lab=code4a}
+C {lab_wire.sym} 1950 1180 0 0 {name=l29 lab=code4b}
+C {lab_wire.sym} 1950 1060 0 0 {name=l30 lab=code4m}
+C {capa.sym} 2230 970 0 0 {name=Cwicode m=1 value=3f lvs_ignore=open}
+C {sky130_fd_pr/nfet_01v8.sym} 920 910 0 0 {name=Mccas W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 810 0 0 {name=Mdump W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 810 0 1 {name=Mstep W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 910 0 0 {name=l31 lab=iref}
+C {lab_pin.sym} 1040 910 0 1 {name=l32 lab=VSS}
+C {lab_wire.sym} 940 860 0 0 {name=l33 lab=icas}
+C {lab_pin.sym} 720 810 0 0 {name=l34 lab=step_b}
+C {lab_pin.sym} 1160 810 0 1 {name=l35 lab=step}
+C {lab_pin.sym} 880 810 0 1 {name=l36 lab=VSS}
+C {lab_pin.sym} 1000 810 0 0 {name=l37 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 780 710 0 0 {name=Mdumpsw W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 780 610 0 0 {name=Mdumpl W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 350 760 0 0 {name=l38 lab=dump}
+C {lab_wire.sym} 800 660 0 0 {name=l39 lab=dumpl}
+C {lab_pin.sym} 720 710 0 0 {name=l40 lab=en_b}
+C {lab_pin.sym} 900 710 0 1 {name=l41 lab=VDD}
+C {lab_pin.sym} 720 610 0 0 {name=l42 lab=vbp}
+C {sky130_fd_pr/nfet_01v8.sym} 2410 1240 0 0 {name=Mroff W=48 L=4 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {capa.sym} 2570 1200 0 0 {name=Cwrin m=1 value=5f lvs_ignore=open}
+C {sky130_fd_pr/nfet_01v8.sym} 2750 740 0 0 {name=Mrgain W=12 L=0.25 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2750 640 0 0 {name=Mrcasc W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2750 520 0 0 {name=Mrload W=14 L=1 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 2210 740 0 0 {name=l43 lab=rin}
+C {lab_pin.sym} 2350 1240 0 0 {name=l44 lab=vrefn}
+C {lab_wire.sym} 2770 690 0 0 {name=l45 lab=rmid}
+C {lab_pin.sym} 2690 640 0 0 {name=l46 lab=rvcas}
+C {lab_pin.sym} 2870 640 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 2690 520 0 0 {name=l48 lab=vbp}
+C {sky130_fd_pr/res_high_po.sym} 3210 640 0 0 {name=Rr1 W=1.41 L=107.35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3210 740 0 0 {name=Rr2 W=1.41 L=107.35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3540 700 2 0 {name=Cfr model=cap_mim_m3_1 W=8.4 L=4.125 MF=1 spiceprefix=X}
+C {lab_wire.sym} 3210 690 0 0 {name=l49 lab=rtap}
+C {lab_pin.sym} 3150 640 0 0 {name=l50 lab=VSS}
+C {lab_pin.sym} 3150 740 0 0 {name=l51 lab=VSS}
+C {capa.sym} 3940 640 0 0 {name=Cwvstep m=1 value=15f lvs_ignore=open}
+C {lab_pin.sym} 3940 700 0 1 {name=l52 lab=VSS}
+C {lab_pin.sym} -10 420 0 0 {name=l53 lab=VDD}
+C {lab_pin.sym} -10 1300 0 0 {name=l54 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 250 1600 0 0 {name=Mrcbias W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 250 1700 0 0 {name=Mrcsw W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 250 1860 0 0 {name=Mrcdiode W=0.5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 470 1860 0 1 {name=Mrcoff W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 270 1650 0 0 {name=l55 lab=rcbias}
+C {lab_pin.sym} 190 1600 0 0 {name=l56 lab=vbp}
+C {lab_pin.sym} 190 1700 0 0 {name=l57 lab=en_b}
+C {lab_pin.sym} 370 1700 0 1 {name=l58 lab=VDD}
+C {lab_wire.sym} 360 1760 0 0 {name=l59 lab=rvcas}
+C {lab_pin.sym} 530 1860 0 1 {name=l60 lab=en_b}
+C {sky130_fd_pr/pfet_01v8.sym} 1050 1600 0 0 {name=Mtload W=12 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1050 1700 0 0 {name=Mtsw W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 1860 0 0 {name=Mtrip W=12 L=0.25 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {capa.sym} 1450 1830 0 0 {name=Cwvtrip m=1 value=15f lvs_ignore=open}
+C {lab_wire.sym} 1070 1650 0 0 {name=l61 lab=vtload}
+C {lab_pin.sym} 990 1600 0 0 {name=l62 lab=vbp}
+C {lab_pin.sym} 990 1700 0 0 {name=l63 lab=en_b}
+C {lab_pin.sym} 1170 1700 0 1 {name=l64 lab=VDD}
+C {lab_pin.sym} -10 1500 0 0 {name=l65 lab=VDD}
+C {lab_pin.sym} -10 2000 0 0 {name=l66 lab=VSS}

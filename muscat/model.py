@@ -1,0 +1,447 @@
+# =============================================================================
+# model.py     Cycle model of the MUSCAT acquisition loop
+# =============================================================================
+
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy import optimize, special
+
+from muscat import measure
+
+
+# -----------------------------------------------------------------------------
+# Constants
+# -----------------------------------------------------------------------------
+
+PERIOD_NS = 40.0
+RISE_NS = 5.5
+FALL_NS = 25.5
+
+# Modulation of each SWING code (uA)
+CODE_CURRENT_UA = {0: 1.5, 1: 2.0, 2: 3.0, 3: 4.0}
+
+# Timing of the acquire bench's stimulus (ns): EN at half VDD, background
+# sample, ramp of imod/2 -/+ 0.6 uA, lit level and lit sample
+ENABLE_NS = 100.5
+BACKGROUND_NS = 2000.0
+RAMP_BEGIN_NS = 2002.0
+RAMP_END_NS = 4460.0
+LIT_NS = 4461.0
+RECORD_END_NS = 4600.0
+RAMP_HALF_UA = 0.6
+MARK_PWL = ((0.0, 0), (2000.0, 0), (2000.1, 1), (2060.0, 1), (2060.1, 2), (4460.0, 2),
+            (4460.1, 1), (4560.0, 1), (4560.1, 0), (4600.0, 0))
+
+BER_TARGET = 1e-9
+
+
+# -----------------------------------------------------------------------------
+# Parameters
+# -----------------------------------------------------------------------------
+
+@dataclass
+class Params:
+    """Loop parameters, every voltage in mV referred to the TIA output.
+
+    offset_mv is the slicer's input offset during acquisition: the latch
+    decides 1 when tia exceeds hold + offset_mv. offset_data_mv is the same
+    after the step, with hold half a swing above the background (None takes
+    offset_mv). preset_mv is hold minus tia when the preset switch opens,
+    injection included. freeze_up_mv and freeze_down_mv are the charge that
+    the pump leaves on hold when FINE ends after an up or a down step.
+    """
+
+    offset_mv: float = 0.0
+    preset_mv: float = 0.0
+    coarse_up_mv: float = 3.0
+    coarse_down_mv: float = 3.0
+    fine_up_mv: float = 0.5
+    fine_down_mv: float = 0.5
+    noise_mv: float = 0.0
+    offset_data_mv: float = None
+    step_ratio: float = 0.5
+    freeze_up_mv: float = 0.0
+    freeze_down_mv: float = 0.0
+    droop_mv_per_us: float = 0.0
+    near_mv: dict = None
+    far_overdrive_mv: dict = None
+
+    @property
+    def data_offset_mv(self):
+        return self.offset_mv if self.offset_data_mv is None else self.offset_data_mv
+
+    def step_mv(self, kind, overdrive_mv=None):
+        """Pump step of one kind ('coarse_up', ..., 'fine_down').
+
+        The named fields hold the steps at a large overdrive (far_overdrive_mv).
+        near_mv maps a kind to (overdrive, step) at a small one. Between the
+        two the step follows the logarithm of the overdrive, as the latch's
+        decision time does, and it is held at the end values outside them.
+        """
+        far = getattr(self, f"{kind}_mv")
+        if overdrive_mv is None or not self.near_mv or kind not in self.near_mv:
+            return far
+        near_overdrive, near = self.near_mv[kind]
+        far_overdrive = self.far_overdrive_mv[kind]
+        overdrive = min(max(abs(overdrive_mv), near_overdrive), far_overdrive)
+        share = np.log(overdrive / near_overdrive) / np.log(far_overdrive / near_overdrive)
+        return near + (far - near) * share
+
+
+def step_ratio(cs, ch, cp=0.0):
+    """Share of a vstep move that reaches hold: Cs/(Cs + Ch + Cp)."""
+    total = cs + ch + cp
+    if cs <= 0 or ch < 0 or cp < 0 or total <= 0:
+        raise ValueError("capacitances must be positive")
+    return cs / total
+
+
+# -----------------------------------------------------------------------------
+# Loop
+# -----------------------------------------------------------------------------
+
+class Loop:
+    """Hold and the slicer's decision, one clock period at a time.
+
+    The background level of tia is the origin, so the decision threshold
+    seen at tia is hold + offset_mv.
+    """
+
+    def __init__(self, params, seed=1):
+        self.params = params
+        self.random = np.random.default_rng(seed)
+        self.hold_mv = 0.0
+        self.offset_now_mv = params.offset_mv
+
+    @property
+    def threshold_mv(self):
+        return self.hold_mv + self.offset_now_mv
+
+    def preset(self, tia_mv=0.0):
+        self.hold_mv = tia_mv + self.params.preset_mv
+
+    def decide(self, tia_mv=0.0):
+        noise = self.params.noise_mv * self.random.standard_normal() if self.params.noise_mv else 0.0
+        return int(tia_mv + noise > self.threshold_mv)
+
+    def pump(self, coarse, fine, dec, overdrive_mv=None):
+        p = self.params
+        if coarse:
+            kind = "coarse"
+        elif fine:
+            kind = "fine"
+        else:
+            return
+        if dec:
+            self.hold_mv += p.step_mv(f"{kind}_up", overdrive_mv)
+        else:
+            self.hold_mv -= p.step_mv(f"{kind}_down", overdrive_mv)
+
+    def freeze(self, last_dec, step_mv):
+        """Pump stop after the last FINE step, then the replica step."""
+        p = self.params
+        self.hold_mv += p.freeze_up_mv if last_dec else p.freeze_down_mv
+        self.hold_mv += p.step_ratio * step_mv
+        self.offset_now_mv = p.data_offset_mv
+
+
+# -----------------------------------------------------------------------------
+# Sequencer
+# -----------------------------------------------------------------------------
+
+SETTLE, COARSE, FINE, STEP, READY = "SETTLE", "COARSE", "FINE", "STEP", "READY"
+
+
+@dataclass
+class Sequencer:
+    """Phase register of the acquisition sequencer, from SETTLE on.
+
+    clock() is the falling edge: it takes the decision of the cycle that
+    ends there and returns the phase of the next cycle.
+    """
+
+    settle_cycles: int = 8
+    coarse_cycles: int = 8
+    coarse_turns: int = 2
+    fine_cycles: int = 12
+    extend_cycles: int = 8
+    fine_turns: int = 4
+    step_cycles: int = 4
+    phase: str = SETTLE
+    count: int = 0
+    turns: int = 0
+    extended: bool = False
+    last_dec: int = 0
+    first: bool = True
+    extensions: int = 0
+    retries: int = 0
+
+    def clock(self, dec):
+        turn = int(not self.first and dec != self.last_dec)
+        phase, count, turns = self.phase, min(self.count + 1, 31), self.turns
+        extended, first = self.extended, False
+
+        if self.phase == SETTLE:
+            if self.count >= self.settle_cycles - 1:
+                phase, count, turns, first = COARSE, 0, 0, True
+        elif self.phase == COARSE:
+            turns = self.turns + turn
+            if turns >= self.coarse_turns or self.count >= self.coarse_cycles - 1:
+                phase, count, turns, extended, first = FINE, 0, 0, False, True
+        elif self.phase == FINE:
+            if self.turns != 7:
+                turns = self.turns + turn
+            if self.count >= self.fine_cycles - 1 and not self.extended:
+                if turns >= self.fine_turns:
+                    phase, count = STEP, 0
+                else:
+                    extended, count = True, 0
+                    self.extensions += 1
+            elif self.count >= self.extend_cycles - 1 and self.extended:
+                count = 0
+                if turns >= self.fine_turns:
+                    phase = STEP
+                else:
+                    phase, turns, first = COARSE, 0, True
+                    self.retries += 1
+        elif self.phase == STEP:
+            if self.count >= self.step_cycles - 1:
+                phase, count = READY, 0
+        elif self.phase == READY:
+            count = 0
+
+        self.phase, self.count, self.turns = phase, count, turns
+        self.extended, self.last_dec, self.first = extended, dec, first
+        return phase
+
+
+# -----------------------------------------------------------------------------
+# Acquisition
+# -----------------------------------------------------------------------------
+
+@dataclass
+class Acquisition:
+    holds_mv: list = field(default_factory=list)
+    decisions: list = field(default_factory=list)
+    phases: list = field(default_factory=list)
+    hold_mv: float = 0.0
+    settled_mv: float = 0.0
+    freeze_mv: float = 0.0
+    ready_ns: float = 0.0
+    extensions: int = 0
+    retries: int = 0
+
+
+def first_falling_edge(after_ns):
+    return int(np.ceil((after_ns - FALL_NS) / PERIOD_NS))
+
+
+def acquire(loop, step_mv, tia_mv=(), max_cycles=200):
+    """Steps the loop from SETTLE to READY; the replica step is step_mv.
+
+    SETTLE starts two falling edges after the first one that sees EN, as
+    the two-flop synchroniser lets it. tia_mv[n] is tia at the decision of
+    cycle n from there, still settling towards its background; later cycles
+    take the background. The preset leaves hold preset_mv from tia at the
+    first decision after it opens.
+    """
+    def tia_at(cycle):
+        return tia_mv[cycle] if cycle < len(tia_mv) else 0.0
+
+    sequencer = Sequencer()
+    edge = first_falling_edge(ENABLE_NS) + 2
+    result = Acquisition()
+    for cycle in range(max_cycles):
+        phase = sequencer.phase
+        if phase == SETTLE:
+            loop.preset(tia_at(cycle + 1))
+        result.holds_mv.append(loop.hold_mv)
+        result.phases.append(phase)
+        level = tia_at(cycle)
+        dec = loop.decide(level)
+        result.decisions.append(dec)
+        loop.pump(phase == COARSE, phase == FINE, dec, overdrive_mv=level - loop.threshold_mv)
+        following = sequencer.clock(dec)
+        edge += 1
+        if phase == FINE and following == STEP:
+            result.settled_mv = loop.hold_mv
+            loop.freeze(dec, step_mv)
+            result.freeze_mv = loop.hold_mv - result.settled_mv - loop.params.step_ratio * step_mv
+        if following == READY:
+            result.hold_mv = loop.hold_mv
+            result.ready_ns = FALL_NS + PERIOD_NS * edge
+            result.extensions = sequencer.extensions
+            result.retries = sequencer.retries
+            return result
+    raise RuntimeError(f"READY not reached in {max_cycles} cycles")
+
+
+# -----------------------------------------------------------------------------
+# Eye and threshold ramp
+# -----------------------------------------------------------------------------
+
+@dataclass
+class Eye:
+    """tia against the photocurrent, as the levels bench sweeps it."""
+
+    current_ua: np.ndarray
+    tia_mv: np.ndarray
+    background_ua: float
+
+    def __post_init__(self):
+        self.current_ua = np.asarray(self.current_ua, dtype=float)
+        self.tia_mv = np.asarray(self.tia_mv, dtype=float)
+        if self.current_ua.size < 2 or np.any(np.diff(self.current_ua) <= 0):
+            raise ValueError("the photocurrent sweep must rise")
+
+    def level_mv(self, current_ua):
+        """tia at the current, from the background level."""
+        current_ua = np.asarray(current_ua, dtype=float)
+        if np.any(current_ua < self.current_ua[0]) or np.any(current_ua > self.current_ua[-1]):
+            raise ValueError("photocurrent outside the sweep")
+        at = lambda value: np.interp(value, self.current_ua, self.tia_mv)
+        return at(current_ua) - at(self.background_ua)
+
+    def swing_mv(self, modulation_ua):
+        return float(self.level_mv(self.background_ua + modulation_ua))
+
+
+def photocurrent_ua(time_ns, background_ua, modulation_ua):
+    """The acquire bench's photocurrent."""
+    low = background_ua + modulation_ua / 2 - RAMP_HALF_UA
+    high = background_ua + modulation_ua / 2 + RAMP_HALF_UA
+    points = ([0.0, BACKGROUND_NS + 1.0, RAMP_BEGIN_NS, RAMP_END_NS, LIT_NS, 1e9],
+              [background_ua, background_ua, low, high, background_ua + modulation_ua,
+               background_ua + modulation_ua])
+    return np.interp(time_ns, *points)
+
+
+def clock_wave(time_ns, vdd):
+    """The bench clock: 1 ns edges, rising from 5 ns, 40 ns period."""
+    phase = np.mod(time_ns - 5.0, PERIOD_NS)
+    wave = np.interp(phase, [0.0, 1.0, 20.0, 21.0, PERIOD_NS], [0.0, 1.0, 1.0, 0.0, 0.0])
+    return vdd * wave
+
+
+def ramp_waves(loop, acquisition, eye, modulation_ua, vdd=1.8, step_ns=0.5):
+    """tia, clk, dec and the marker from the background sample to the end.
+
+    Each decision is taken at a rising edge against the frozen threshold,
+    which droops from READY on, and dec holds it until the next edge.
+    """
+    p = loop.params
+    time_ns = np.arange(BACKGROUND_NS - 50.0, RECORD_END_NS + step_ns / 2, step_ns)
+    tia_mv = eye.level_mv(photocurrent_ua(time_ns, eye.background_ua, modulation_ua))
+
+    first = int(np.ceil((time_ns[0] - RISE_NS) / PERIOD_NS))
+    last = int(np.floor((time_ns[-1] - RISE_NS) / PERIOD_NS))
+    edges = RISE_NS + PERIOD_NS * np.arange(first, last + 1)
+    levels = eye.level_mv(photocurrent_ua(edges, eye.background_ua, modulation_ua))
+    decisions = np.empty(edges.size)
+    for index, (edge, level) in enumerate(zip(edges, levels)):
+        droop = p.droop_mv_per_us * (edge - acquisition.ready_ns) / 1000.0
+        loop.hold_mv = acquisition.hold_mv + droop
+        decisions[index] = loop.decide(level)
+
+    which = np.searchsorted(edges + 1.0, time_ns, side="right") - 1
+    dec = np.where(which >= 0, decisions[np.clip(which, 0, None)], 0.0) * vdd
+    mark_time, mark_value = zip(*MARK_PWL)
+    return {
+        "time": time_ns * 1e-9,
+        "tia": tia_mv * 1e-3,
+        "clk": clock_wave(time_ns, vdd),
+        "dec": dec,
+        "mark": np.interp(time_ns, mark_time, mark_value),
+    }
+
+
+# -----------------------------------------------------------------------------
+# Predictions
+# -----------------------------------------------------------------------------
+
+@dataclass
+class Prediction:
+    thr_err_mv: float
+    ready_us: float
+    hold_mv: float
+    threshold_mv: float
+    extensions: int
+    retries: int
+    terms: dict
+
+
+def predict(params, eye, step_mv, modulation_ua, tia_mv=(), seed=1, vdd=1.8):
+    """thr_err_mv as the acquire bench measures it, and the time to READY.
+
+    terms splits it into the step short of half the swing, the bang-bang
+    residue at freeze, the pump stop, the offset shift from acquisition to
+    data, droop up to the middle of the ramp, and the ramp's resolution.
+    """
+    loop = Loop(params, seed=seed)
+    acquisition = acquire(loop, step_mv, tia_mv)
+    waves = ramp_waves(loop, acquisition, eye, modulation_ua, vdd=vdd)
+    thr_err = measure.threshold_error_mv(waves, vdd)
+
+    middle_us = ((RAMP_BEGIN_NS + RAMP_END_NS) / 2 - acquisition.ready_ns) / 1000.0
+    terms = {
+        "step": eye.swing_mv(modulation_ua) / 2 - params.step_ratio * step_mv,
+        "residue": -(acquisition.settled_mv + params.offset_mv),
+        "freeze": -acquisition.freeze_mv,
+        "offset_shift": params.offset_mv - params.data_offset_mv,
+        "droop": -params.droop_mv_per_us * middle_us,
+    }
+    terms["resolution"] = thr_err - sum(terms.values())
+    return Prediction(
+        thr_err_mv=thr_err,
+        ready_us=(acquisition.ready_ns - ENABLE_NS) / 1000.0,
+        hold_mv=acquisition.hold_mv,
+        threshold_mv=acquisition.hold_mv + params.data_offset_mv,
+        extensions=acquisition.extensions,
+        retries=acquisition.retries,
+        terms=terms,
+    )
+
+
+def random_part_mv(params, eye, step_mv, modulation_ua, tia_mv=(), runs=200, seed=1):
+    """Standard deviation of thr_err_mv over seeded runs with decision noise."""
+    if params.noise_mv <= 0:
+        return 0.0
+    errors = [predict(params, eye, step_mv, modulation_ua, tia_mv, seed=seed + run).thr_err_mv
+              for run in range(runs)]
+    return float(np.std(errors, ddof=1))
+
+
+# -----------------------------------------------------------------------------
+# Bit-error ratio
+# -----------------------------------------------------------------------------
+
+def q_function(x):
+    """Tail probability of the unit normal beyond x."""
+    return 0.5 * special.erfc(np.asarray(x, dtype=float) / np.sqrt(2.0))
+
+
+def bit_error_ratio(threshold_mv, one_mv, sigma_zero_mv, sigma_one_mv):
+    """Equally likely bits at 0 and one_mv, decided against threshold_mv."""
+    return 0.5 * (q_function(threshold_mv / sigma_zero_mv)
+                  + q_function((one_mv - threshold_mv) / sigma_one_mv))
+
+
+def sensitivity_ua(threshold_mv, level_mv, sigma_zero_mv, sigma_one_mv, highest_ua,
+                   target=BER_TARGET):
+    """Least modulation whose bit-error ratio is target.
+
+    level_mv(I) is the lit level above the background at modulation I, and
+    sigma_one_mv(I) the noise there. Returns highest_ua when even that
+    modulation misses the target.
+    """
+    def excess(current):
+        ber = bit_error_ratio(threshold_mv, level_mv(current), sigma_zero_mv, sigma_one_mv(current))
+        return np.log(max(float(ber), 1e-300)) - np.log(target)
+
+    low = 1e-3
+    if excess(highest_ua) > 0:
+        return highest_ua
+    if excess(low) < 0:
+        return low
+    return float(optimize.brentq(excess, low, highest_ua, xtol=1e-6))
