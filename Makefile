@@ -24,7 +24,7 @@ all: build
 	done
 	signoff sim signoff/muscat.toml acquire --corner tt --samples 0
 
-build: netlist rtl layout
+build: netlist rtl layout gates
 
 # ------------------------------------------------------------------------------
 # Checks run by continuous integration
@@ -110,7 +110,7 @@ doc/core_layout.png: $(LAYDIR)/core.gds layout/picture.py
 .PHONY: layout
 
 # ------------------------------------------------------------------------------
-# Logic
+# Logic and its flow
 # ------------------------------------------------------------------------------
 
 $(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
@@ -119,7 +119,20 @@ $(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 
 rtl: $(BUILD)/rtl/sequencer.vvp
 
-.PHONY: rtl
+# The stock flow places and routes the sequencer, and its routed netlist on
+# the kit's standard-cell SPICE is the sequencer of the supply bench.
+FLOWDIR := $(BUILD)/flow
+FLOWOUT := $(FLOWDIR)/results/sky130hd/sequencer/base
+
+$(FLOWOUT)/6_final.v $(FLOWOUT)/6_final.def &: rtl/sequencer.sv $(wildcard flow/*)
+	flow/run.sh $(FLOWDIR)
+
+$(FLOWDIR)/sequencer.spice: $(FLOWOUT)/6_final.v $(FLOWOUT)/6_final.def rtl/sequencer.sv muscat/gates.py
+	$(PYTHON) -m muscat.gates $(FLOWOUT)/6_final.v $@ --def $(FLOWOUT)/6_final.def
+
+gates: $(FLOWDIR)/sequencer.spice
+
+.PHONY: rtl gates
 
 # ------------------------------------------------------------------------------
 # Recorded sweeps (too long for continuous integration)

@@ -56,13 +56,15 @@ Ivbn    VDD     vbn     5u
 Xdvbn   vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1
 +       ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 
-* vrefn and vrefp: 1 uA of reference into eight-unit diodes
+* vrefn and vrefp: 1 uA of reference into eight-unit diodes. The diodes
+* have stepgen's 2 um fingers, because the kit bins its models by finger
+* width and a single 16 um finger biased the pump sources off by up to 2:1.
 Ivrefn  VDD     vrefn   1u
-Xdvrefn vrefn vrefn 0 0 sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1
-+       ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0
+Xdvrefn vrefn vrefn 0 0 sky130_fd_pr__nfet_01v8 L=4 W=16 nf=8
++       ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0
 Ivrefp  vrefp   0       1u
-Xdvrefp vrefp vrefp VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=16 nf=1
-+       ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0
+Xdvrefp vrefp vrefp VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=16 nf=8
++       ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0
 
 * ------------------------------------------------------------------------------
 * Clock and sequencer controls

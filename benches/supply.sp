@@ -4,7 +4,10 @@
 * ==============================================================================
 
 .param ibg=8u imod=4u
-.include spice/muscat.sp
+
+* The sequencer runs on the kit's standard cells here, so its current is in
+* idd_ua. The other benches keep it in d_cosim, which draws nothing.
+.include spice/muscat_gates.sp
 
 xchip vdd 0 pd iref clk_pin en_pin swing1_pin swing0_pin data ready muscat
 vdd vdd 0 {vdd}
@@ -24,11 +27,13 @@ cpd   pd 0 1p
 
 .save v(vdd) v(ready) i(vdd) v(xchip.clk_core)
 * The default reltol of 1e-3 can flip decisions on inputs of a few millivolts.
-* This bench only reads decisions far from balance, so it keeps the default
-* and runs in about 60 % of the time.
+* The standard cells set no breakpoints at the clock edges, as the d_cosim
+* bridges did, and at 1e-3 the solver stepped over the latch's decisions, so
+* COARSE pumped hold 13 mV past tia and a second COARSE followed. At 1e-4, as
+* in the acquire bench, the decisions are those of d_cosim.
 * KLU ran the acquire deck at tt about a sixth faster than the default
 * sparse solver, with the same figures to five digits.
-.option klu
+.option reltol=1e-4 klu
 .tran 0.5n 3.2u
 
 .control

@@ -52,7 +52,8 @@ The findings of the first pass are listed in the following table.
      - Supply ramp with EN high: the state register keeps its power-up value.
      - supply_ok from the bias block clears the sequencer with EN.
      - startup ramps VDD with EN high (CI); ``make ramps`` runs 10 and 100 us
-       ramps to READY at three corners (recorded); the reset test (not built).
+       ramps to READY at three corners (recorded); the reset test of the
+       logic bench fails on any unknown output (CI, sequencer_reset).
    * - DR-5 model agreement against resolution
      - serious
      - A 2 mV ramp quantises the threshold to 1 mV and spends the 3 mV
@@ -64,15 +65,18 @@ The findings of the first pass are listed in the following table.
      - Pump currents from the beta multiplier spread 0.63 to 1.52, so COARSE
        can end 17 mV away and READY still rises.
      - Pump currents mirrored from IREF; READY only after 4 reversals in FINE.
-     - acquire prints ``retries`` at every corner (CI); cocotb cases for a
-       late reversal and no convergence (not built).
+     - acquire prints ``retries`` at every corner (CI); the logic bench's
+       cases for a late reversal, a FINE that needs its extension and one
+       that never converges, with READY checked against the model's
+       threshold (CI, sequencer_icarus and sequencer_verilator).
    * - DR-7 EN only through the synchroniser
      - moderate
      - EN falling leaves READY high for up to 120 ns; a short EN pulse is
        missed.
      - EN low clears the synchroniser and the state at once.
-     - cocotb EN-pulse cases and 30 ns EN pulses in COARSE and READY (not
-       built).
+     - the logic bench's EN-pulse and supply_ok cases (CI); ``make pulses``
+       runs 30 ns EN pulses in COARSE and in READY through to READY again
+       at three corners (recorded).
    * - DR-8 fine step set by charge sharing
      - moderate
      - A switched-off source's drain dumps 0.8 to 1.8 fC on hold at each step.
@@ -93,9 +97,10 @@ The findings of the first pass are listed in the following table.
    * - DR-11 supply current without the logic
      - moderate
      - d_cosim draws nothing from VDD.
-     - The README states that the supply figure leaves out the logic.
-     - supply_current (CI), with the logic on standard cells once the flow
-       exists (not built).
+     - The supply bench runs the stock flow's routed netlist of the
+       sequencer on the kit's sky130_fd_sc_hd SPICE in place of d_cosim.
+     - supply_current (CI): 242.9 uA at tt with the logic against 227.0 uA
+       without it, at the same tolerance (supply at tt, extracted core).
    * - DR-12 drawn core not checked
      - moderate
      - One configuration of kind models never runs DRC and LVS on the core.
@@ -129,7 +134,8 @@ following table.
        still rises.
      - supply_ok as power-on reset; Ch on vtrip, so hold follows tia.
      - startup prints ``supply_ok_rise_v`` (CI); ``make ramps`` (recorded);
-       a 50 mV supply step after READY (not built).
+       ``make supply_step`` steps the supply by 50 mV either way after READY
+       at three corners (recorded).
    * - DR-15 READY late after a retry
      - moderate
      - Bias start and retries push READY past 2 us.
@@ -266,8 +272,10 @@ the extracted core.
        with wires. netgen matched each new netlist uniquely with the netlist
        of its former schematic (8, 41, 72, 13, 7 and 8 devices), and the
        sorted device lines of the whole core are identical. tia, stepgen,
-       bias and iobuf are still drawn with labels and stand in the pending
-       list.
+       bias and iobuf followed: netgen matched each uniquely with its former
+       netlist (14, 43, 41 and 49 devices; iobuf with 7 symmetries of its
+       equal inverters), and the sorted device lines of each are identical,
+       net names included.
      - netgen, run once for each cell (not in CI).
 
 The crossed corners that the specification's ranges allow (slow and cold at

@@ -47,9 +47,11 @@ class Params:
     offset_mv is the slicer's input offset during acquisition: the latch
     decides 1 when tia exceeds hold + offset_mv. offset_data_mv is the same
     after the step, with hold half a swing above the background (None takes
-    offset_mv). preset_mv is hold minus tia when the preset switch opens,
-    injection included. freeze_up_mv and freeze_down_mv are the charge that
-    the pump leaves on hold when FINE ends after an up or a down step.
+    offset_mv). It is taken from hold before tia leaves the background, so
+    it carries hold's pull towards tia as well. preset_mv is hold minus tia
+    at the first decision after the preset switch opens, injection
+    included. freeze_up_mv and freeze_down_mv are the charge that the pump
+    leaves on hold when FINE ends after an up or a down step.
     """
 
     offset_mv: float = 0.0
@@ -64,29 +66,10 @@ class Params:
     freeze_up_mv: float = 0.0
     freeze_down_mv: float = 0.0
     droop_mv_per_us: float = 0.0
-    near_mv: dict = None
-    far_overdrive_mv: dict = None
 
     @property
     def data_offset_mv(self):
         return self.offset_mv if self.offset_data_mv is None else self.offset_data_mv
-
-    def step_mv(self, kind, overdrive_mv=None):
-        """Pump step of one kind ('coarse_up', ..., 'fine_down').
-
-        The named fields hold the steps at a large overdrive (far_overdrive_mv).
-        near_mv maps a kind to (overdrive, step) at a small one. Between the
-        two the step follows the logarithm of the overdrive, as the latch's
-        decision time does, and it is held at the end values outside them.
-        """
-        far = getattr(self, f"{kind}_mv")
-        if overdrive_mv is None or not self.near_mv or kind not in self.near_mv:
-            return far
-        near_overdrive, near = self.near_mv[kind]
-        far_overdrive = self.far_overdrive_mv[kind]
-        overdrive = min(max(abs(overdrive_mv), near_overdrive), far_overdrive)
-        share = np.log(overdrive / near_overdrive) / np.log(far_overdrive / near_overdrive)
-        return near + (far - near) * share
 
 
 def step_ratio(cs, ch, cp=0.0):
@@ -122,21 +105,16 @@ class Loop:
         self.hold_mv = tia_mv + self.params.preset_mv
 
     def decide(self, tia_mv=0.0):
-        noise = self.params.noise_mv * self.random.standard_normal() if self.params.noise_mv else 0.0
+        sigma = self.params.noise_mv
+        noise = sigma * self.random.standard_normal() if sigma else 0.0
         return int(tia_mv + noise > self.threshold_mv)
 
-    def pump(self, coarse, fine, dec, overdrive_mv=None):
+    def pump(self, coarse, fine, dec):
         p = self.params
         if coarse:
-            kind = "coarse"
+            self.hold_mv += p.coarse_up_mv if dec else -p.coarse_down_mv
         elif fine:
-            kind = "fine"
-        else:
-            return
-        if dec:
-            self.hold_mv += p.step_mv(f"{kind}_up", overdrive_mv)
-        else:
-            self.hold_mv -= p.step_mv(f"{kind}_down", overdrive_mv)
+            self.hold_mv += p.fine_up_mv if dec else -p.fine_down_mv
 
     def freeze(self, last_dec, step_mv):
         """Pump stop after the last FINE step, then the replica step."""
@@ -258,10 +236,9 @@ def acquire(loop, step_mv, tia_mv=(), max_cycles=200):
             loop.preset(tia_at(cycle + 1))
         result.holds_mv.append(loop.hold_mv)
         result.phases.append(phase)
-        level = tia_at(cycle)
-        dec = loop.decide(level)
+        dec = loop.decide(tia_at(cycle))
         result.decisions.append(dec)
-        loop.pump(phase == COARSE, phase == FINE, dec, overdrive_mv=level - loop.threshold_mv)
+        loop.pump(phase == COARSE, phase == FINE, dec)
         following = sequencer.clock(dec)
         edge += 1
         if phase == FINE and following == STEP:
