@@ -30,18 +30,25 @@ build: netlist rtl layout gates
 # Checks run by continuous integration
 # ------------------------------------------------------------------------------
 
+# The configurations run side by side, because the drawn core's runs fit in
+# the cores that the chain's long last runs leave idle.
 test: build
 	$(PYTHON) -m pytest -q
 	@for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log; \
-	    status=$${PIPESTATUS[0]}; \
-	    verdict=$$(tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log); \
+	    name=$$(basename $$config .toml); \
+	    { signoff run $$config > $(BUILD)/signoff-$$name.log 2>&1; \
+	      echo $$? > $(BUILD)/signoff-$$name.status; } & \
+	done; wait
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; cat $(BUILD)/signoff-$$name.log; \
+	    status=$$(cat $(BUILD)/signoff-$$name.status); \
+	    verdict=$$(tail -n 1 $(BUILD)/signoff-$$name.log); \
 	    case "$$verdict" in \
 	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
 	        *) echo "error: $$config ended with '$$verdict' (exit $$status)" >&2; exit 1 ;; \
 	    esac; \
-	    test $$status = 0 || { echo "error: signoff exited with $$status" >&2; exit 1; }; \
+	    test "$$status" = 0 || { echo "error: signoff exited with $$status" >&2; exit 1; }; \
 	done
 	@echo "== pending"; grep -vE '^\s*(#|$$)' signoff/pending
 
@@ -110,6 +117,18 @@ doc/core_layout.png: $(LAYDIR)/core.gds layout/picture.py
 .PHONY: layout
 
 # ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+
+# The acquisition and threshold-error plots come from the latest
+# 'signoff run signoff/muscat.toml', the bit-error ratio from 'make swing_model'.
+plots:
+	$(PYTHON) -m muscat.plots $(BUILD)/signoff/muscat doc \
+	    --ber $(BUILD)/swing_model/spec/model/tt_ibg_1u/ber_code0.dat
+
+.PHONY: plots
+
+# ------------------------------------------------------------------------------
 # Logic and its flow
 # ------------------------------------------------------------------------------
 
@@ -165,9 +184,16 @@ pulses: build
 supply_step: build
 	$(call record,supply_step,supply_step,--at dvdd=0$(comma)50m$(comma)-50m)
 
-# The four SWING codes on the chain at tt, each with its own modulation.
-swing: build
+# The four SWING codes on the chain at tt, each with its own modulation, and
+# on the model at the three corners (thr_err_code0_mv to thr_err_code3_mv and
+# ready_model_us of the model bench).
+swing: swing_chain swing_model
+
+swing_chain: build
 	$(call record,swing,acquire,--corner tt --samples 0 --at code=0$(comma)1$(comma)2$(comma)3)
+
+swing_model: build
+	$(call record,swing_model,model,--at ibg=1u$(comma)8u)
 
 # Block benches of the core at the three corners, on the schematic, because
 # they probe nets inside the core.
@@ -184,4 +210,4 @@ crossed: build
 
 comma := ,
 
-.PHONY: ramps blocks crossed pulses supply_step swing
+.PHONY: ramps blocks crossed pulses supply_step swing swing_chain swing_model

@@ -3,7 +3,7 @@
 * supply.sp     Mean supply current over PRBS data after ready
 * ==============================================================================
 
-.param ibg=8u imod=4u
+.param ibg=8u
 
 * The sequencer runs on the kit's standard cells here, so its current is in
 * idd_ua. The other benches keep it in d_cosim, which draws nothing.
@@ -16,8 +16,10 @@ vdd vdd 0 {vdd}
 * Pins
 * ------------------------------------------------------------------------------
 
+* PRBS data from 1.425 us, after READY at every corner, so the run ends at
+* 2.5 us. The sequencer on standard cells makes this the slowest testbench.
 cpd   pd 0 1p
-.include benches/packet_pd.inc
+.include benches/supply_pd.inc
 
 .include benches/pins.inc
 
@@ -34,22 +36,22 @@ cpd   pd 0 1p
 * KLU ran the acquire deck at tt about a sixth faster than the default
 * sparse solver, with the same figures to five digits.
 .option reltol=1e-4 klu
-.tran 0.5n 3.2u
+.tran 0.5n 2.5u
 
 .control
 run
 let half = mean(v(vdd)) / 2
 meas tran tready when v(ready)=$&half rise=1
 
-* The window holds 25 clock periods of PRBS data, which starts at 2.025 us,
+* The window holds 25 clock periods of PRBS data, which starts at 1.425 us,
 * from the first rising edge of the core's clock after both it and READY.
-let tfrom = 2.025u
+let tfrom = 1.425u
 if tready > tfrom
   let tfrom = tready
 end
 meas tran tstart when v(xchip.clk_core)=$&half rise=1 td=$&tfrom
 let tend = tstart + 1u
-if tend < 3.19u
+if tend < 2.49u
   meas tran iavg avg i(vdd) from=$&tstart to=$&tend
   let idd = -1e6 * iavg
   echo "idd_ua = $&idd"

@@ -84,10 +84,12 @@ Irt      rin      0        DC 0
 
 * Small steps into the TIA and the replica during SETTLE, with preset on and
 * step off; the markers bound the windows that the overshoot is read in.
+* The markers share the steps' 1 ns edges, because a 10 ps marker edge forced
+* steps so short that the trapezoidal rule rang by 15 mV on vstep.
 Ipstep   pd       0        pwl(0 0 400n 0 401n 0.2u)
 Irstep   rin      0        pwl(0 0 700n 0 701n 0.1u)
-Vmtia    mark_tia 0        pwl(0 0 400n 0 400.01n 1 650n 1 650.01n 0)
-Vmrep    mark_rep 0        pwl(0 0 700n 0 700.01n 1 950n 1 950.01n 0)
+Vmtia    mark_tia 0        pwl(0 0 400n 0 401n 1 650n 1 651n 0)
+Vmrep    mark_rep 0        pwl(0 0 700n 0 701n 1 950n 1 951n 0)
 
 .control
 save v(pd) v(tfb) i(Vbt) v(rin) v(rfb) i(Vbr) v(dfb) v(dump) i(Vbd) v(tia)
@@ -152,6 +154,9 @@ if m_zt8 > 0
   echo "zt_tia_8u_kohm = $&zt_tia_8u_kohm"
 end
 
+* The next sweep starts a new plot, so tia's figure goes on in a variable.
+set zt_tia_1u = $&m_zt1
+
 dc Irt -0.5u 0.5u 0.05u
 let ztr = deriv(v(vstep))
 let m_ztr = -1
@@ -159,6 +164,10 @@ meas dc m_ztr find ztr at=0
 if m_ztr > 0
   let zt_replica_kohm = m_ztr / 1k
   echo "zt_replica_kohm = $&zt_replica_kohm"
+  if $zt_tia_1u > 0
+    let replica_match = m_ztr / (2 * $zt_tia_1u)
+    echo "replica_match = $&replica_match"
+  end
 end
 
 * ------------------------------------------------------------------------------

@@ -10,9 +10,8 @@ MUSCAT design review
 
 The plan was reviewed before any circuit existed, by reading and hand
 calculation only. Every finding below was fixed in the plan, and each names the
-bench or run that covers it. A run marked *CI* is part of every landing, a run
-marked *recorded* is a make target whose result is kept in ``results/``, and a
-run marked *not built* does not exist yet and stands in the pending list.
+bench or run that covers it. A run marked *CI* is part of every landing, and a
+run marked *recorded* is a make target whose result is kept in ``results/``.
 
 The findings of the first pass are listed in the following table.
 
@@ -59,7 +58,8 @@ The findings of the first pass are listed in the following table.
      - A 2 mV ramp quantises the threshold to 1 mV and spends the 3 mV
        agreement.
      - Ramp of 0.5 mV a cycle, interpolated with the edge before.
-     - acquire (CI); model_agreement (not built).
+     - acquire (CI); model_agreement (CI), with the model's offset taken
+       after a half-swing step of hold on the extracted core.
    * - DR-6 READY without convergence
      - serious
      - Pump currents from the beta multiplier spread 0.63 to 1.52, so COARSE
@@ -88,7 +88,8 @@ The findings of the first pass are listed in the following table.
      - Near balance the decisions are coin tosses, so 4 reversals can come
        1 to 1.5 mV away.
      - FINE always runs 12 cycles.
-     - Sequencer (rtl); the model's random part from .noise (not built).
+     - Sequencer (rtl); the model testbench prints ``thr_random_mv``, the
+       random part from .noise, 0.65 to 0.90 mV (CI).
    * - DR-10 step not ready at STEP
      - moderate
      - The IREF mirror gates collapse with EN low and take 1.2 us to recover.

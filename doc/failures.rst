@@ -13,7 +13,7 @@ schematic simulations at the named corner.
 
 1.1 Self-biased inverter too weak at ss_cold
    A self-biased CMOS inverter sized for gm·Rf of 20 at ss_cold draws about
-   270 uA at tt, because Vthn + |Vthp| is near the supply at ss_cold. The stage
+   270 uA at tt, because Vthn + \|Vthp\| is near the supply at ss_cold. The stage
    became an nfet common-source amplifier with a pfet current-source load
    from the constant-gm bias.
 
@@ -168,3 +168,55 @@ schematic simulations at the named corner.
    The first layout scripts saved only their own cell, so a .mag that placed
    kit devices could not be read again from build/layout. The shared finish
    procedure writes every cell in memory.
+
+7. Model, logic and flow
+------------------------
+
+7.1 Bias diodes of the core's testbench
+   core_acquire fed vrefn and vrefp through diodes of one 16 um finger,
+   while stepgen's reference devices have eight 2 um fingers. The kit bins
+   its models by finger width, so the pump sources were biased off: the
+   model bench's core deck measured coarse steps of 4.5 mV up and 2.0 mV
+   down at tt with that geometry, against 2.5 and 2.6 mV with 2 um fingers.
+   The testbench diodes now have eight 2 um fingers.
+
+7.2 Solver tolerance with the logic on transistors
+   With the sequencer on standard cells, the supply testbench at the default
+   reltol of 1e-3 stepped over the latch's decisions, because the cells set
+   no breakpoints at the clock edges as the d_cosim bridges do. COARSE
+   pumped hold 13 mV past tia, a second COARSE followed and READY came at
+   2.39 us, too late for the supply window. At 1e-4, the tolerance of the
+   other chain testbenches, the decisions match those of d_cosim cycle by
+   cycle and READY rises at 1.267 us at tt.
+
+7.3 tia still settling in COARSE
+   The first model took tia as settled once SETTLE ended, and its loop did
+   not follow the chain's. In the chain, tia is 2.1 mV below its final level
+   at the first COARSE decision and about 0.85 mV below it when FINE starts
+   (tt, 1 uA), and hold's bottom plates follow at about half of that. The
+   model now takes tia's trajectory from a chain run with the controls from
+   sources (the model bench's settle deck).
+
+7.4 Fine steps of the drawn core
+   The model bench's core deck, on the extracted core, measures fine steps
+   of 0.73 mV up and 0.38 mV down at tt, 0.54 and 0.31 mV at ss_cold and
+   0.92 and 0.45 mV at ff_hot, outside the 0.4 to 0.6 mV of each direction
+   that the plan allows. The bang-bang residue that this leaves at freeze is
+   -0.32 to +0.31 mV in the model, inside the 0.6 mV budget line, and no
+   retry was seen. The steps stand in the pending list.
+
+7.5 Marker edges that made the solver ring
+   After the four remaining schematics were redrawn, with their netlists
+   unchanged but their devices in another order, tia_loop read the replica's
+   preset margin as -24.9 deg at tt, 12 uA and -17.3 deg at ss_cold, 1 uA
+   (CI of 67f4394). The window markers switched in 10 ps, which forced time
+   steps so short that the trapezoidal rule rang by 15 mV on vstep for 20 ps
+   at the step, and the overshoot reading took that spike as the peak. The
+   markers now have the 1 ns edges of the steps they bound, and the margins
+   read 70.9 to 73.5 deg at the three corners.
+
+7.6 Planted fault with two labels on one net
+   The first patch of the replica fault wired across Rr2 and left the tap's
+   label in place, so the net carried two labels and xschem stopped with
+   exit status 10. signoff counted the failed build as no catch. The patch
+   now removes the tap's label with the resistor.

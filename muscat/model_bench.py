@@ -458,11 +458,12 @@ def loop_params(core, levels, preset_mv, noise=False):
     )
 
 
-def sensitivity(params, levels, tia_mv):
+def sensitivity(params, levels, tia_mv, curve=None):
     """Modulation for a bit-error ratio of 1e-9 on code 00.
 
     The threshold is the noiseless model's. The noise at the lit level adds
-    the shot noise of the modulation to that at the background.
+    the shot noise of the modulation to that at the background. With a path
+    in curve, the bit-error ratio against modulation is written there too.
     """
     eye = levels["eye"]
     step = levels["step_mv"][0]
@@ -470,8 +471,14 @@ def sensitivity(params, levels, tia_mv):
     sigma = levels["noise_mv"]
     shot = levels["shot_mv2_per_ua"]
     highest = eye.current_ua[-1] - eye.background_ua
-    return model.sensitivity_ua(threshold, eye.swing_mv, sigma,
-                                lambda current: math.sqrt(sigma**2 + shot * current), highest)
+    sigma_one = lambda current: math.sqrt(sigma**2 + shot * current)
+    if curve is not None:
+        modulation = np.linspace(0.5, min(2.5, highest), 81)
+        ratio = [float(model.bit_error_ratio(threshold, eye.swing_mv(current), sigma,
+                                             sigma_one(current))) for current in modulation]
+        np.savetxt(curve, np.column_stack([modulation, ratio]), fmt="%.6e",
+                   header="modulation_ua ber", comments="")
+    return model.sensitivity_ua(threshold, eye.swing_mv, sigma, sigma_one, highest)
 
 
 def figures(folder, setting):
@@ -493,7 +500,7 @@ def figures(folder, setting):
     result.update({
         "thr_random_mv": model.random_part_mv(noisy, levels["eye"], step, modulation, tia_mv),
         "ready_model_us": prediction.ready_us,
-        "sens_ua": sensitivity(params, levels, tia_mv),
+        "sens_ua": sensitivity(params, levels, tia_mv, curve=folder / "ber_code0.dat"),
         "swing_mv": levels["eye"].swing_mv(modulation),
         "step_mv": step,
         "step_code0_mv": levels["step_mv"][0],

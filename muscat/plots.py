@@ -13,6 +13,8 @@ from muscat.measure import ramp_marks
 from muscat.waves import MeasureError, column, read_wrdata, sample
 
 LIMIT_MV = 12.0
+SENSITIVITY_LIMIT_UA = 1.5
+BER_TARGET = 1e-9
 
 
 # -----------------------------------------------------------------------------
@@ -43,6 +45,31 @@ def figures_of(values, row):
     if not found:
         raise MeasureError(f"no figures of row {row}")
     return found
+
+
+def read_curve(path):
+    """Modulation (uA) and bit-error ratio columns written by the model bench."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if lines[0].split() != ["modulation_ua", "ber"]:
+        raise MeasureError(f"{path} has no header 'modulation_ua ber'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        try:
+            modulation, ratio = (float(field) for field in line.split())
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: expected two numbers") from None
+        rows.append((modulation, ratio))
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds fewer than two points")
+    modulation, ratio = np.array(rows).T
+    if np.any(np.diff(modulation) <= 0) or np.any(ratio < 0) or np.any(ratio > 0.5):
+        raise MeasureError(f"{path}: modulation must rise and each ratio lie in 0 to 0.5")
+    return modulation, ratio
 
 
 # -----------------------------------------------------------------------------
@@ -109,6 +136,25 @@ def threshold_error(values, path):
     plt.close(figure)
 
 
+def bit_error_ratio(modulation, ratio, path):
+    """The model's bit-error ratio on the lowest code against modulation."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.2))
+    axes.semilogy(modulation, np.maximum(ratio, 1e-30), lw=1.2)
+    axes.axhline(BER_TARGET, color="k", lw=0.8, ls="--")
+    axes.axvline(SENSITIVITY_LIMIT_UA, color="k", lw=0.8, ls=":")
+    axes.set_ylim(1e-20, 1)
+    axes.set_xlabel("modulation (uA), SWING 00")
+    axes.set_ylabel("bit-error ratio")
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
 # -----------------------------------------------------------------------------
 # Command
 # -----------------------------------------------------------------------------
@@ -120,6 +166,8 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--acquire", default="acquire/tt_ibg_1u/acquire.dat",
                         help="acquire run drawn, under the run's spec folder")
+    parser.add_argument("--ber", type=Path,
+                        help="ber_code0.dat of a model bench run, for the bit-error ratio plot")
     arguments = parser.parse_args(argv)
 
     spec = arguments.run / "spec"
@@ -127,6 +175,8 @@ def main(argv=None):
         acquisition(read_wrdata(spec / arguments.acquire), arguments.vdd,
                     arguments.out / "acquisition.png")
         threshold_error(read_values(spec / "values.csv"), arguments.out / "threshold_error.png")
+        if arguments.ber:
+            bit_error_ratio(*read_curve(arguments.ber), arguments.out / "bit_error_ratio.png")
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

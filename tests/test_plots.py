@@ -39,3 +39,24 @@ def test_garbled_values_fail(tmp_path):
         plots.read_values(path)
     with pytest.raises(MeasureError, match="cannot read"):
         plots.read_values(tmp_path / "absent.csv")
+
+
+def test_curve_keeps_its_columns(tmp_path):
+    path = tmp_path / "ber_code0.dat"
+    path.write_text("modulation_ua ber\n0.5 2.5e-2\n1.0 1.0e-9\n1.5 3.0e-20\n")
+    modulation, ratio = plots.read_curve(path)
+    assert list(modulation) == [0.5, 1.0, 1.5]
+    assert ratio[1] == pytest.approx(1e-9)
+
+
+def test_garbled_curve_fails(tmp_path):
+    path = tmp_path / "ber_code0.dat"
+    path.write_text("modulation_ua ber\n1.0 1e-9\n0.5 1e-3\n")
+    with pytest.raises(MeasureError, match="must rise"):
+        plots.read_curve(path)
+    path.write_text("modulation_ua ber\n0.5 1e-3\n1.0 x\n")
+    with pytest.raises(MeasureError, match="two numbers"):
+        plots.read_curve(path)
+    path.write_text("ber modulation_ua\n0.5 1e-3\n1.0 1e-9\n")
+    with pytest.raises(MeasureError, match="header"):
+        plots.read_curve(path)

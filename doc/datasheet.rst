@@ -1,0 +1,699 @@
+.. =============================================================================
+.. datasheet.rst     MUSCAT slicer datasheet
+.. =============================================================================
+
+MUSCAT optical-downlink data slicer
+===================================
+
+1. Description
+--------------
+
+MUSCAT is a 25 Mb/s data slicer for the optical downlink of a light-powered
+transceiver, built from transistors on SKY130 (nfet_01v8, pfet_01v8,
+res_high_po and cap_mim_m3_1). A transimpedance stage turns the photocurrent
+into a voltage (tia), a resistively loaded preamplifier compares it with a
+held threshold (hold), and a StrongARM latch with an SR output latch decides
+on each rising clock edge.
+
+During the unlit idle preamble a bang-bang charge pump moves hold until the
+decisions alternate, so the threshold settles on the background level with
+the latch and preamplifier offsets included. A switched-capacitor step then
+lifts hold by half the set swing. The step is taken from a half-size replica
+of the transimpedance stage driven with half the code current, so it carries
+the same transimpedance error as the signal. Both capacitor bottom plates sit
+on copies of the stage's trip point, so hold follows tia when the supply or
+the temperature moves it.
+
+The block diagram is shown below. Every block but the sequencer is
+transistors. The sequencer is synthesisable SystemVerilog.
+
+.. code-block:: text
+
+    PD ─┬─[ tia: nfet stage, Rf 25k, Ioff ]── tia ─┬─────[ preamp ]─[ StrongARM + SR ]── dec ─┬─► sequencer ─► DATA, READY
+        │ 1 pF                                    │ preset     │ hold                         │      │ preset, coarse,
+      bench                                       └────┐       │                              │      │ fine, step
+    IREF ─[ stepgen: mirrors, half replica, vtrip ]── vstep, vtrip ─►[ cpump: sources, Ch, Cs ]◄┘◄─────┘
+    EN ───[ bias: beta multiplier, start-up, bias_ok, supply_ok ]──► stage loads, preamp tail, sequencer reset
+
+2. Pins
+-------
+
+The pins are listed in the following table, with the drive or load that every
+testbench gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 40 38
+
+   * - Pin
+     - Direction
+     - Function
+     - Testbench drive or load
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+     - ideal supply
+   * - PD
+     - analog in
+     - photodiode cathode, at the stage's input; light draws current out of it
+     - Ibg + Imod·bit with 1 ns edges, beside 1 pF
+   * - IREF
+     - analog in
+     - reference current, 1.0 uA into the pin
+     - 1.0 uA with 100 MOhm and 2 pF
+   * - CLK
+     - in
+     - 25 MHz, 50 % duty
+     - 0 to VDD, 1 ns edges, 100 Ohm, 0.5 pF
+   * - EN
+     - in
+     - high enables; low powers down and restarts acquisition
+     - 1 ns edges, 1 kOhm
+   * - SWING[1:0]
+     - in
+     - 00, 01, 10, 11 for 1.5, 2, 3 and 4 uA of modulation; changed only
+       while EN is low
+     - as EN
+   * - DATA
+     - out
+     - retimed decision, 1 when lit
+     - 50 fF
+   * - READY
+     - out
+     - high once the threshold is frozen
+     - 50 fF
+
+3. Operation
+------------
+
+The sequencer runs on CLK and samples the latch's decision (dec) on the
+falling edge, so its controls change while the latch precharges. The pump
+runs from the latch's completion to the falling edge, and hold, vstep and
+vtrip settle during the low half of CLK. A reversal is a decision unlike the
+one before it in the same phase. The phases are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 32 38
+
+   * - Phase
+     - Cycles
+     - Leaves on
+     - What acts
+   * - OFF
+     -
+     - EN high through a two-flop synchroniser
+     - bias and stages off, READY low
+   * - SETTLE
+     - 8, and until bias_ok
+     - count
+     - bias starts, preset switch joins hold to tia
+   * - COARSE
+     - 8 at most
+     - 2 reversals
+     - coarse pump (3 mV a step) in the direction of dec
+   * - FINE
+     - 12, once extended by 8
+     - count; STEP after 4 reversals, else the extension, else COARSE again
+     - fine pump (0.5 mV a step)
+   * - STEP
+     - 4
+     - count
+     - pumps off, Icode/2 into the replica's input
+   * - READY
+     -
+     - EN low
+     - READY high, DATA valid
+
+EN low, or supply_ok low from the bias block, clears the synchroniser and the
+state at once and forces preset, pump, step and READY off, so a pulse shorter
+than a clock period still restarts acquisition, and a supply ramp with EN
+already high acquires only once the supply is near its final value. FINE
+always runs its 12 cycles, so noise near balance cannot end it early. DATA is
+dec sampled on the falling edge and again on the rising edge. A bit that
+starts at a rising edge is on DATA two bit periods later, where the packet
+testbench reads it.
+
+The acquisition of one corner is shown below (acquire testbench at tt,
+1 uA of background, extracted core).
+
+.. image:: acquisition.png
+   :alt: tia and hold through SETTLE, COARSE, FINE, STEP and the threshold ramp
+
+4. Electrical characteristics
+-----------------------------
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high
+resistance and capacitance) and ff_hot (ff, 1.98 V, 85 C, low resistance and
+capacitance). Each row holds at every corner and on both backgrounds that it
+names, and each figure below is the worst of them. A run named by a commit is
+``bash .ci/run`` in a fresh clone of that commit. The figures of the rows and
+their sources are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 12 18 22 16
+
+   * - Row
+     - Limit
+     - Figure
+     - Worst at
+     - Source
+     - Run
+   * - threshold_error
+     - within 12 mV
+     - 2.17 mV
+     - ss_cold, 1 uA
+     - extracted core, schematic chain
+     - CI of 67f4394
+   * - threshold_error_mismatch
+     - within 12 mV
+     - 2.41 mV
+     - tt, 1 uA, sample 10 of 10
+     - extracted core, schematic chain
+     - CI of 67f4394
+   * - ready_time
+     - at most 2 us
+     - 1.167 us
+     - ss_cold, 1 uA
+     - extracted core, schematic chain
+     - CI of 67f4394
+   * - hold_droop
+     - within 3 mV over 10 us
+     - 0.010 mV
+     - ff_hot at 85 C
+     - extracted core, schematic chain
+     - CI of 67f4394
+   * - packet_typical
+     - 127 of 127 bits
+     - 127
+     - tt, 1 and 8 uA
+     - extracted core, schematic chain
+     - CI of 67f4394
+   * - packet
+     - 127 of 127 bits
+     - 127
+     - every corner, 1 and 8 uA
+     - extracted core, schematic chain
+     - CI of 67f4394
+   * - supply_current
+     - at most 400 uA
+     - 242.9 uA
+     - tt, 8 uA
+     - extracted core, schematic chain, sequencer on standard cells
+     - CI of 67f4394; the same with the final testbench (signoff sim at tt)
+   * - tia_phase_margin
+     - at least 45 deg
+     - 66.88 deg
+     - tt, 12 uA, IREF loop with a 0.3 pF pad
+     - extracted core, schematic chain
+     - signoff sim at each corner, final testbench (failure note 7.5)
+   * - bias_startup
+     - at most 300 ns
+     - 116.7 ns
+     - ss_cold
+     - schematic
+     - CI of 67f4394
+   * - model_agreement
+     - within 3 mV
+     - -1.12 mV
+     - ss_cold, 1 uA
+     - model against extracted core, schematic chain
+     - CI of 67f4394
+   * - sensitivity (stretch)
+     - at most 1.5 uA
+     - 1.00 uA
+     - ff_hot
+     - model, noise from .noise
+     - CI of 67f4394
+   * - offset_bypassed (stretch)
+     - baseline, no limit
+     - 4.42 mV sigma
+     - tt, 10 samples
+     - extracted core, schematic chain
+     - CI of 67f4394
+   * - sequencer_icarus
+     - 0 failed checks
+     - 0
+     - 
+     - logic (cocotb, Icarus Verilog 13)
+     - CI of 67f4394
+   * - sequencer_verilator
+     - 0 failed checks
+     - 0
+     - 
+     - logic (cocotb, Verilator 5.046)
+     - CI of 67f4394
+   * - sequencer_reset
+     - 0 unknown bits
+     - 0
+     - 
+     - logic (Icarus Verilog 13)
+     - CI of 67f4394
+   * - flow_route
+     - 0 violations
+     - 0
+     - 
+     - stock flow, sky130hd
+     - CI of 67f4394
+   * - flow_setup_slow
+     - at least 0 ns
+     - 6.243 ns
+     - ss_n40C_1v60, 5 % derate
+     - stock flow, OpenSTA
+     - CI of 67f4394
+   * - flow_hold_slow
+     - at least 0 ns
+     - 0.519 ns
+     - ss_n40C_1v60, 5 % derate
+     - stock flow, OpenSTA
+     - CI of 67f4394
+   * - flow_setup_fast
+     - at least 0 ns
+     - 8.909 ns
+     - ff_100C_1v95, 5 % derate
+     - stock flow, OpenSTA
+     - CI of 67f4394
+   * - flow_hold_fast
+     - at least 0 ns
+     - 0.137 ns
+     - ff_100C_1v95, 5 % derate
+     - stock flow, OpenSTA
+     - CI of 67f4394
+   * - core_threshold_error
+     - within 12 mV
+     - 0.87 mV
+     - tt
+     - extracted core alone
+     - CI of 67f4394
+   * - replica_match (project row)
+     - 0.97 to 1.03
+     - 0.997
+     - ss_cold
+     - schematic
+     - signoff sim at each corner, final testbench (failure note 7.5)
+
+5. Threshold error and offset
+-----------------------------
+
+With the loop bypassed, hold preset to tia and frozen, the slicer's offset
+referred to tia is 4.42 mV rms over the 10 fixed-seed mismatch samples at tt,
+from -6.37 to +9.28 mV (offset testbench, CI of 67f4394, extracted core). The
+acquired threshold error in the same kind of mismatch run is 0.05 to 2.41 mV
+over 20 samples on both backgrounds, and 0.02 to 2.17 mV over the corners. The
+acquisition therefore removes the offset, and what is left is systematic: the
+replica step falls short of half the swing by 1.2 to 2.0 mV, the bang-bang
+residue at freeze is -0.6 to +0.3 mV, and the preamplifier's offset moves by
+-0.2 to -0.6 mV from the acquisition common mode to the data one (the model's
+error terms, model testbench in the same run). The plot below shows the
+threshold error at each corner and in each mismatch sample.
+
+.. image:: threshold_error.png
+   :alt: threshold error at each corner and in each mismatch sample, both backgrounds
+
+6. SWING codes
+--------------
+
+The chain was run at tt with each SWING code and its modulation
+(``make swing_chain``, ``results/swing.txt``), and the model at every corner
+with the parameters of each corner's block testbenches (``make swing_model``,
+``results/swing_model.txt``, the same figures as the CI of 67f4394). The threshold error of each code is listed in the following table.
+Time to ready does not depend on the code: 1.167 us for the chain at tt and
+1.165 us for the model at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - SWING, modulation
+     - chain tt, 1 / 8 uA (mV)
+     - model tt, 1 / 8 uA (mV)
+     - model ss_cold, 1 / 8 uA (mV)
+     - model ff_hot, 1 / 8 uA (mV)
+   * - 00, 1.5 uA
+     - 0.56 / 0.09
+     - 0.06 / -0.41
+     - 0.06 / 0.06
+     - 0.47 / -0.36
+   * - 01, 2 uA
+     - 1.02 / 0.55
+     - 0.06 / -0.41
+     - 0.06 / 0.56
+     - 0.47 / -0.36
+   * - 10, 3 uA
+     - 0.08 / 1.01
+     - 0.52 / 0.04
+     - 0.56 / 1.04
+     - 0.88 / 0.05
+   * - 11, 4 uA
+     - 0.53 / 1.45
+     - 0.97 / 0.49
+     - 1.05 / 1.50
+     - 1.29 / 0.45
+
+The chain's and the model's figures of one code differ by up to 1 mV, one
+fine step, because a single decision within 0.1 mV of balance at the end of
+FINE can go either way.
+
+7. Noise and sensitivity
+------------------------
+
+ngspice has no periodic noise analysis, and its devices are silent in
+transient, so the noise is an estimate. The model testbench runs .noise at
+the operating point of the data mode with the clock stopped and integrates
+from 100 kHz up. The photodiode's shot noise is 2qI at the background, and at
+the lit level the modulation's own shot noise is added. The latch's noise is
+not simulated: it is taken as kT/C of two 10 fF nodes referred through the
+preamplifier's gain of about 7.8. The noise at the decision point, referred
+to tia, is listed in the following table (model testbench, CI of 67f4394, at
+1 uA of background).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part (mV rms at tia)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - tia output with the photodiode
+     - 0.75
+     - 0.66
+     - 0.83
+   * - hold, from the replica and vtrip
+     - 0.37
+     - 0.34
+     - 0.39
+   * - preamplifier, input referred
+     - 0.21
+     - 0.18
+     - 0.23
+   * - latch, estimate
+     - 0.12
+     - 0.10
+     - 0.12
+   * - total at the decision
+     - 0.69
+     - 0.60
+     - 0.76
+   * - random part of thr_err_mv (1 sigma)
+     - 0.77
+     - 0.65
+     - 0.88
+
+The random part is the spread of the model's threshold error over 200 seeded
+acquisitions with that decision noise. On the lowest code (SWING 00, a half
+swing of about 18 mV) the modulation for a bit-error ratio of 1e-9 is 0.89 to
+1.00 uA over the corners and backgrounds, against the stretch goal of
+1.5 uA. The plot below is the model's bit-error ratio against
+modulation on SWING 00 at tt, 1 uA (``make swing_model``).
+
+.. image:: bit_error_ratio.png
+   :alt: bit-error ratio against modulation on the lowest code
+
+8. Supply current
+-----------------
+
+The supply current while receiving is the mean VDD current over 25 clock
+periods of PRBS data after READY, on 8 uA of background, with the sequencer
+as the stock flow's routed netlist on the kit's sky130_fd_sc_hd SPICE. It is
+242.9 uA at tt, in the CI of 67f4394 and with the final testbench, whose data
+window starts 0.6 us earlier to shorten the run (signoff sim of supply at tt).
+With the sequencer in d_cosim, which draws nothing,
+the same testbench gave 227.0 uA, so the logic draws about 16 uA. The flow's
+own power report gives 39.9 uW at the slow corner with its default activity.
+The analog blocks' shares at tt are listed in section 10.
+
+9. Enable, supply and corner cases
+----------------------------------
+
+The make targets below run cases too long for CI. Their results are kept in
+``results/``, and each ran on the extracted core with the schematic chain. The
+results are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 30 ns EN pulse in COARSE: coarse off after EN falls (ns)
+     - 1.57
+     - 1.78
+     - 1.46
+   * - 30 ns EN pulse in READY: READY low after EN falls (ns)
+     - 1.67
+     - 1.92
+     - 1.56
+   * - READY again after each pulse (us)
+     - 1.187 / 1.177
+     - 1.187 / 1.177
+     - 1.187 / 1.177
+   * - thr_err_mv after both pulses
+     - 1.47
+     - 1.65
+     - 0.45
+   * - threshold movement for a 50 mV supply step up / down after READY (mV)
+     - +0.03 / +0.44
+     - -0.49 / -0.03
+     - +0.04 / +0.38
+   * - thr_err_mv after a 10 us supply ramp with EN high
+     - 0.06
+     - 1.65
+     - -0.39
+   * - thr_err_mv after a 100 us supply ramp with EN high
+     - 0.53
+     - 1.14
+     - -1.22
+   * - VDD where supply_ok rises, 100 us ramp (V)
+     - 1.395
+     - 1.395
+     - 1.420
+
+The pulse rows come from ``make pulses`` (``results/pulses.txt``), the supply
+step from ``make supply_step`` (``results/supply_step.txt``; the movement is
+thr_err_mv with the step minus thr_err_mv without it) and the ramps from
+``make ramps`` (``results/ramps.txt``). ``make crossed`` ran startup,
+tia_loop, core_acquire and acquire at six crossings of process, supply,
+temperature and passives (``results/crossed.txt``). Every figure held its
+limit there, and supply_ok rose between 1.26 and 1.56 V on the 10 us ramp.
+
+10. Design
+----------
+
+The chain has five analog cells, each one xschem schematic in ``xschem/``
+with the reason for every size beside its device. The devices are nfet_01v8,
+pfet_01v8, res_high_po and cap_mim_m3_1 only. The cells and their currents at
+tt, from the supply bench and the block figures, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Content
+     - Current at tt
+   * - tia
+     - nfet common-source stage (W = 24 um, L = 0.25 um) with a cascode, a 14-unit pfet load from vbp, Rf = 25 kOhm of res_high_po, Cf = 146 fF, Ioff of 6 uA from IREF, power-down at the cascode gate
+     - 75 uA
+   * - stepgen
+     - IREF device with a follower on the mirror gates and 0.5 pF on the reference node, vrefp, code mirrors with a cascode, the half-size replica with two Rf units (output vstep), vtrip
+     - 86 uA
+   * - core
+     - preamplifier (nfet pair, 37 kOhm loads, 25 uA tail), StrongARM with SR latch and completion, charge pump with four steered sources from IREF, dump follower, bootstrapped preset switch, Ch and Cs of 4 x 0.5 pF each
+     - 33 uA
+   * - bias
+     - weak-inversion beta multiplier (K = 8, 15.7 kOhm), start-up kick, bias_ok timer, supply_ok detector with about 50 mV of hysteresis
+     - 22 uA
+   * - iobuf
+     - input buffers, the dec receiver, drivers for the sequencer's controls and for DATA and READY
+     - 7 uA
+
+
+The transimpedance stage is an nfet common-source amplifier rather than a
+self-biased CMOS inverter. At ss_cold Vthn + \|Vthp\| is close to the supply,
+so an inverter sized for gm·Rf of 20 there would draw about 270 uA at tt. The
+stage's load current comes from the constant-gm bias, whose gm follows the
+same poly resistor as Rf, so gm·Rf holds at 22 to 30 over the corners. The
+trip point is the nfet's gate voltage at its bias current, vtrip is a diode
+copy of it, and the replica is the same stage at half width and half current
+with two Rf units in series.
+
+The bias nets and the reference lines that the cells share are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - From
+     - Unit device
+     - Unit current
+   * - vbp
+     - bias
+     - pfet W = 2 um, L = 1 um
+     - 5.0 uA at tt, 3.7 to 6.8 uA over the corners
+   * - vbn
+     - bias
+     - nfet W = 1 um, L = 1 um
+     - as vbp
+   * - vrefn
+     - stepgen
+     - nfet W = 2 um, L = 4 um
+     - IREF/8 = 125 nA
+   * - vrefp
+     - stepgen
+     - pfet W = 2 um, L = 4 um
+     - 125 nA
+
+
+Ioff is 48 reference units, the replica's share 24, Icode/2 is 6, 8, 12 or 16
+units for SWING 00 to 11, a fine pump step one unit and a coarse step six.
+The pump runs from the latch's completion, delayed so the window is about
+15.7 ns, to the falling edge of CLK, and steers up when dec is 1.
+
+The sequencer (``rtl/sequencer.sv``) is placed and routed by the kit's stock
+OpenROAD flow on sky130hd (``flow/run.sh``), and its routed netlist holds 131
+logic cells besides tap and fill cells (CI of 67f4394).
+
+11. Layout of the core
+----------------------
+
+The core (preamplifier, latch, charge pump, hold and step capacitors, preset
+switch and dump follower) is drawn in Magic by ``layout/core.tcl``, which places
+and wires three blocks, each drawn by its own script from the kit's device
+generators. ``make layout`` builds it into ``build/layout/``. The picture below is
+made by ``make doc/core_layout.png`` from the built GDS.
+
+.. image:: core_layout.png
+   :alt: layout of the core
+
+The blocks and their matching are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Script
+     - Size (um)
+     - Matching
+   * - preamplifier and latch
+     - ``layout/core_amp.tcl``
+     - 46.2 x 29.0
+     - pair as D A B B A D with dummies on VSS; loads as four series strips each, interleaved B A A B B A A B between two dummy strips; StrongARM mirror-symmetric about its centre line
+   * - pump sources, switches and logic
+     - ``layout/core_pump.tcl``
+     - 57.5 x 21.75
+     - up and down sources each a row of D C C C F C C C D unit fingers, the fine finger at the centre; each switch pair beside its source
+   * - capacitor array, preset switch, follower
+     - ``layout/core_caps.tcl``
+     - 114.3 x 50.0
+     - Ch and Cs as H S S H over S H H S, 0.5 pF units, with a ring of dummy MIM units on VSS; bottom plates on vtrip and vstep, hold on the top plates
+
+
+The array lies at the bottom with the preamplifier above its left end, so hold
+rises straight from the metal3 strap over the array to the preamplifier input
+and to the pump switches, and the clock runs on metal4 above the top row. The
+core measures 11,570 um² (130 x 89 um, signoff's ``core.area_um2``). The C-only
+extraction of ``signoff run signoff/core.toml`` gives hold 38.9 fF of wiring
+capacitance to nets other than the plates, 28.3 fF of it to VSS, and 93 fF
+from each plate's own top metal to vtrip and to vstep, which adds equally to
+Ch and Cs. The core has no DRC error in Magic's or KLayout's deck and matches
+its netlist in LVS with 126 devices and 16 ports (``signoff/core.toml``, CI of
+67f4394). The antenna rules are not run.
+
+12. Verification
+----------------
+
+Every row of section 4 is judged by ``signoff run`` on ``signoff/muscat.toml``
+and ``signoff/core.toml`` at every landing. Most testbenches are plain ngspice
+decks in ``benches/``. The full chain is ``spice/muscat.sp``, which adds the
+sequencer in d_cosim to the analog chain of ``spice/muscat_analog.sp``. The
+supply testbench uses ``spice/muscat_gates.sp`` instead, with the sequencer's
+routed netlist on the kit's standard-cell SPICE. The testbenches are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Content
+     - Figures
+   * - acquire
+     - EN, acquisition, a 0.5 mV a cycle ramp about the eye midpoint, the lit level
+     - thr_err_mv, ready_us, preset_mv, step_left_mv, retries
+   * - packet
+     - acquisition, then a 127-bit PRBS-7 packet at 4 uA
+     - bits_ok
+   * - droop
+     - acquisition, then 10 us frozen, hold read 250 clock periods apart just before rising edges
+     - droop_mv
+   * - supply
+     - acquisition, then 25 clock periods of PRBS data on 8 uA of background
+     - idd_ua
+   * - tia_loop
+     - loop gain by double injection of the TIA, the replica, the dump follower and the IREF follower loop (2 pF and 0.3 pF pin), with hold at its frozen level; the preset cases by small steps on the real switch during SETTLE
+     - pm_deg and each case's margin, hold_data_v, hold_preset_v, gmrf, t0_db, zt_tia_1u_kohm, zt_tia_8u_kohm, zt_replica_kohm, zout_tia_ohm, zout_vstep_ohm, zout_vtrip_ohm, tia_min_v, tia_max_v, trip_v, bw_mhz
+   * - startup
+     - bias from an EN edge and from a 10 us supply ramp with EN high
+     - t_start_ns, supply_ok_rise_v, supply_ok_fall_v, bias_ok_ns
+   * - offset
+     - analog chain with hold preset and frozen, threshold ramp
+     - offset_mv
+   * - core_acquire
+     - the core alone (``signoff/core.toml``): tia, vtrip and vstep from bench sources through the stages' output impedances, bias lines from bench currents through diodes, controls at the sequencer's timings, a vstep step equal to the tia step, a 0.5 mV a cycle ramp of 30 mV either side of the midpoint
+     - thr_err_mv, preset_mv, step_ratio
+   * - preamp, cpump
+     - block benches of the core (``make blocks``)
+     - gain, bandwidth, tail_vds_v, t_resolve_ns, the four pump steps, r_preset_max_kohm, settle_err_mv, leak_na
+   * - model
+     - command ``python3 -m muscat.model_bench``: block decks in ``benches/model/`` (levels, transimpedance, replica steps, output impedances and .noise; the extracted core driven through those impedances for its offsets, four pump steps, injection, step ratio and droop; tia's settling in SETTLE), the loop model, and one acquire run of the chain
+     - thr_err_model_mv, thr_err_chain_mv, thr_delta_mv, thr_random_mv, sens_ua, ready_model_us, thr_err_code0_mv to thr_err_code3_mv, the parameters and the error terms
+   * - logic
+     - command ``python3 -m muscat.logic_bench``: cocotb testbench of ``rtl/sequencer.sv`` against the loop model on Icarus Verilog and Verilator, and the reset test on Icarus
+     - failures_icarus, failures_verilator, reset_unknowns
+   * - flow
+     - command ``python3 -m muscat.flow_bench``: ``flow/run.sh``, the kit's stock OpenROAD flow on sky130hd at 40 ns with CORNERS = slow fast, then OpenSTA on the routed design at each corner with a 5 % derate
+     - route_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns
+   * - ramp
+     - supply ramp with EN high, then the acquire sequence (``make ramps``)
+     - as acquire, supply_ok_rise_v
+   * - pulses
+     - 30 ns EN pulses in COARSE and in READY, each through to READY again, then the threshold ramp (``make pulses``)
+     - coarse_off_ns, ready_off_ns, ready_after_coarse_pulse_us, ready_after_ready_pulse_us, thr_err_mv
+   * - supply_step
+     - acquisition, a 50 mV supply step at 1.6 us, then the threshold ramp (``make supply_step``)
+     - as acquire
+
+
+The measurement code, the model and the readers of the logic and flow
+results are the ``muscat`` package. Its tests in ``tests/`` use signals and
+reports with known answers.
+
+Four deliberate faults, each a slip that a designer could make, are applied
+to copies of the project by ``signoff run``, which checks that a row or check
+catches each one. They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - cs_unit_on_vtrip (``signoff/core.toml``)
+     - one Cs unit's bottom plate drawn on vtrip in the layout
+     - LVS
+   * - cs_units_on_vtrip (``signoff/core.toml``)
+     - two Cs units on vtrip in schematic and layout
+     - core_threshold_error (about 25 mV)
+   * - replica_one_unit (``signoff/muscat.toml``)
+     - the replica's second feedback unit drawn as a wire
+     - replica_match (0.48 at tt)
+   * - ready_three_turns (``signoff/muscat.toml``)
+     - READY after three reversals in FINE instead of four
+     - sequencer_icarus (2 failed checks)
+
+The replica fault moves a figure of the model: with it, the model
+testbench's levels deck gives a code-11 step of 45.6 mV against 94.7 mV at
+tt, so the model's step term rises from +1.6 to about +25.7 mV and puts the
+threshold below the acquire ramp's window. The chain's acquire run then finds
+no threshold in the window either, and the model testbench stops with an
+error (a ``signoff sim`` run at tt, 1 uA, on a patched copy).
