@@ -17,7 +17,9 @@ XSCHEM  := HOME=$(XHOME) xschem -n -s -q -x --rcfile xschem/xschemrc
 # Main job
 # ------------------------------------------------------------------------------
 
-all: build
+# The first run needs neither the flow nor its routed netlist, which only the
+# supply bench and the flow bench use.
+all: netlist rtl layout
 	signoff sim signoff/muscat.toml packet --corner tt
 	@for run in $(SIMDIR).packet/spec/packet/*/; do \
 	    echo "$$run"; SIGNOFF_DIR=$$run SIGNOFF_VDD=1.8 $(PYTHON) -m muscat.post packet; \
@@ -208,6 +210,11 @@ CROSSED := ss_cold_hv,ff_hot_lv,ss_hot_lv,ff_cold_lv,ss_cold_rc_low,ff_hot_rc_hi
 crossed: build
 	$(call record,crossed,startup tia_loop core_acquire acquire,--corner $(CROSSED) --samples 0,benches/crossed.toml)
 
+# Acquisition in mismatch away from tt: ten fixed-seed samples at ss_cold and
+# ff_hot on both backgrounds, beside the nominal runs at those corners.
+mismatch_corners: build
+	$(call record,mismatch_corners,acquire,--corner ss_cold$(comma)ff_hot --samples 10)
+
 comma := ,
 
-.PHONY: ramps blocks crossed pulses supply_step swing swing_chain swing_model
+.PHONY: ramps blocks crossed pulses supply_step swing swing_chain swing_model mismatch_corners

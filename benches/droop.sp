@@ -23,9 +23,11 @@ ipd   pd 0 dc {ibg}
 * ------------------------------------------------------------------------------
 
 .save v(vdd) v(ready) v(xchip.xanalog.hold) v(xchip.clk_core)
-* The default reltol of 1e-3 can flip decisions on inputs of a few millivolts.
-* This bench only reads decisions far from balance, so it keeps the default
-* and runs in about 60 % of the time.
+* The default reltol of 1e-3 is kept although FINE decides near balance,
+* where it can flip a decision and freeze hold one fine step elsewhere.
+* droop_mv is a difference of hold over the frozen window, and at ff_hot,
+* 85 C it read 0.0102 mV at 1e-3 and 0.0034 mV at 1e-4, the latter run
+* taking 1.8 times as long (signoff sim, extracted core, one run each).
 * KLU ran the acquire deck at tt about a sixth faster than the default
 * sparse solver, with the same figures to five digits.
 .option klu
