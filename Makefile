@@ -52,6 +52,8 @@ test: build
 	    esac; \
 	    test "$$status" = 0 || { echo "error: signoff exited with $$status" >&2; exit 1; }; \
 	done
+	@echo "== simulation time by bench (run folders' file times, planted faults not included)"
+	@$(PYTHON) -m muscat.runtime $(foreach config,$(CONFIGS),$(BUILD)/signoff/$(basename $(notdir $(config)))/spec)
 	@echo "== pending"; grep -vE '^\s*(#|$$)' signoff/pending
 
 # ------------------------------------------------------------------------------

@@ -202,8 +202,10 @@ schematic simulations at the named corner.
    of 0.73 mV up and 0.38 mV down at tt, 0.54 and 0.31 mV at ss_cold and
    0.92 and 0.45 mV at ff_hot, outside the 0.4 to 0.6 mV of each direction
    that the plan allows. The bang-bang residue that this leaves at freeze is
-   -0.32 to +0.31 mV in the model, inside the 0.6 mV budget line, and no
-   retry was seen. The steps stand in the pending list.
+   -0.60 to +0.31 mV in the model over the three corners and both
+   backgrounds (``make swing_model``, ``results/swing_model.txt``), at the
+   0.6 mV budget line, and no retry was seen. The steps stood in the
+   pending list until note 8.1.
 
 7.5 Marker edges that made the solver ring
    After the four remaining schematics were redrawn, with their netlists
