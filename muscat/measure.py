@@ -2,6 +2,9 @@
 # measure.py     Figures of the MUSCAT benches
 # =============================================================================
 
+import math
+from dataclasses import dataclass
+
 import numpy as np
 
 from muscat.prbs import prbs7
@@ -66,6 +69,192 @@ def ramp_threshold(time, clk, tia, dec, vdd, start, end):
 
 
 # -----------------------------------------------------------------------------
+# Threshold search
+# -----------------------------------------------------------------------------
+
+# The chain decks search the photocurrent over centre -/+ SEARCH_HALF_UA in
+# SEARCH_STEPS decisions and write each code they try. Code n stands for
+# centre + SEARCH_HALF_UA * n / 2**(SEARCH_STEPS - 1).
+SEARCH_HALF_UA = 2.4
+SEARCH_STEPS = 12
+
+# tia and hold are read this long before a rising clock edge, where the
+# latch decides.
+EDGE_LEAD_S = 0.5e-9
+
+
+@dataclass
+class Search:
+    """Instants and decisions of one search, as the deck wrote them.
+
+    Each instant is a stop a little after a rising clock edge: the
+    background sample, each decision (time, code, dec) and the lit level.
+    """
+
+    background_s: float
+    decisions: list
+    lit_s: float
+
+    @property
+    def codes(self):
+        return [code for _, code, _ in self.decisions]
+
+    @property
+    def results(self):
+        return [dec for _, _, dec in self.decisions]
+
+    @property
+    def instants(self):
+        return [self.background_s] + [at for at, _, _ in self.decisions] + [self.lit_s]
+
+
+def next_code(code, dec, decision, steps=SEARCH_STEPS):
+    """Code tried after decision number decision (from 1): down after a 1."""
+    if not 1 <= decision < steps:
+        raise ValueError(f"decision {decision} is not one of 1 to {steps - 1}")
+    step = 2 ** (steps - 1 - decision)
+    return code - step if dec else code + step
+
+
+def code_current_ua(code, centre_ua, half_ua=SEARCH_HALF_UA, steps=SEARCH_STEPS):
+    return centre_ua + half_ua * code / 2 ** (steps - 1)
+
+
+def check_codes(codes, results, steps=SEARCH_STEPS):
+    """Every code must follow from the decisions before it, starting at 0."""
+    if len(codes) != steps or len(results) != steps:
+        raise MeasureError(f"{len(codes)} decisions in the search, expected {steps}")
+    expected = 0
+    for decision, (code, dec) in enumerate(zip(codes, results), start=1):
+        if code != expected:
+            raise MeasureError(f"decision {decision} tried code {code}, the rule gives {expected}")
+        if dec not in (0, 1):
+            raise MeasureError(f"decision {decision} is {dec!r}, not 0 or 1")
+        if decision < steps:
+            expected = next_code(code, dec, decision, steps)
+
+
+def search_threshold(codes, results, levels):
+    """Mean of tia at the highest code decided 0 and the lowest decided 1.
+
+    The two codes must be neighbours, as a finished search leaves them.
+    """
+    zeros = [index for index, dec in enumerate(results) if not dec]
+    ones = [index for index, dec in enumerate(results) if dec]
+    if not ones:
+        raise MeasureError("every decision is 0: the threshold lies above the search range")
+    if not zeros:
+        raise MeasureError("every decision is 1: the threshold lies below the search range")
+    lower = max(zeros, key=lambda index: codes[index])
+    upper = min(ones, key=lambda index: codes[index])
+    if codes[upper] - codes[lower] != 1:
+        raise MeasureError(f"the decisions bracket codes {codes[lower]} and {codes[upper]}, "
+                           "which are not neighbours")
+    return 0.5 * (levels[lower] + levels[upper])
+
+
+def read_search(path, half_ua=SEARCH_HALF_UA, steps=SEARCH_STEPS):
+    """The search table: a 'search HALF STEPS' line, then 'background T',
+    'decision N T CODE DEC' for N = 1 to STEPS, and 'lit T'."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+
+    def numbers(number, fields, kinds):
+        if len(fields) != len(kinds) + 1:
+            raise MeasureError(f"{path}:{number}: expected {len(kinds)} values after {fields[0]!r}")
+        try:
+            values = [kind(float(field)) for kind, field in zip(kinds, fields[1:])]
+        except (ValueError, OverflowError):
+            raise MeasureError(f"{path}:{number}: a value is not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: a value is not finite")
+        return values
+
+    def integer(value):
+        if value != int(value):
+            raise ValueError
+        return int(value)
+
+    expected = ["search", "background"] + ["decision"] * steps + ["lit"]
+    if [fields[0] for fields in lines] != expected[:len(lines)] or len(lines) != len(expected):
+        found = len([fields for fields in lines if fields[0] == "decision"])
+        raise MeasureError(f"{path}: not a finished search ({len(lines)} lines, {found} decisions)")
+
+    half, count = numbers(1, lines[0], (float, integer))
+    if count != steps or not math.isclose(1e6 * half, half_ua, rel_tol=1e-6):
+        raise MeasureError(f"{path}: the deck searched -/+{1e6 * half:g} uA in {count} steps, "
+                           f"the measurement expects -/+{half_ua:g} uA in {steps}")
+    background = numbers(2, lines[1], (float,))[0]
+    decisions = []
+    for number, fields in enumerate(lines[2:-1], start=3):
+        index, at, code, dec = numbers(number, fields, (integer, float, integer, integer))
+        if index != len(decisions) + 1:
+            raise MeasureError(f"{path}:{number}: decision {index} out of order")
+        decisions.append((at, code, dec))
+    lit = numbers(len(lines), lines[-1], (float,))[0]
+
+    search = Search(background, decisions, lit)
+    if np.any(np.diff(search.instants) <= 0):
+        raise MeasureError(f"{path}: the instants do not rise")
+    check_codes(search.codes, search.results, steps)
+    return search
+
+
+def edges_before(time, clk, vdd, instants):
+    """The rising clock edge before each instant, no more than half a period before."""
+    edges = crossings(time, clk, vdd / 2, "rise")
+    period = clock_period(time, clk, vdd)
+    found = []
+    for at in instants:
+        if not time[0] < at <= time[-1]:
+            raise MeasureError(f"instant {at:g} s outside the record {time[0]:g} to {time[-1]:g} s")
+        earlier = edges[edges < at]
+        if earlier.size == 0 or at - earlier[-1] > period / 2:
+            raise MeasureError(f"no rising clock edge in the half period before {at:g} s")
+        found.append(earlier[-1])
+    return np.array(found)
+
+
+def search_error_mv(waves, search, vdd):
+    """Eye midpoint minus the threshold from the search, both on tia.
+
+    tia is read just before the rising edge of the background sample, of
+    each decision and of the lit level. Each decision in the table must be
+    the dec of the record at its instant.
+    """
+    time, tia = waves["time"], column(waves, "tia")
+    edges = edges_before(time, column(waves, "clk"), vdd, search.instants)
+    levels = sample(time, tia, edges - EDGE_LEAD_S)
+
+    at = [instant for instant, _, _ in search.decisions]
+    recorded = (sample(time, column(waves, "dec"), at) > vdd / 2).astype(int)
+    differ = [index + 1 for index, (seen, dec) in enumerate(zip(recorded, search.results))
+              if seen != dec]
+    if differ:
+        raise MeasureError(f"decisions {differ} of the table differ from dec in the record")
+
+    threshold = search_threshold(search.codes, search.results, levels[1:-1])
+    midpoint = 0.5 * (levels[0] + levels[-1])
+    return 1e3 * (midpoint - threshold)
+
+
+def ready_for_search(waves, search, vdd):
+    """The READY rise before the search, which must stay high to its end."""
+    time, ready = waves["time"], column(waves, "ready")
+    rises = crossings(time, ready, vdd / 2, "rise")
+    rises = rises[rises < search.background_s]
+    if rises.size == 0:
+        raise MeasureError("READY does not rise before the search")
+    falls = crossings(time, ready, vdd / 2, "fall")
+    if np.any((falls > rises[-1]) & (falls < search.lit_s)):
+        raise MeasureError("READY falls during the search")
+    return float(rises[-1])
+
+
+# -----------------------------------------------------------------------------
 # Acquisition
 # -----------------------------------------------------------------------------
 
@@ -106,24 +295,34 @@ def preset_mv(waves, vdd, after=-np.inf):
                   - sample(time, column(waves, "tia"), before))
 
 
-def acquire_figures(waves, vdd):
+def step_left_mv(waves, search, vdd, ready):
+    """hold at the background sample minus hold at the first rising edge
+    after READY, both read just before the edge, so the clock ripple drops out."""
+    time, clk = waves["time"], column(waves, "clk")
+    edges = crossings(time, clk, vdd / 2, "rise")
+    later = edges[edges > ready]
+    background = edges_before(time, clk, vdd, [search.background_s])[0]
+    if later.size == 0 or later[0] >= background:
+        raise MeasureError("no rising clock edge between READY and the background sample")
+    hold = column(waves, "hold")
+    return 1e3 * (sample(time, hold, background - EDGE_LEAD_S)
+                  - sample(time, hold, later[0] - EDGE_LEAD_S))
+
+
+def acquire_figures(waves, search, vdd):
     """thr_err_mv, ready_us, preset_mv, step_left_mv and retries."""
     time = waves["time"]
-    hold = column(waves, "hold")
-    clk = column(waves, "clk")
-    background = ramp_marks(waves)[0]
-
-    figures = {"thr_err_mv": threshold_error_mv(waves, vdd)}
+    figures = {"thr_err_mv": search_error_mv(waves, search, vdd)}
 
     enable = first_crossing(time, column(waves, "en"), vdd / 2, "rise")
-    ready = first_crossing(time, column(waves, "ready"), vdd / 2, "rise", after=enable)
-    if ready > background:
-        raise MeasureError("READY rises after the ramp has begun")
+    ready = ready_for_search(waves, search, vdd)
+    if ready < enable:
+        raise MeasureError("READY rises before EN")
     figures["ready_us"] = 1e6 * (ready - enable)
 
     figures["preset_mv"] = preset_mv(waves, vdd, after=enable)
-    figures["step_left_mv"] = 1e3 * (sample(time, hold, background) - sample(time, hold, ready))
-    figures["retries"] = count_retries(time, clk, column(waves, "coarse"),
+    figures["step_left_mv"] = step_left_mv(waves, search, vdd, ready)
+    figures["retries"] = count_retries(time, column(waves, "clk"), column(waves, "coarse"),
                                        column(waves, "fine"), vdd)
     return figures
 
@@ -170,13 +369,13 @@ def offset_figure(waves, vdd):
 # EN pulses
 # -----------------------------------------------------------------------------
 
-def pulse_figures(waves, vdd):
+def pulse_figures(waves, search, vdd):
     """Response to two short EN pulses, one in COARSE and one in READY.
 
     Each pulse is a fall of EN followed by its rise. The figures are the
     level of coarse and READY as each pulse starts (1 or 0), how long the
     controls take to drop after EN falls, the time from each pulse's end to
-    READY, and the threshold error on the ramp after the last READY.
+    READY, and the threshold error from the search after the last READY.
     """
     time = waves["time"]
     en, ready, coarse = column(waves, "en"), column(waves, "ready"), column(waves, "coarse")
@@ -196,10 +395,9 @@ def pulse_figures(waves, vdd):
         again = first_crossing(time, ready, vdd / 2, "rise", after=end)
         figures[f"ready_after_{name}_pulse_us"] = 1e6 * (again - end)
 
-    background = ramp_marks(waves)[0]
-    if first_crossing(time, ready, vdd / 2, "rise", after=falls[1]) > background:
-        raise MeasureError("READY rises after the ramp has begun")
-    figures["thr_err_mv"] = threshold_error_mv(waves, vdd)
+    if ready_for_search(waves, search, vdd) < falls[1]:
+        raise MeasureError("READY does not rise between the second pulse and the search")
+    figures["thr_err_mv"] = search_error_mv(waves, search, vdd)
     return figures
 
 

@@ -438,8 +438,9 @@ def acquire_deck(setting):
 
 
 def run_chain(folder, setting):
-    run_ngspice(folder, "acquire", acquire_deck(setting), "No. of Data Rows")
-    return measure.acquire_figures(read_wrdata(folder / "acquire.dat"), setting["vdd"])
+    run_ngspice(folder, "acquire", acquire_deck(setting), "search: done")
+    return measure.acquire_figures(read_wrdata(folder / "acquire.dat"),
+                                   measure.read_search(folder / "search.dat"), setting["vdd"])
 
 
 # -----------------------------------------------------------------------------

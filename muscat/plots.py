@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from muscat.measure import ramp_marks
+from muscat.measure import read_search
 from muscat.waves import MeasureError, column, read_wrdata, sample
 
 LIMIT_MV = 12.0
@@ -76,8 +76,9 @@ def read_curve(path):
 # Plots
 # -----------------------------------------------------------------------------
 
-def acquisition(waves, vdd, path):
-    """tia and hold over the acquisition, with the sequencer's phases below."""
+def acquisition(waves, search, vdd, path):
+    """tia and hold over the acquisition and the threshold search, with the
+    sequencer's phases below."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -87,8 +88,7 @@ def acquisition(waves, vdd, path):
                                          gridspec_kw={"height_ratios": [3, 1]})
     top.plot(time, column(waves, "tia"), lw=0.6, label="tia")
     top.plot(time, column(waves, "hold"), lw=0.9, label="hold")
-    background, _, _, lit = ramp_marks(waves)
-    low, high = sample(waves["time"], column(waves, "tia"), [background, lit])
+    low, high = sample(waves["time"], column(waves, "tia"), [search.background_s, search.lit_s])
     top.set_ylim(low - 0.3 * (high - low), high + 0.3 * (high - low))
     top.set_ylabel("V")
     top.legend(loc="upper left", fontsize=8)
@@ -171,8 +171,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     spec = arguments.run / "spec"
+    record = spec / arguments.acquire
     try:
-        acquisition(read_wrdata(spec / arguments.acquire), arguments.vdd,
+        acquisition(read_wrdata(record), read_search(record.parent / "search.dat"), arguments.vdd,
                     arguments.out / "acquisition.png")
         threshold_error(read_values(spec / "values.csv"), arguments.out / "threshold_error.png")
         if arguments.ber:

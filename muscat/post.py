@@ -54,7 +54,8 @@ def read_figures(path):
 
 def acquire(arguments):
     waves = read_wrdata(run_folder() / arguments.data)
-    return measure.acquire_figures(waves, supply())
+    search = measure.read_search(run_folder() / arguments.search)
+    return measure.acquire_figures(waves, search, supply())
 
 
 def core_acquire(arguments):
@@ -64,7 +65,8 @@ def core_acquire(arguments):
 
 def pulses(arguments):
     waves = read_wrdata(run_folder() / arguments.data)
-    return measure.pulse_figures(waves, supply())
+    search = measure.read_search(run_folder() / arguments.search)
+    return measure.pulse_figures(waves, search, supply())
 
 
 def packet(arguments):
@@ -103,11 +105,17 @@ def worst(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m muscat.post")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, function in (("acquire", acquire), ("core_acquire", core_acquire),
-                           ("packet", packet), ("offset", offset),
-                           ("pulses", pulses)):
+    for name, function in (("core_acquire", core_acquire), ("packet", packet),
+                           ("offset", offset)):
         command = commands.add_parser(name)
         command.add_argument("--data", default=f"{name}.dat")
+        command.set_defaults(function=function)
+
+    # The chain decks that end in the threshold search all write these two.
+    for name, function in (("acquire", acquire), ("pulses", pulses)):
+        command = commands.add_parser(name)
+        command.add_argument("--data", default="acquire.dat")
+        command.add_argument("--search", default="search.dat")
         command.set_defaults(function=function)
     command = commands.add_parser("loop")
     command.add_argument("names", nargs="+")

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from muscat import model_bench
+from muscat import measure, model_bench
 from muscat.waves import MeasureError
 
 
@@ -165,3 +165,17 @@ def test_nested_includes_are_written_out(tmp_path, monkeypatch):
     assert result == ".include /kit/models.spice\nven en 0 1\n.param code=3\nR1 a 0 1\n"
     with pytest.raises(MeasureError, match="cannot read"):
         model_bench.inline_includes(".include benches/absent.inc\n")
+
+
+def test_chain_deck_is_the_acquire_bench():
+    setting = {"SIGNOFF_HEADER": "/kit/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice",
+               "ibg": 8e-6}
+    text = model_bench.acquire_deck(setting)
+    assert text.splitlines()[1:3] == [".include /kit/header.spice", ".include /run/cells.spice"]
+    assert ".param ibg=8e-06 tfirst=1u tlast=3.2u" in text
+    assert f".param code={model_bench.CHAIN_CODE}" in text
+    assert "$ROOT" not in text and ".include benches/" not in text
+    assert 'echo "search: done"' in text
+    # the deck's search is the one the measurement checks it against
+    assert (f".param search_half={measure.SEARCH_HALF_UA:g}u search_steps={measure.SEARCH_STEPS}"
+            in text)

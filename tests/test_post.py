@@ -30,7 +30,7 @@ def test_missing_data_fails(tmp_path, monkeypatch, capsys):
 def test_garbled_supply_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8V")
-    (tmp_path / "acquire.dat").write_text("time v(tia)\n0 1\n1e-9 1\n")
+    write_acquisition(tmp_path, 1.0051)
     assert post.main(["acquire"]) == 1
     assert "SIGNOFF_VDD" in capsys.readouterr().err
 
@@ -76,3 +76,36 @@ def test_loop_fails_on_a_missing_ac_margin(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["loop", "pm_a", "pm_b"]) == 1
     assert "pm_b" in capsys.readouterr().err
+
+
+def write_acquisition(folder, threshold):
+    import numpy as np
+    from conftest import write_wrdata
+    from test_measure import acquisition
+
+    waves, search = acquisition(np.arange(0, 2.6e-6, 0.1e-9), threshold)
+    write_wrdata(folder / "acquire.dat", waves)
+    lines = ["search 2.4e-06 12", f"background {search.background_s:.6g}"]
+    lines += [f"decision {index} {at:.6g} {code} {dec}"
+              for index, (at, code, dec) in enumerate(search.decisions, start=1)]
+    lines.append(f"lit {search.lit_s:.6g}")
+    (folder / "search.dat").write_text("\n".join(lines) + "\n")
+
+
+def test_acquire_reads_the_search(tmp_path, monkeypatch, capsys):
+    write_acquisition(tmp_path, 1.0051)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["acquire"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["thr_err_mv"]) == pytest.approx(-5.1123, abs=1e-3)
+    assert float(printed["ready_us"]) == pytest.approx(1.165, abs=1e-5)
+
+
+def test_acquire_without_the_search_fails(tmp_path, monkeypatch, capsys):
+    write_acquisition(tmp_path, 1.0051)
+    (tmp_path / "search.dat").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["acquire"]) == 1
+    assert "search.dat" in capsys.readouterr().err
