@@ -21,17 +21,14 @@ FALL_NS = 25.5
 # Modulation of each SWING code (uA)
 CODE_CURRENT_UA = {0: 1.5, 1: 2.0, 2: 3.0, 3: 4.0}
 
-# Timing of the acquire bench's stimulus (ns): EN at half VDD, background
-# sample, ramp of imod/2 -/+ 0.6 uA, lit level and lit sample
+# Timing of the acquire bench (ns): EN at half VDD, the window in which
+# READY is polled, and the phase of the search's stops, 10.5 ns after each
+# rising edge. The lit level is read three periods after the last decision.
 ENABLE_NS = 100.5
-BACKGROUND_NS = 2000.0
-RAMP_BEGIN_NS = 2002.0
-RAMP_END_NS = 4460.0
-LIT_NS = 4461.0
-RECORD_END_NS = 4600.0
-RAMP_HALF_UA = 0.6
-MARK_PWL = ((0.0, 0), (2000.0, 0), (2000.1, 1), (2060.0, 1), (2060.1, 2), (4460.0, 2),
-            (4460.1, 1), (4560.0, 1), (4560.1, 0), (4600.0, 0))
+POLL_FIRST_NS = 1000.0
+POLL_LAST_NS = 3200.0
+STOP_NS = 16.0
+LIT_PERIODS = 3
 
 BER_TARGET = 1e-9
 
@@ -255,7 +252,7 @@ def acquire(loop, step_mv, tia_mv=(), max_cycles=200):
 
 
 # -----------------------------------------------------------------------------
-# Eye and threshold ramp
+# Eye and threshold search
 # -----------------------------------------------------------------------------
 
 @dataclass
@@ -284,53 +281,64 @@ class Eye:
         return float(self.level_mv(self.background_ua + modulation_ua))
 
 
-def photocurrent_ua(time_ns, background_ua, modulation_ua):
-    """The acquire bench's photocurrent."""
-    low = background_ua + modulation_ua / 2 - RAMP_HALF_UA
-    high = background_ua + modulation_ua / 2 + RAMP_HALF_UA
-    points = ([0.0, BACKGROUND_NS + 1.0, RAMP_BEGIN_NS, RAMP_END_NS, LIT_NS, 1e9],
-              [background_ua, background_ua, low, high, background_ua + modulation_ua,
-               background_ua + modulation_ua])
-    return np.interp(time_ns, *points)
+def search_edges(ready_ns, steps=measure.SEARCH_STEPS):
+    """Rising edges (ns) of the background sample, each decision and the lit level.
+
+    READY is polled at every stop from POLL_FIRST_NS and seen at the first
+    stop after it rises. The background is read one period on, and the
+    first decision follows one period later.
+    """
+    stop = STOP_NS + PERIOD_NS * np.ceil((POLL_FIRST_NS - STOP_NS) / PERIOD_NS)
+    while stop <= ready_ns:
+        stop += PERIOD_NS
+        if stop > POLL_LAST_NS:
+            raise RuntimeError(f"READY at {ready_ns:g} ns comes after the last poll")
+    background = stop + PERIOD_NS - (STOP_NS - RISE_NS)
+    decisions = background + PERIOD_NS * np.arange(1, steps + 1)
+    return background, decisions, decisions[-1] + LIT_PERIODS * PERIOD_NS
 
 
-def clock_wave(time_ns, vdd):
-    """The bench clock: 1 ns edges, rising from 5 ns, 40 ns period."""
-    phase = np.mod(time_ns - 5.0, PERIOD_NS)
-    wave = np.interp(phase, [0.0, 1.0, 20.0, 21.0, PERIOD_NS], [0.0, 1.0, 1.0, 0.0, 0.0])
-    return vdd * wave
+@dataclass
+class SearchResult:
+    thr_err_mv: float
+    threshold_mv: float
+    middle_ns: float
+    codes: list
+    decisions: list
+    levels_mv: list
 
 
-def ramp_waves(loop, acquisition, eye, modulation_ua, vdd=1.8, step_ns=0.5):
-    """tia, clk, dec and the marker from the background sample to the end.
+def search(loop, acquisition, eye, modulation_ua):
+    """The deck's threshold search on the model's eye, after READY.
 
-    Each decision is taken at a rising edge against the frozen threshold,
-    which droops from READY on, and dec holds it until the next edge.
+    Each decision is taken against the frozen threshold, which droops from
+    READY on. tia is the eye's level at each current, settled.
     """
     p = loop.params
-    time_ns = np.arange(BACKGROUND_NS - 50.0, RECORD_END_NS + step_ns / 2, step_ns)
-    tia_mv = eye.level_mv(photocurrent_ua(time_ns, eye.background_ua, modulation_ua))
+    centre = eye.background_ua + modulation_ua / 2
+    span = 2 ** (measure.SEARCH_STEPS - 1)
+    low, high = measure.code_current_ua(-span, centre), measure.code_current_ua(span, centre)
+    if low < eye.current_ua[0] or high > eye.current_ua[-1]:
+        raise ValueError(f"the search from {low:g} to {high:g} uA leaves the photocurrent sweep "
+                         f"of {eye.current_ua[0]:g} to {eye.current_ua[-1]:g} uA")
+    _, edges, _ = search_edges(acquisition.ready_ns)
+    codes, decisions, levels = [], [], []
+    code = 0
+    for decision, edge in enumerate(edges, start=1):
+        level = float(eye.level_mv(measure.code_current_ua(code, centre)))
+        loop.hold_mv = acquisition.hold_mv + p.droop_mv_per_us * (edge - acquisition.ready_ns) / 1000.0
+        dec = loop.decide(level)
+        codes.append(code)
+        decisions.append(dec)
+        levels.append(level)
+        if decision < len(edges):
+            code = measure.next_code(code, dec, decision)
 
-    first = int(np.ceil((time_ns[0] - RISE_NS) / PERIOD_NS))
-    last = int(np.floor((time_ns[-1] - RISE_NS) / PERIOD_NS))
-    edges = RISE_NS + PERIOD_NS * np.arange(first, last + 1)
-    levels = eye.level_mv(photocurrent_ua(edges, eye.background_ua, modulation_ua))
-    decisions = np.empty(edges.size)
-    for index, (edge, level) in enumerate(zip(edges, levels)):
-        droop = p.droop_mv_per_us * (edge - acquisition.ready_ns) / 1000.0
-        loop.hold_mv = acquisition.hold_mv + droop
-        decisions[index] = loop.decide(level)
-
-    which = np.searchsorted(edges + 1.0, time_ns, side="right") - 1
-    dec = np.where(which >= 0, decisions[np.clip(which, 0, None)], 0.0) * vdd
-    mark_time, mark_value = zip(*MARK_PWL)
-    return {
-        "time": time_ns * 1e-9,
-        "tia": tia_mv * 1e-3,
-        "clk": clock_wave(time_ns, vdd),
-        "dec": dec,
-        "mark": np.interp(time_ns, mark_time, mark_value),
-    }
+    threshold = measure.search_threshold(codes, decisions, levels)
+    midpoint = 0.5 * eye.swing_mv(modulation_ua)
+    return SearchResult(thr_err_mv=midpoint - threshold, threshold_mv=threshold,
+                        middle_ns=float(np.mean(edges)), codes=codes, decisions=decisions,
+                        levels_mv=levels)
 
 
 # -----------------------------------------------------------------------------
@@ -348,19 +356,18 @@ class Prediction:
     terms: dict
 
 
-def predict(params, eye, step_mv, modulation_ua, tia_mv=(), seed=1, vdd=1.8):
+def predict(params, eye, step_mv, modulation_ua, tia_mv=(), seed=1):
     """thr_err_mv as the acquire bench measures it, and the time to READY.
 
     terms splits it into the step short of half the swing, the bang-bang
     residue at freeze, the pump stop, the offset shift from acquisition to
-    data, droop up to the middle of the ramp, and the ramp's resolution.
+    data, droop up to the middle of the search, and the search's resolution.
     """
     loop = Loop(params, seed=seed)
     acquisition = acquire(loop, step_mv, tia_mv)
-    waves = ramp_waves(loop, acquisition, eye, modulation_ua, vdd=vdd)
-    thr_err = measure.threshold_error_mv(waves, vdd)
+    found = search(loop, acquisition, eye, modulation_ua)
 
-    middle_us = ((RAMP_BEGIN_NS + RAMP_END_NS) / 2 - acquisition.ready_ns) / 1000.0
+    middle_us = (found.middle_ns - acquisition.ready_ns) / 1000.0
     terms = {
         "step": eye.swing_mv(modulation_ua) / 2 - params.step_ratio * step_mv,
         "residue": -(acquisition.settled_mv + params.offset_mv),
@@ -368,9 +375,9 @@ def predict(params, eye, step_mv, modulation_ua, tia_mv=(), seed=1, vdd=1.8):
         "offset_shift": params.offset_mv - params.data_offset_mv,
         "droop": -params.droop_mv_per_us * middle_us,
     }
-    terms["resolution"] = thr_err - sum(terms.values())
+    terms["resolution"] = found.thr_err_mv - sum(terms.values())
     return Prediction(
-        thr_err_mv=thr_err,
+        thr_err_mv=found.thr_err_mv,
         ready_us=(acquisition.ready_ns - ENABLE_NS) / 1000.0,
         hold_mv=acquisition.hold_mv,
         threshold_mv=acquisition.hold_mv + params.data_offset_mv,

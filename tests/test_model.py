@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from muscat import model
+from muscat.waves import MeasureError
 
 # coarse 3 mV, fine 0.5 up and 0.4 down, offset 10 mV, preset at balance:
 # hold before each COARSE and FINE decision, then the hold left at freeze
@@ -88,8 +89,36 @@ def test_step_ratio():
 
 
 # -----------------------------------------------------------------------------
-# Threshold error on the ramp
+# Threshold error from the search
 # -----------------------------------------------------------------------------
+
+def test_search_instants_after_ready():
+    # READY at 1265.5 ns is seen at the stop of 1295.5 ns, the background is
+    # read at the edge of 1325.5 ns and the decisions follow, one a period
+    background, decisions, lit = model.search_edges(1265.5)
+    assert background == pytest.approx(1325.5)
+    assert decisions == pytest.approx(1365.5 + 40 * np.arange(12))
+    assert lit == pytest.approx(1805.5 + 120)
+
+    # READY before the first poll: the search starts from it
+    background, _, _ = model.search_edges(425.5)
+    assert background == pytest.approx(1045.5)
+
+    with pytest.raises(RuntimeError, match="after the last poll"):
+        model.search_edges(3300.0)
+
+
+def test_search_codes_follow_the_rule():
+    # threshold 5.1 mV above the midpoint of a 100 mV eye on 25 mV/uA: codes
+    # 174 and 175 bracket it, 0.0293 mV a code
+    loop = model.Loop(hand_params(offset_mv=0.0))
+    acquisition = model.Acquisition(hold_mv=55.1, ready_ns=1265.5)
+    found = model.search(loop, acquisition, linear_eye(), modulation_ua=4.0)
+    assert found.codes[:5] == [0, 1024, 512, 256, 128]
+    assert found.decisions[:5] == [0, 1, 1, 1, 0]
+    assert sorted(found.codes)[5:7] == [174, 175]
+    assert found.thr_err_mv == pytest.approx(-5.1123, abs=1e-3)
+
 
 def test_threshold_error_follows_the_data_offset():
     # a step of exactly the swing on a ratio of one half puts the threshold at
@@ -100,7 +129,7 @@ def test_threshold_error_follows_the_data_offset():
     for offset in (0.0, 2.0, -3.0):
         params = hand_params(offset_mv=0.0, offset_data_mv=offset, step_ratio=0.5)
         prediction = model.predict(params, eye, step_mv=100.0, modulation_ua=4.0)
-        assert prediction.thr_err_mv == pytest.approx(expected - offset, abs=0.26)
+        assert prediction.thr_err_mv == pytest.approx(expected - offset, abs=0.03)
 
 
 def test_threshold_error_of_a_short_step():
@@ -109,7 +138,31 @@ def test_threshold_error_of_a_short_step():
     params = hand_params(offset_mv=0.0, step_ratio=0.5)
     full = model.predict(params, eye, step_mv=100.0, modulation_ua=4.0)
     short = model.predict(params, eye, step_mv=90.0, modulation_ua=4.0)
-    assert short.thr_err_mv - full.thr_err_mv == pytest.approx(5.0, abs=0.5)
+    assert short.thr_err_mv - full.thr_err_mv == pytest.approx(5.0, abs=0.06)
+
+
+def test_threshold_of_a_halved_step_is_printed():
+    # a replica with one Rf unit halves the step: the threshold lies 25 mV
+    # low, far beyond the limit but inside the search
+    eye = linear_eye()
+    params = hand_params(offset_mv=0.0, step_ratio=0.5)
+    full = model.predict(params, eye, step_mv=100.0, modulation_ua=4.0)
+    half = model.predict(params, eye, step_mv=50.0, modulation_ua=4.0)
+    assert half.thr_err_mv - full.thr_err_mv == pytest.approx(25.0, abs=0.06)
+
+
+def test_threshold_beyond_the_search_fails():
+    params = hand_params(offset_mv=0.0, offset_data_mv=65.0, step_ratio=0.5)
+    with pytest.raises(MeasureError, match="above the search range"):
+        model.predict(params, linear_eye(), step_mv=100.0, modulation_ua=4.0)
+
+
+def test_eye_short_of_the_search_fails():
+    current = np.linspace(0.0, 5.0, 21)
+    eye = model.Eye(current, 900.0 + 25.0 * current, 1.0)
+    with pytest.raises(ValueError, match="leaves the photocurrent sweep"):
+        model.predict(hand_params(offset_mv=0.0, step_ratio=0.5), eye, step_mv=100.0,
+                      modulation_ua=4.0)
 
 
 def test_random_part_grows_with_noise():
@@ -164,7 +217,7 @@ def test_terms_add_up_to_the_threshold_error():
     assert sum(terms.values()) == pytest.approx(prediction.thr_err_mv)
     assert terms["step"] == pytest.approx(2.0)
     assert terms["offset_shift"] == pytest.approx(-0.5)
-    assert abs(terms["resolution"]) < 0.26
+    assert abs(terms["resolution"]) < 0.03
 
 
 def test_tia_still_settling_moves_the_acquired_hold():
