@@ -1,51 +1,16 @@
 * MUSCAT threshold after a 50 mV supply step
 * ==============================================================================
-* supply_step.sp     Supply step after READY, then the threshold error
+* supply_step.sp     Supply step after READY, then the threshold search
 * ==============================================================================
 
-.param ibg=1u dvdd=50m
-.include spice/muscat.sp
+* The search starts 0.4 us after the step, so the chain has settled on the
+* new supply.
+.param ibg=1u dvdd=50m tfirst=2u tlast=3.2u
 
-xchip vdd 0 pd iref clk_pin en_pin swing1_pin swing0_pin data ready muscat
 * The supply steps at 1.6 us, 0.4 us after the latest READY of the corners,
 * with a 10 ns edge. The pin drivers stay at the nominal supply.
 vdd vdd 0 pwl(0 {vdd} 1.6u {vdd} 1.61u {vdd+dvdd})
 
-* ------------------------------------------------------------------------------
-* Pins
-* ------------------------------------------------------------------------------
-
-* Unlit preamble, background sample at 2.0 us, then a ramp of 1.2 uA (about
-* 0.5 mV a cycle on 25 kOhm) centred on half the modulation, then the lit level.
-cpd   pd 0 1p
-ipd   pd 0 pwl(0 {ibg} 2.001u {ibg} 2.002u {ibg+imod/2-0.6u} 4.46u {ibg+imod/2+0.6u}
-+              4.461u {ibg+imod})
-vmark mark 0 pwl(0 0 2.0u 0 2.0001u 1 2.06u 1 2.0601u 2 4.46u 2 4.4601u 1 4.56u 1 4.5601u 0)
-
 .include benches/pins.inc
-
-* ------------------------------------------------------------------------------
-* Run
-* ------------------------------------------------------------------------------
-
-.save v(xchip.xanalog.tia) v(xchip.xanalog.hold) v(xchip.clk_core) v(xchip.xanalog.dec)
-+     v(en_pin) v(ready) v(xchip.xanalog.preset) v(xchip.xanalog.coarse)
-+     v(xchip.xanalog.fine) v(mark)
-.option reltol=1e-4 klu
-.tran 0.5n 4.6u
-
-.control
-run
-let tia = v(xchip.xanalog.tia)
-let hold = v(xchip.xanalog.hold)
-let clk = v(xchip.clk_core)
-let dec = v(xchip.xanalog.dec)
-let en = v(en_pin)
-let preset = v(xchip.xanalog.preset)
-let coarse = v(xchip.xanalog.coarse)
-let fine = v(xchip.xanalog.fine)
-set wr_singlescale
-set wr_vecnames
-wrdata supply_step.dat tia hold clk dec en ready preset coarse fine mark
-.endc
+.include benches/search.inc
 .end
