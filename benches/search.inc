@@ -18,13 +18,17 @@ xchip vdd 0 pd iref clk_pin en_pin swing1_pin swing0_pin data ready muscat
 cpd   pd 0 1p
 ipd   pd 0 dc {ibg}
 
-* Successive approximation over centre -/+ 2.4 uA in 12 decisions, about
-* 50 mV either way on 21 kOhm and 0.03 mV a code. The measurement code holds
-* the same rule and checks every code against it.
-.param search_half=2.4u search_steps=12
+* Successive approximation about the expected midpoint over 0.6 of the
+* modulation either way, in 12 decisions. At 4 uA that is -/+2.4 uA, at least
+* 50 mV either way on 21 kOhm, and 0.03 mV a code. The search never leaves
+* the photocurrent range of the model's levels sweep (0 to 12.5 uA) at 1 and
+* 8 uA of background. The measurement code holds the same rule and checks
+* every code against it.
+.param search_span=0.6 search_steps=12
 .csparam search_centre={ibg + imod / 2}
 .csparam search_lit={ibg + imod}
-.csparam search_half={search_half}
+.csparam search_modulation={imod}
+.csparam search_half={search_span * imod}
 .csparam search_steps={search_steps}
 .csparam search_first={tfirst}
 .csparam search_last={tlast}
@@ -68,7 +72,7 @@ let current = search_centre
 let ready_now = -1
 let dec_now = -1
 let reached = 0
-echo "search $&search_half $&search_steps" > search.dat
+echo "search $&search_half $&search_modulation $&search_steps" > search.dat
 
 * A failed analysis or a failed let leaves the old values in place, so each
 * stop is checked to have been reached and each reading to have been taken.

@@ -72,10 +72,11 @@ def ramp_threshold(time, clk, tia, dec, vdd, start, end):
 # Threshold search
 # -----------------------------------------------------------------------------
 
-# The chain decks search the photocurrent over centre -/+ SEARCH_HALF_UA in
-# SEARCH_STEPS decisions and write each code they try. Code n stands for
-# centre + SEARCH_HALF_UA * n / 2**(SEARCH_STEPS - 1).
-SEARCH_HALF_UA = 2.4
+# The chain decks search the photocurrent about the expected midpoint over
+# SEARCH_SPAN of the modulation either way (the half range) in SEARCH_STEPS
+# decisions, and write each code they try. Code n stands for the midpoint
+# plus the half range times n / 2**(SEARCH_STEPS - 1).
+SEARCH_SPAN = 0.6
 SEARCH_STEPS = 12
 
 # tia and hold are read this long before a rising clock edge, where the
@@ -116,8 +117,8 @@ def next_code(code, dec, decision, steps=SEARCH_STEPS):
     return code - step if dec else code + step
 
 
-def code_current_ua(code, centre_ua, half_ua=SEARCH_HALF_UA, steps=SEARCH_STEPS):
-    return centre_ua + half_ua * code / 2 ** (steps - 1)
+def code_current_ua(code, centre_ua, modulation_ua, steps=SEARCH_STEPS):
+    return centre_ua + SEARCH_SPAN * modulation_ua * code / 2 ** (steps - 1)
 
 
 def check_codes(codes, results, steps=SEARCH_STEPS):
@@ -153,9 +154,9 @@ def search_threshold(codes, results, levels):
     return 0.5 * (levels[lower] + levels[upper])
 
 
-def read_search(path, half_ua=SEARCH_HALF_UA, steps=SEARCH_STEPS):
-    """The search table: a 'search HALF STEPS' line, then 'background T',
-    'decision N T CODE DEC' for N = 1 to STEPS, and 'lit T'."""
+def read_search(path, steps=SEARCH_STEPS):
+    """The search table: a 'search HALF MODULATION STEPS' line, then
+    'background T', 'decision N T CODE DEC' for N = 1 to STEPS, and 'lit T'."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -179,14 +180,15 @@ def read_search(path, half_ua=SEARCH_HALF_UA, steps=SEARCH_STEPS):
         return int(value)
 
     expected = ["search", "background"] + ["decision"] * steps + ["lit"]
-    if [fields[0] for fields in lines] != expected[:len(lines)] or len(lines) != len(expected):
+    if [fields[0] for fields in lines] != expected:
         found = len([fields for fields in lines if fields[0] == "decision"])
         raise MeasureError(f"{path}: not a finished search ({len(lines)} lines, {found} decisions)")
 
-    half, count = numbers(1, lines[0], (float, integer))
-    if count != steps or not math.isclose(1e6 * half, half_ua, rel_tol=1e-6):
+    half, modulation, count = numbers(1, lines[0], (float, float, integer))
+    if count != steps or not math.isclose(half, SEARCH_SPAN * modulation, rel_tol=1e-5):
         raise MeasureError(f"{path}: the deck searched -/+{1e6 * half:g} uA in {count} steps, "
-                           f"the measurement expects -/+{half_ua:g} uA in {steps}")
+                           f"the measurement expects -/+{1e6 * SEARCH_SPAN * modulation:g} uA "
+                           f"in {steps}")
     background = numbers(2, lines[1], (float,))[0]
     decisions = []
     for number, fields in enumerate(lines[2:-1], start=3):

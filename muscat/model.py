@@ -317,7 +317,7 @@ def search(loop, acquisition, eye, modulation_ua):
     p = loop.params
     centre = eye.background_ua + modulation_ua / 2
     span = 2 ** (measure.SEARCH_STEPS - 1)
-    low, high = measure.code_current_ua(-span, centre), measure.code_current_ua(span, centre)
+    low, high = (measure.code_current_ua(code, centre, modulation_ua) for code in (-span, span))
     if low < eye.current_ua[0] or high > eye.current_ua[-1]:
         raise ValueError(f"the search from {low:g} to {high:g} uA leaves the photocurrent sweep "
                          f"of {eye.current_ua[0]:g} to {eye.current_ua[-1]:g} uA")
@@ -325,7 +325,7 @@ def search(loop, acquisition, eye, modulation_ua):
     codes, decisions, levels = [], [], []
     code = 0
     for decision, edge in enumerate(edges, start=1):
-        level = float(eye.level_mv(measure.code_current_ua(code, centre)))
+        level = float(eye.level_mv(measure.code_current_ua(code, centre, modulation_ua)))
         loop.hold_mv = acquisition.hold_mv + p.droop_mv_per_us * (edge - acquisition.ready_ns) / 1000.0
         dec = loop.decide(level)
         codes.append(code)

@@ -18,9 +18,10 @@ BACKGROUND = 0.95
 LIT = 1.05
 EDGE0 = 2.0455e-6
 
-# tia of the search: centre 1.0 V, 25 mV/uA, so a code is 0.06 V / 2048
+# tia of the search at 4 uA of modulation: centre 1.0 V, 25 mV/uA and
+# -/+2.4 uA, so a code is 0.06 V / 2048
 CENTRE = 1.0
-CODE_V = 0.025 * measure.SEARCH_HALF_UA / 2 ** (measure.SEARCH_STEPS - 1)
+CODE_V = 0.06 / 2048
 
 
 def decisions(time, clk, tia, threshold, delay=3e-9):
@@ -110,9 +111,10 @@ def test_codes_of_a_search_by_hand():
 
 
 def test_code_current_spans_the_half_range():
-    assert measure.code_current_ua(0, 3.0) == pytest.approx(3.0)
-    assert measure.code_current_ua(2048, 3.0) == pytest.approx(5.4)
-    assert measure.code_current_ua(-1024, 10.0) == pytest.approx(8.8)
+    assert measure.code_current_ua(0, 3.0, 4.0) == pytest.approx(3.0)
+    assert measure.code_current_ua(2048, 3.0, 4.0) == pytest.approx(5.4)
+    assert measure.code_current_ua(-1024, 10.0, 4.0) == pytest.approx(8.8)
+    assert measure.code_current_ua(-2048, 1.75, 1.5) == pytest.approx(0.85)
 
 
 def test_threshold_between_neighbour_codes():
@@ -154,7 +156,7 @@ def test_code_against_the_rule_fails():
         measure.check_codes(codes[:-1], results[:-1])
 
 
-TABLE = """search 2.4E-06 12
+TABLE = """search 2.4E-06 4E-06 12
 background 1.336E-06
 decision 1 1.376E-06 0 1
 decision 2 1.416E-06 -1024 0
@@ -186,8 +188,10 @@ def test_search_table(tmp_path):
 @pytest.mark.parametrize("text, reason", [
     (TABLE.replace("lit 1.936E-06\n", ""), "not a finished search"),
     (TABLE.replace("decision 12 1.816E-06 -29 0\n", ""), "not a finished search"),
-    (TABLE.replace("search 2.4E-06 12", "search 1.2E-06 12"), "expects"),
-    (TABLE.replace("search 2.4E-06 12", "search 2.4E-06 13"), "expects"),
+    (TABLE.replace("search 2.4E-06 4E-06 12", "search 1.2E-06 4E-06 12"), "expects"),
+    (TABLE.replace("search 2.4E-06 4E-06 12", "search 2.4E-06 2E-06 12"), "expects"),
+    (TABLE.replace("search 2.4E-06 4E-06 12", "search 2.4E-06 4E-06 13"), "expects"),
+    (TABLE.replace("search 2.4E-06 4E-06 12", "search 2.4E-06 12"), "expected 3 values"),
     (TABLE.replace("-24 1", "-24 x"), "not a number"),
     (TABLE.replace("-24 1", "-24 0.5"), "not a number"),
     (TABLE.replace("-24 1", "-24 1 7"), "expected 4 values"),

@@ -157,6 +157,15 @@ def test_threshold_beyond_the_search_fails():
         model.predict(params, linear_eye(), step_mv=100.0, modulation_ua=4.0)
 
 
+def test_search_of_the_lowest_code_stays_in_the_sweep():
+    # 1.5 uA on 1 uA of background: the search spans 0.85 to 2.65 uA, and a
+    # step of exactly the swing leaves the threshold at hold plus the offset
+    eye = linear_eye()
+    params = hand_params(offset_mv=0.0, step_ratio=0.5)
+    prediction = model.predict(params, eye, step_mv=37.5, modulation_ua=1.5)
+    assert prediction.thr_err_mv == pytest.approx(18.75 - prediction.hold_mv, abs=0.02)
+
+
 def test_eye_short_of_the_search_fails():
     current = np.linspace(0.0, 5.0, 21)
     eye = model.Eye(current, 900.0 + 25.0 * current, 1.0)

@@ -177,5 +177,5 @@ def test_chain_deck_is_the_acquire_bench():
     assert "$ROOT" not in text and ".include benches/" not in text
     assert 'echo "search: done"' in text
     # the deck's search is the one the measurement checks it against
-    assert (f".param search_half={measure.SEARCH_HALF_UA:g}u search_steps={measure.SEARCH_STEPS}"
+    assert (f".param search_span={measure.SEARCH_SPAN:g} search_steps={measure.SEARCH_STEPS}"
             in text)

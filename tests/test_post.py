@@ -85,7 +85,7 @@ def write_acquisition(folder, threshold):
 
     waves, search = acquisition(np.arange(0, 2.6e-6, 0.1e-9), threshold)
     write_wrdata(folder / "acquire.dat", waves)
-    lines = ["search 2.4e-06 12", f"background {search.background_s:.6g}"]
+    lines = ["search 2.4e-06 4e-06 12", f"background {search.background_s:.6g}"]
     lines += [f"decision {index} {at:.6g} {code} {dec}"
               for index, (at, code, dec) in enumerate(search.decisions, start=1)]
     lines.append(f"lit {search.lit_s:.6g}")
