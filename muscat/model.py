@@ -301,11 +301,9 @@ def search_edges(ready_ns, steps=measure.SEARCH_STEPS):
 @dataclass
 class SearchResult:
     thr_err_mv: float
-    threshold_mv: float
     middle_ns: float
     codes: list
     decisions: list
-    levels_mv: list
 
 
 def search(loop, acquisition, eye, modulation_ua):
@@ -326,7 +324,8 @@ def search(loop, acquisition, eye, modulation_ua):
     code = 0
     for decision, edge in enumerate(edges, start=1):
         level = float(eye.level_mv(measure.code_current_ua(code, centre, modulation_ua)))
-        loop.hold_mv = acquisition.hold_mv + p.droop_mv_per_us * (edge - acquisition.ready_ns) / 1000.0
+        droop = p.droop_mv_per_us * (edge - acquisition.ready_ns) / 1000.0
+        loop.hold_mv = acquisition.hold_mv + droop
         dec = loop.decide(level)
         codes.append(code)
         decisions.append(dec)
@@ -336,9 +335,8 @@ def search(loop, acquisition, eye, modulation_ua):
 
     threshold = measure.search_threshold(codes, decisions, levels)
     midpoint = 0.5 * eye.swing_mv(modulation_ua)
-    return SearchResult(thr_err_mv=midpoint - threshold, threshold_mv=threshold,
-                        middle_ns=float(np.mean(edges)), codes=codes, decisions=decisions,
-                        levels_mv=levels)
+    return SearchResult(thr_err_mv=midpoint - threshold, middle_ns=float(np.mean(edges)),
+                        codes=codes, decisions=decisions)
 
 
 # -----------------------------------------------------------------------------

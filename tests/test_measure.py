@@ -339,8 +339,10 @@ def test_threshold_interpolates_with_the_edge_before(timebase):
 
 
 def test_ramp_threshold_error(timebase):
-    assert measure.threshold_error_mv(ramped(timebase, 1.0051), VDD) == pytest.approx(-5.25, abs=1e-3)
-    assert measure.threshold_error_mv(ramped(timebase, 0.9921), VDD) == pytest.approx(7.75, abs=1e-3)
+    above = measure.threshold_error_mv(ramped(timebase, 1.0051), VDD)
+    below = measure.threshold_error_mv(ramped(timebase, 0.9921), VDD)
+    assert above == pytest.approx(-5.25, abs=1e-3)
+    assert below == pytest.approx(7.75, abs=1e-3)
 
 
 def test_ramp_threshold_outside_the_window_fails(timebase):
