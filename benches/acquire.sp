@@ -10,5 +10,5 @@
 vdd vdd 0 {vdd}
 
 .include benches/pins.inc
-.include benches/search.inc
+.include benches/chain.inc
 .end

@@ -28,10 +28,14 @@ vdata   data_d   0 0
 * Pins
 * ------------------------------------------------------------------------------
 
-* Ramp of 1.2 uA (about 1 mV a cycle on 25 kOhm) centred on the background.
+* The search alters the photocurrent about the background, 0.6 of 2 uA
+* either way (about 30 mV on 25 kOhm), from the first poll after the bench's
+* go marker, 100 ns after the preset opens.
 cpd   pd 0 1p
-ipd   pd 0 pwl(0 {ibg} 0.681u {ibg} 0.682u {ibg-0.6u} 1.94u {ibg+0.6u})
-vmark mark 0 pwl(0 0 0.68u 0 0.6801u 1 0.74u 1 0.7401u 2 1.94u 2 1.9401u 1 1.95u 1 1.9501u 0)
+ipd   pd 0 dc {ibg}
+vgo   go 0 pwl(0 0 700n 0 700.2n {vdd})
+.param search_centre={ibg} search_lit={ibg} search_modulation=2u
+.param search_first=0.7u search_last=0.8u
 
 .include benches/pins.inc
 
@@ -39,22 +43,27 @@ vmark mark 0 pwl(0 0 0.68u 0 0.6801u 1 0.74u 1 0.7401u 2 1.94u 2 1.9401u 1 1.95u
 * Run
 * ------------------------------------------------------------------------------
 
-.save v(xanalog.tia) v(xanalog.hold) v(clk_core) v(xanalog.dec) v(mark)
+.save v(xanalog.tia) v(xanalog.hold) v(clk_core) v(xanalog.dec) v(go)
 * The default reltol of 1e-3 leaves the latch deciding wrongly on inputs of a
 * few millivolts, so the tolerance is tightened for every run of the chain.
 * KLU ran the acquire deck at tt about a sixth faster than the default
 * sparse solver, with the same figures to five digits.
 .option reltol=1e-4 klu
-.tran 0.5n 2.0u
+.tran 0.5n {search_last + 1u} 0 2n
 
 .control
-run
+set search_source = ipd
+set search_dec = xanalog.dec
+set search_ready = go
+.endc
+
+.include benches/search.inc
+
+.control
 let tia = v(xanalog.tia)
 let hold = v(xanalog.hold)
 let dec = v(xanalog.dec)
 let clk = v(clk_core)
-set wr_singlescale
-set wr_vecnames
-wrdata offset.dat tia hold clk dec mark
+wrdata offset.dat tia hold clk dec
 .endc
 .end

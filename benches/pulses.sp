@@ -19,5 +19,5 @@ ven   en_src 0 pwl(0 0 100n 0 101n {vdd} 530n {vdd} 531n 0 560n 0 561n {vdd}
 ren   en_src en_pin 1k
 
 .include benches/drive.inc
-.include benches/search.inc
+.include benches/chain.inc
 .end

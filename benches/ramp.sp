@@ -32,7 +32,7 @@ rsw0  swing0_src swing0_pin 1k
 cdata  data 0 50f
 cready ready 0 50f
 
-.include benches/search.inc
+.include benches/chain.inc
 
 * ------------------------------------------------------------------------------
 * Supply monitor

@@ -12,5 +12,5 @@
 vdd vdd 0 pwl(0 {vdd} 1.6u {vdd} 1.61u {vdd+dvdd})
 
 .include benches/pins.inc
-.include benches/search.inc
+.include benches/chain.inc
 .end

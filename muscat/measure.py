@@ -8,26 +8,12 @@ from dataclasses import dataclass
 import numpy as np
 
 from muscat.prbs import prbs7
-from muscat.waves import MeasureError, column, crossings, first_crossing, sample, window
+from muscat.waves import MeasureError, column, crossings, first_crossing, sample
 
 
 # -----------------------------------------------------------------------------
-# Bench markers
+# Clock
 # -----------------------------------------------------------------------------
-
-def ramp_marks(waves):
-    """Instants that the bench's marker source gives.
-
-    The marker steps 0, 1, 2, 1, 0: background sample, ramp start, ramp end,
-    lit sample.
-    """
-    time, mark = waves["time"], column(waves, "mark")
-    background = first_crossing(time, mark, 0.5, "rise")
-    ramp_start = first_crossing(time, mark, 1.5, "rise", after=background)
-    ramp_end = first_crossing(time, mark, 1.5, "fall", after=ramp_start)
-    lit = first_crossing(time, mark, 0.5, "fall", after=ramp_end)
-    return background, ramp_start, ramp_end, lit
-
 
 def clock_period(time, clk, vdd):
     edges = crossings(time, clk, vdd / 2, "rise")
@@ -72,10 +58,11 @@ def ramp_threshold(time, clk, tia, dec, vdd, start, end):
 # Threshold search
 # -----------------------------------------------------------------------------
 
-# The chain decks search the photocurrent about the expected midpoint over
-# SEARCH_SPAN of the modulation either way (the half range) in SEARCH_STEPS
-# decisions, and write each code they try. Code n stands for the midpoint
-# plus the half range times n / 2**(SEARCH_STEPS - 1).
+# The decks search their input (the photocurrent, or tia's source in the core
+# bench) about the expected midpoint over SEARCH_SPAN of the modulation either
+# way (the half range) in SEARCH_STEPS decisions, and write each code they
+# try. Code n stands for the midpoint plus the half range times
+# n / 2**(SEARCH_STEPS - 1).
 SEARCH_SPAN = 0.6
 SEARCH_STEPS = 12
 
@@ -220,13 +207,10 @@ def edges_before(time, clk, vdd, instants):
     return np.array(found)
 
 
-def search_error_mv(waves, search, vdd):
-    """Eye midpoint minus the threshold from the search, both on tia.
-
-    tia is read just before the rising edge of the background sample, of
-    each decision and of the lit level. Each decision in the table must be
-    the dec of the record at its instant.
-    """
+def search_levels(waves, search, vdd):
+    """tia just before the rising edge of the background sample, of each
+    decision and of the lit level. Each decision in the table must be the
+    dec of the record at its instant."""
     time, tia = waves["time"], column(waves, "tia")
     edges = edges_before(time, column(waves, "clk"), vdd, search.instants)
     levels = sample(time, tia, edges - EDGE_LEAD_S)
@@ -237,10 +221,14 @@ def search_error_mv(waves, search, vdd):
               if seen != dec]
     if differ:
         raise MeasureError(f"decisions {differ} of the table differ from dec in the record")
+    return levels[0], levels[1:-1], levels[-1]
 
-    threshold = search_threshold(search.codes, search.results, levels[1:-1])
-    midpoint = 0.5 * (levels[0] + levels[-1])
-    return 1e3 * (midpoint - threshold)
+
+def search_error_mv(waves, search, vdd):
+    """Eye midpoint minus the threshold from the search, both on tia."""
+    background, decisions, lit = search_levels(waves, search, vdd)
+    threshold = search_threshold(search.codes, search.results, decisions)
+    return 1e3 * (0.5 * (background + lit) - threshold)
 
 
 def ready_for_search(waves, search, vdd):
@@ -276,16 +264,6 @@ def count_retries(time, clk, coarse, fine, vdd):
         if ends[0] - begin > 12.5 * period:
             extensions += 1
     return extensions + coarse_starts.size - 1
-
-
-def threshold_error_mv(waves, vdd):
-    """Eye midpoint minus the threshold on the ramp, both on tia."""
-    time, tia = waves["time"], column(waves, "tia")
-    clk, dec = column(waves, "clk"), column(waves, "dec")
-    background, ramp_start, ramp_end, lit = ramp_marks(waves)
-    threshold = ramp_threshold(time, clk, tia, dec, vdd, ramp_start, ramp_end)
-    midpoint = 0.5 * (sample(time, tia, background) + sample(time, tia, lit))
-    return 1e3 * (midpoint - threshold)
 
 
 def preset_mv(waves, vdd, after=-np.inf):
@@ -329,28 +307,28 @@ def acquire_figures(waves, search, vdd):
     return figures
 
 
-def core_figures(waves, vdd):
+def core_figures(waves, search, vdd):
     """thr_err_mv, preset_mv and step_ratio of the core alone.
 
     The step ratio is hold's step over vstep's, each read 0.5 ns before a
-    rising clock edge, the last one before the step and the last one before
-    the background sample.
+    rising clock edge, the last one before the step and the one of the
+    background sample.
     """
     time = waves["time"]
     hold, clk = column(waves, "hold"), column(waves, "clk")
     vstep = column(waves, "vstep")
-    background = ramp_marks(waves)[0]
+    background = edges_before(time, clk, vdd, [search.background_s])[0]
 
-    figures = {"thr_err_mv": threshold_error_mv(waves, vdd), "preset_mv": preset_mv(waves, vdd)}
+    figures = {"thr_err_mv": search_error_mv(waves, search, vdd),
+               "preset_mv": preset_mv(waves, vdd)}
 
-    low, high = vstep[0], vstep[time <= background][-1]
+    low, high = vstep[0], sample(time, vstep, background)
     step_at = first_crossing(time, vstep, 0.5 * (low + high), "rise")
     edges = crossings(time, clk, vdd / 2, "rise")
     ahead = edges[edges < step_at]
-    behind = edges[edges < background]
-    if ahead.size == 0 or behind.size == 0 or behind[-1] <= step_at:
+    if ahead.size == 0 or background <= step_at:
         raise MeasureError("no clock edge on both sides of the step")
-    start, end = ahead[-1] - 0.5e-9, behind[-1] - 0.5e-9
+    start, end = ahead[-1] - EDGE_LEAD_S, background - EDGE_LEAD_S
     vstep_step = sample(time, vstep, end) - sample(time, vstep, start)
     if abs(vstep_step) < 1e-3:
         raise MeasureError(f"vstep moved by only {1e3 * vstep_step:.3g} mV")
@@ -358,13 +336,13 @@ def core_figures(waves, vdd):
     return figures
 
 
-def offset_figure(waves, vdd):
-    """Threshold minus the frozen hold, with the loop bypassed."""
+def offset_figure(waves, search, vdd):
+    """Threshold from the search minus the frozen hold at the background sample."""
     time = waves["time"]
-    _, ramp_start, ramp_end, _ = ramp_marks(waves)
-    threshold = ramp_threshold(time, column(waves, "clk"), column(waves, "tia"),
-                               column(waves, "dec"), vdd, ramp_start, ramp_end)
-    return 1e3 * (threshold - sample(time, column(waves, "hold"), ramp_start))
+    _, decisions, _ = search_levels(waves, search, vdd)
+    threshold = search_threshold(search.codes, search.results, decisions)
+    edge = edges_before(time, column(waves, "clk"), vdd, [search.background_s])[0]
+    return 1e3 * (threshold - sample(time, column(waves, "hold"), edge - EDGE_LEAD_S))
 
 
 # -----------------------------------------------------------------------------

@@ -60,7 +60,8 @@ def acquire(arguments):
 
 def core_acquire(arguments):
     waves = read_wrdata(run_folder() / arguments.data)
-    return measure.core_figures(waves, supply())
+    search = measure.read_search(run_folder() / arguments.search)
+    return measure.core_figures(waves, search, supply())
 
 
 def pulses(arguments):
@@ -78,7 +79,8 @@ def packet(arguments):
 
 def offset(arguments):
     waves = read_wrdata(run_folder() / arguments.data)
-    return {"offset_mv": measure.offset_figure(waves, supply())}
+    search = measure.read_search(run_folder() / arguments.search)
+    return {"offset_mv": measure.offset_figure(waves, search, supply())}
 
 
 def loop(arguments):
@@ -105,16 +107,18 @@ def worst(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m muscat.post")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, function in (("core_acquire", core_acquire), ("packet", packet),
-                           ("offset", offset)):
-        command = commands.add_parser(name)
-        command.add_argument("--data", default=f"{name}.dat")
-        command.set_defaults(function=function)
+    command = commands.add_parser("packet")
+    command.add_argument("--data", default="packet.dat")
+    command.set_defaults(function=packet)
 
-    # The chain decks that end in the threshold search all write these two.
-    for name, function in (("acquire", acquire), ("pulses", pulses)):
+    # Every deck that ends in the threshold search writes its record and
+    # search.dat. The chain decks share acquire.dat.
+    for name, function, data in (("acquire", acquire, "acquire.dat"),
+                                 ("pulses", pulses, "acquire.dat"),
+                                 ("core_acquire", core_acquire, "core_acquire.dat"),
+                                 ("offset", offset, "offset.dat")):
         command = commands.add_parser(name)
-        command.add_argument("--data", default="acquire.dat")
+        command.add_argument("--data", default=data)
         command.add_argument("--search", default="search.dat")
         command.set_defaults(function=function)
     command = commands.add_parser("loop")

@@ -314,7 +314,7 @@ def test_missing_column_fails(short):
 
 
 # -----------------------------------------------------------------------------
-# Ramp, as the core and offset benches still use it
+# Ramp, as the model's core deck uses it
 # -----------------------------------------------------------------------------
 
 def ramped(time, threshold):
@@ -322,13 +322,8 @@ def ramped(time, threshold):
     tia = np.full_like(time, BACKGROUND)
     ramp = (time >= 2.001e-6) & (time < 4.46e-6)
     tia[ramp] = 0.985 + 0.0005 * (time[ramp] - EDGE0) / PERIOD
-    tia[time >= 4.46e-6] = LIT
-    waves, _ = acquisition(time, threshold)
-    mark = (step(time, 2.0e-6, high=1) + step(time, 2.06e-6, high=1)
-            - step(time, 4.46e-6, high=1) - step(time, 4.76e-6, high=1))
-    waves.update({"v(tia)": tia, "v(dec)": decisions(time, clk, tia, threshold), "v(mark)": mark})
-    waves["v(hold)"] = np.full_like(time, BACKGROUND + 0.002)
-    return waves
+    return {"time": time, "v(clk)": clk, "v(tia)": tia,
+            "v(dec)": decisions(time, clk, tia, threshold)}
 
 
 def test_threshold_interpolates_with_the_edge_before(timebase):
@@ -338,18 +333,12 @@ def test_threshold_interpolates_with_the_edge_before(timebase):
     assert level == pytest.approx(1.00525, abs=1e-6)
 
 
-def test_ramp_threshold_error(timebase):
-    above = measure.threshold_error_mv(ramped(timebase, 1.0051), VDD)
-    below = measure.threshold_error_mv(ramped(timebase, 0.9921), VDD)
-    assert above == pytest.approx(-5.25, abs=1e-3)
-    assert below == pytest.approx(7.75, abs=1e-3)
-
-
 def test_ramp_threshold_outside_the_window_fails(timebase):
-    with pytest.raises(MeasureError, match="already 1"):
-        measure.threshold_error_mv(ramped(timebase, threshold=0.97), VDD)
-    with pytest.raises(MeasureError, match="never turns"):
-        measure.threshold_error_mv(ramped(timebase, threshold=1.04), VDD)
+    for threshold, reason in ((0.97, "already 1"), (1.04, "never turns")):
+        waves = ramped(timebase, threshold)
+        with pytest.raises(MeasureError, match=reason):
+            measure.ramp_threshold(timebase, waves["v(clk)"], waves["v(tia)"], waves["v(dec)"],
+                                   VDD, 2.06e-6, 4.46e-6)
 
 
 # -----------------------------------------------------------------------------
@@ -357,38 +346,42 @@ def test_ramp_threshold_outside_the_window_fails(timebase):
 # -----------------------------------------------------------------------------
 
 def core_run(time, threshold, hold_step=0.048):
-    waves = ramped(time, threshold=threshold)
+    """The core bench: vstep steps by 0.1 V at 1146 ns and hold by
+    hold_step, then the search after READY at 1265 ns."""
+    waves, search = acquisition(time, threshold)
     rise = np.clip((time - 1146e-9) / 20e-9, 0, 1)
     waves["v(vstep)"] = 0.92 + 0.1 * rise
     waves["v(hold)"] = BACKGROUND + 0.002 + hold_step * rise
-    return waves
+    return waves, search
 
 
-def test_core_figures(timebase):
-    figures = measure.core_figures(core_run(timebase, threshold=1.0051), VDD)
-    assert figures["thr_err_mv"] == pytest.approx(-5.25, abs=1e-3)
+def test_core_figures(short):
+    waves, search = core_run(short, threshold=1.0051)
+    figures = measure.core_figures(waves, search, VDD)
+    assert figures["thr_err_mv"] == pytest.approx(-5.1, abs=0.03)
     assert figures["preset_mv"] == pytest.approx(2.0, abs=1e-3)
     assert figures["step_ratio"] == pytest.approx(0.48, abs=1e-6)
 
 
-def test_core_step_ratio_follows_hold(timebase):
-    figures = measure.core_figures(core_run(timebase, threshold=0.9921, hold_step=0.025), VDD)
+def test_core_step_ratio_follows_hold(short):
+    waves, search = core_run(short, threshold=0.9921, hold_step=0.025)
+    figures = measure.core_figures(waves, search, VDD)
     assert figures["step_ratio"] == pytest.approx(0.25, abs=1e-6)
-    assert figures["thr_err_mv"] == pytest.approx(7.75, abs=1e-3)
+    assert figures["thr_err_mv"] == pytest.approx(7.9, abs=0.03)
 
 
-def test_core_without_a_step_fails(timebase):
-    waves = core_run(timebase, threshold=1.0051)
-    waves["v(vstep)"] = np.full_like(timebase, 0.92)
+def test_core_without_a_step_fails(short):
+    waves, search = core_run(short, threshold=1.0051)
+    waves["v(vstep)"] = np.full_like(short, 0.92)
     with pytest.raises(MeasureError):
-        measure.core_figures(waves, VDD)
+        measure.core_figures(waves, search, VDD)
 
 
-def test_core_without_vstep_fails(timebase):
-    waves = core_run(timebase, threshold=1.0051)
+def test_core_without_vstep_fails(short):
+    waves, search = core_run(short, threshold=1.0051)
     del waves["v(vstep)"]
     with pytest.raises(MeasureError, match="vstep"):
-        measure.core_figures(waves, VDD)
+        measure.core_figures(waves, search, VDD)
 
 
 # -----------------------------------------------------------------------------
@@ -439,10 +432,18 @@ def test_packet_wrong_pattern_fails():
 # Offset and worst cases
 # -----------------------------------------------------------------------------
 
-def test_offset_is_threshold_minus_hold(timebase):
-    waves = ramped(timebase, threshold=1.0051)
-    waves["v(hold)"] = np.full_like(timebase, 1.001)
-    assert measure.offset_figure(waves, VDD) == pytest.approx(4.25, abs=1e-3)
+@pytest.mark.parametrize("threshold, offset", [(1.0051, 3.1), (0.9921, -9.9)])
+def test_offset_is_threshold_minus_hold(short, threshold, offset):
+    waves, search = acquisition(short, threshold)
+    waves["v(hold)"] = np.full_like(short, 1.002)
+    assert measure.offset_figure(waves, search, VDD) == pytest.approx(offset, abs=0.03)
+
+
+def test_offset_with_a_wrong_table_fails(short):
+    waves, search = acquisition(short, threshold=1.0051)
+    waves["v(dec)"] = np.zeros_like(short)
+    with pytest.raises(MeasureError, match="differ"):
+        measure.offset_figure(waves, search, VDD)
 
 
 @pytest.mark.parametrize("first, second", [(41.0, 63.0), (63.0, 41.0)])
