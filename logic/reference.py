@@ -2,26 +2,22 @@
 # reference.py     Expected phases of the acquisition sequencer
 # =============================================================================
 
-OFF, SETTLE, COARSE, FINE, STEP, READY = "OFF", "SETTLE", "COARSE", "FINE", "STEP", "READY"
+from muscat.sequence import COARSE, FINE, READY, SETTLE, STEP, Sequencer
 
-SETTLE_CYCLES = 8
-COARSE_CYCLES = 8
-COARSE_TURNS  = 2
-FINE_CYCLES   = 12
-EXTEND_CYCLES = 8
-FINE_TURNS    = 4
-STEP_CYCLES   = 4
+OFF = "OFF"
 
 CONTROLS = ("preset", "coarse", "fine", "step", "ready")
 OUTPUTS  = CONTROLS + ("data",)
 
 
 class Reference:
-    """The phases, counted on the falling edge of CLK.
+    """The sequencer as seen at its pins, counted on the falling edge of CLK.
 
-    EN and bias_ok each pass a two-flop synchroniser, so a phase sees them
-    on the third falling edge after they rise. Reversals are counted within
-    a phase: its first decision has nothing to reverse.
+    The phase rules from SETTLE on are those of the loop model's sequencer.
+    Around them stand the asynchronous clear and the two-flop synchronisers
+    of EN and bias_ok, so a phase sees each on the third falling edge after
+    it rises, and DATA, which takes dec at the falling edge and shows it
+    from the rising edge.
     """
 
     def __init__(self):
@@ -36,12 +32,9 @@ class Reference:
             self.history.append(OFF)
         self.cleared = True
         self.phase = OFF
+        self.sequencer = None
         self.enable_sync = [0, 0]
         self.bias_sync = [0, 0]
-        self.cycles = 0
-        self.turns = 0
-        self.previous = None
-        self.extended = False
         self.sampled = 0
         self.data = 0
 
@@ -50,16 +43,7 @@ class Reference:
 
     def enter(self, phase):
         self.phase = phase
-        self.cycles = 0
-        self.turns = 0
-        self.previous = None
-        self.extended = False
         self.history.append(phase)
-
-    def count_reversal(self, dec):
-        if self.previous is not None and dec != self.previous:
-            self.turns += 1
-        self.previous = dec
 
     # Falling edge
     def fall(self, dec, bias_ok):
@@ -70,39 +54,19 @@ class Reference:
         self.enable_sync = [1, self.enable_sync[0]]
         self.bias_sync = [int(bias_ok), self.bias_sync[0]]
         self.sampled = int(dec)
-        self.cycles += 1
 
         if self.phase == OFF:
             if enabled:
+                self.sequencer = Sequencer()
                 self.enter(SETTLE)
+            return
 
-        elif self.phase == SETTLE:
-            if self.cycles >= SETTLE_CYCLES and biased:
-                self.enter(COARSE)
-
-        elif self.phase == COARSE:
-            self.count_reversal(dec)
-            if self.turns >= COARSE_TURNS or self.cycles >= COARSE_CYCLES:
-                self.enter(FINE)
-
-        elif self.phase == FINE:
-            self.count_reversal(dec)
-            if self.cycles == FINE_CYCLES and not self.extended:
-                if self.turns >= FINE_TURNS:
-                    self.enter(STEP)
-                else:
-                    self.extended = True
-                    self.extensions += 1
-            elif self.cycles == FINE_CYCLES + EXTEND_CYCLES:
-                if self.turns >= FINE_TURNS:
-                    self.enter(STEP)
-                else:
-                    self.retries += 1
-                    self.enter(COARSE)
-
-        elif self.phase == STEP:
-            if self.cycles >= STEP_CYCLES:
-                self.enter(READY)
+        extensions, retries = self.sequencer.extensions, self.sequencer.retries
+        phase = self.sequencer.clock(int(dec), bool(biased))
+        self.extensions += self.sequencer.extensions - extensions
+        self.retries += self.sequencer.retries - retries
+        if phase != self.phase:
+            self.enter(phase)
 
     # Rising edge
     def rise(self):
