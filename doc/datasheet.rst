@@ -131,9 +131,12 @@ state at once and forces preset, pump, step and READY off, so a pulse shorter
 than a clock period still restarts acquisition, and a supply ramp with EN
 already high acquires only once the supply is near its final value. FINE
 always runs its 12 cycles, so noise near balance cannot end it early. DATA is
-dec sampled on the falling edge and again on the rising edge. A bit that
-starts at a rising edge is on DATA two bit periods later, where the packet
-testbench reads it.
+dec sampled on the falling edge and again on the rising edge. The packet
+testbench starts each bit at a falling edge of CLK, so the latch decides it
+half a period later, the sequencer samples it one period after the start,
+and DATA shows it from 1.5 to 2.5 bit periods after the start. The
+testbench reads DATA 2 bit periods after the start of each bit, in the
+middle of that window.
 
 The acquisition of one corner is shown below (acquire testbench at tt,
 1 uA of background, extracted core).
