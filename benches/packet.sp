@@ -25,9 +25,11 @@ cpd   pd 0 1p
 * ------------------------------------------------------------------------------
 
 .save v(xchip.clk_core) v(bits) v(data) v(ready) v(xchip.xanalog.tia) v(xchip.xanalog.hold)
-* The default reltol of 1e-3 can flip decisions on inputs of a few millivolts.
-* This bench only reads decisions far from balance, so it keeps the default
-* and runs in about 60 % of the time.
+* The default reltol of 1e-3 is kept. It can flip a FINE decision near
+* balance and freeze hold one fine step elsewhere, which moves the threshold
+* by about 0.5 mV, while the packet's bits lie about 50 mV either side of it.
+* A flip that delayed READY past the packet's start would cost bits, so the
+* row itself shows it.
 * KLU ran the acquire deck at tt about a sixth faster than the default
 * sparse solver, with the same figures to five digits.
 .option klu
