@@ -13,15 +13,17 @@ T {Cascode diode. It sets the IREF device's
 drain a little below vrefn, as the code mirror
 cascode does for the code current.} 350 -45 0 0 0.15 0.15 {}
 T {IREF device, 8 vrefn units, its gate driven
-by Mfollow. It stays biased while en is low.} 350 120 0 0 0.15 0.15 {}
+by Mfollow through vgate. While en is low
+Mdiode ties its drain to vgate.} 350 120 0 0 0.15 0.15 {}
 T {Follower driving the mirror gates. The
 drains of about 10 pF of mirrors kick vrefn
 when the stages start; the IREF device alone
-would recover in 0.5 us.} 670 -255 0 0 0.15 0.15 {}
-T {Follower load, about 10 uA, kept
-on while en is low} 710 250 0 0 0.15 0.15 {}
-T {1 uA into the vrefp diode} 1080 110 0 0 0.15 0.15 {}
-T {vrefp diode, 8 vrefp units} 1080 -50 0 0 0.15 0.15 {}
+would recover in 0.5 us.} 800 -200 0 0 0.15 0.15 {}
+T {Follower load, about 10 uA} 720 160 0 0 0.15 0.15 {}
+T {Opens the load while en is low.
+Its 0.5 kOhm is 1 % of the load.} 720 225 0 0 0.15 0.15 {}
+T {1 uA into the vrefp diode} 1480 110 0 0 0.15 0.15 {}
+T {vrefp diode, 8 vrefp units} 1390 -110 0 0 0.15 0.15 {}
 T {Enable inverter} -280 600 0 0 0.15 0.15 {}
 T {Step inverter} -280 940 0 0 0.15 0.15 {}
 T {Dump diode at the gain device density. It
@@ -70,8 +72,25 @@ leaves the load current alone} 1220 1685 0 0 0.15 0.15 {}
 T {Diode copy of the gain device at the same
 current density} 1220 1845 0 0 0.15 0.15 {}
 T {Wire to Ch, estimate} 1480 1850 0 0 0.15 0.15 {}
+T {Opens the follower's drain while en is
+low. 3/0.25 um drops 15 mV at 10 uA.} 330 -290 0 0 0.15 0.15 {}
+T {Joins the mirror gates to vgate
+while en is high. About 0.5 kOhm
+before 10 pF of gates.} 1090 115 0 0 0.15 0.15 {}
+T {While en is low Mlevel joins the pin to vgate.
+It carries most of the pin's 1 uA at a little
+above the follower's current density, so the pin
+stays within 20 mV of its level in use at every
+corner and a restart needs no recharge.} 820 -110 0 0 0.15 0.15 {}
+T {Holds the mirror gates at VSS
+while en is low} 1690 255 0 0 0.15 0.15 {}
+T {Holds the pump source gates at VDD while
+en is low. L = 0.25 um keeps its leakage off
+the 1 uA diode at ff_hot.} 1690 -50 0 0 0.15 0.15 {}
+T {minimum} 800 45 0 0 0.15 0.15 {}
+T {minimum} 470 -5 0 0 0.15 0.15 {}
 N -400 -300 630 -300 {lab=VDD}
-N 630 -300 970 -300 {lab=VDD}
+N 630 -300 1370 -300 {lab=VDD}
 N -400 300 -250 300 {lab=VSS}
 N -250 300 280 300 {lab=VSS}
 N 280 300 630 300 {lab=VSS}
@@ -89,26 +108,38 @@ N 280 0 160 0 {lab=VSS}
 N 280 100 280 130 {lab=VSS}
 N 280 130 280 300 {lab=VSS}
 N -400 -160 590 -160 {lab=ifb}
-N 630 -190 630 -300 {lab=VDD}
+N 630 -300 630 -280 {lab=VDD}
+N 630 -250 630 -280 {lab=VDD}
+N 630 -220 630 -190 {lab=fdrain}
+N 590 -250 550 -250 {lab=en_b}
 N 630 -160 750 -160 {lab=VSS}
-N 630 -130 630 100 {lab=vrefn}
-N 630 100 630 170 {lab=vrefn}
-N 630 100 320 100 {lab=vrefn}
-N 630 230 630 300 {lab=VSS}
-N 610 200 530 200 {lab=VSS}
-N 630 100 850 100 {lab=vrefn}
-N 850 100 930 100 {lab=vrefn}
-N 970 100 970 130 {lab=VSS}
-N 970 130 970 160 {lab=VSS}
-N 970 0 970 35 {lab=vrefp}
-N 970 35 970 70 {lab=vrefp}
-N 930 -30 930 35 {lab=vrefp}
-N 930 35 970 35 {lab=vrefp}
-N 970 -30 970 -60 {lab=VDD}
-N 970 -60 970 -300 {lab=VDD}
-N 970 35 4050 35 {lab=vrefp}
-N 850 100 850 240 {lab=vrefn}
-N 850 240 4050 240 {lab=vrefn}
+N 630 -130 630 100 {lab=vgate}
+N 630 100 630 140 {lab=vgate}
+N 320 100 520 100 {lab=vgate}
+N 520 100 630 100 {lab=vgate}
+N 630 200 630 210 {lab=rfoot}
+N 630 240 630 270 {lab=VSS}
+N 630 270 630 300 {lab=VSS}
+N 590 240 560 240 {lab=en}
+N 610 170 530 170 {lab=VSS}
+N 630 100 720 100 {lab=vgate}
+N 720 100 1050 100 {lab=vgate}
+N 1050 100 1050 140 {lab=vgate}
+N 1370 100 1370 130 {lab=VSS}
+N 1370 130 1370 160 {lab=VSS}
+N 1370 0 1370 35 {lab=vrefp}
+N 1370 35 1370 70 {lab=vrefp}
+N 1330 -30 1330 35 {lab=vrefp}
+N 1330 35 1370 35 {lab=vrefp}
+N 1370 -30 1370 -60 {lab=VDD}
+N 1370 -60 1370 -300 {lab=VDD}
+N 1370 35 1600 35 {lab=vrefp}
+N 1600 35 4050 35 {lab=vrefp}
+N 1050 200 1050 240 {lab=vrefn}
+N 1050 240 1330 240 {lab=vrefn}
+N 1330 240 1600 240 {lab=vrefn}
+N 1600 240 4050 240 {lab=vrefn}
+N 1330 100 1330 240 {lab=vrefn}
 N -170 660 -170 720 {lab=en}
 N -170 720 -170 780 {lab=en}
 N -400 720 -170 720 {lab=en}
@@ -295,6 +326,31 @@ N -10 2000 270 2000 {lab=VSS}
 N 270 2000 450 2000 {lab=VSS}
 N 450 2000 1070 2000 {lab=VSS}
 N 1070 2000 1450 2000 {lab=VSS}
+N 1050 170 1090 170 {lab=VSS}
+N 1010 170 980 170 {lab=en}
+N 280 50 400 50 {lab=xref}
+N 400 50 400 20 {lab=xref}
+N 400 20 520 20 {lab=xref}
+N 520 50 480 50 {lab=VSS}
+N 520 80 520 100 {lab=vgate}
+N 560 50 590 50 {lab=en_b}
+N 1600 270 1600 300 {lab=VSS}
+N 1600 300 1600 320 {lab=VSS}
+N 1560 270 1530 270 {lab=en_b}
+N 1600 -30 1600 -60 {lab=VDD}
+N 1600 -60 1600 -300 {lab=VDD}
+N 1370 -300 1600 -300 {lab=VDD}
+N 1600 0 1600 35 {lab=vrefp}
+N 1560 -30 1530 -30 {lab=en}
+N 720 -90 720 -110 {lab=iref}
+N 680 -110 720 -110 {lab=iref}
+N 680 -110 680 -60 {lab=iref}
+N 720 -110 760 -110 {lab=iref}
+N 720 -60 760 -60 {lab=VSS}
+N 720 -30 720 0 {lab=level}
+N 720 30 680 30 {lab=VSS}
+N 760 30 790 30 {lab=en_b}
+N 720 60 720 100 {lab=vgate}
 C {iopin.sym} -400 -300 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -400 300 0 1 {name=p2 lab=VSS}
 C {iopin.sym} -400 -80 0 1 {name=p3 lab=iref}
@@ -314,14 +370,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -250 -10 0 0 {name=Cpin model=cap_mim_m3_1 W=1
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 1 {name=Mrcas W=0.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 1 {name=Mref W=16 L=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 610 -160 0 0 {name=Mfollow W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 630 200 0 0 {name=Rfollow W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 950 100 0 0 {name=Mprefn W=16 L=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 950 -30 0 0 {name=Mprefp W=16 L=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 630 170 0 0 {name=Rfollow W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 100 0 0 {name=Mprefn W=16 L=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1350 -30 0 0 {name=Mprefp W=16 L=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 280 50 0 0 {name=l1 lab=xref}
 C {lab_pin.sym} 160 0 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} 750 -160 0 1 {name=l3 lab=VSS}
-C {lab_pin.sym} 530 200 0 0 {name=l4 lab=VSS}
-C {lab_pin.sym} 970 160 0 1 {name=l5 lab=VSS}
+C {lab_pin.sym} 530 170 0 0 {name=l4 lab=VSS}
+C {lab_pin.sym} 1370 160 0 1 {name=l5 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -150 660 0 0 {name=Meinvp W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -150 780 0 0 {name=Meinvn W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -150 1000 0 0 {name=Msinvp W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -420,3 +476,28 @@ C {lab_pin.sym} 990 1700 0 0 {name=l63 lab=en_b}
 C {lab_pin.sym} 1170 1700 0 1 {name=l64 lab=VDD}
 C {lab_pin.sym} -10 1500 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} -10 2000 0 0 {name=l66 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 610 -250 0 0 {name=Mfsw W=3 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 550 -250 0 0 {name=l67 lab=en_b}
+C {sky130_fd_pr/nfet_01v8.sym} 610 240 0 0 {name=Mrsw W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 560 240 0 0 {name=l68 lab=en}
+C {sky130_fd_pr/nfet_01v8.sym} 1030 170 0 0 {name=Mpass W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1090 170 0 1 {name=l69 lab=VSS}
+C {lab_pin.sym} 980 170 0 0 {name=l70 lab=en}
+C {sky130_fd_pr/nfet_01v8.sym} 540 50 0 1 {name=Mdiode W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 50 0 0 {name=l71 lab=VSS}
+C {lab_pin.sym} 590 50 0 1 {name=l72 lab=en_b}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 270 0 0 {name=Mvoff W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1600 320 0 1 {name=l73 lab=VSS}
+C {lab_pin.sym} 1530 270 0 0 {name=l74 lab=en_b}
+C {sky130_fd_pr/pfet_01v8.sym} 1580 -30 0 0 {name=Mpoff W=0.5 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1530 -30 0 0 {name=l75 lab=en}
+C {lab_wire.sym} 630 -220 0 0 {name=l76 lab=fdrain}
+C {lab_wire.sym} 630 210 0 0 {name=l77 lab=rfoot}
+C {lab_wire.sym} 800 100 0 0 {name=l78 lab=vgate}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -60 0 0 {name=Mlevel W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 740 30 0 1 {name=Mlsw W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 760 -110 0 1 {name=l79 lab=iref}
+C {lab_pin.sym} 760 -60 0 1 {name=l80 lab=VSS}
+C {lab_pin.sym} 680 30 0 0 {name=l81 lab=VSS}
+C {lab_pin.sym} 790 30 0 1 {name=l82 lab=en_b}
+C {lab_wire.sym} 720 -30 0 0 {name=l83 lab=level}
