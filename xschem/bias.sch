@@ -33,12 +33,13 @@ T {0.5 pF, bias_ok 50 to 120 ns after the current settles} 2680 120 0 0 0.2 0.2 
 T {reset while kicking} 2880 145 0 0 0.2 0.2 {}
 T {reset while off} 3100 145 0 0 0.2 0.2 {}
 T {minimum} 3340 120 0 0 0.2 0.2 {}
-T {minimum, drives the logic input} 3620 120 0 0 0.2 0.2 {}
+T {drives the logic input. L = 0.18 um, because
+at 0.15 um it leaks 50 nA/um at ff_hot while off} 3620 120 0 0 0.2 0.2 {}
 T {Supply monitor} -400 230 0 0 0.4 0.4 {}
 T {MN11 trips near the current where its Vgs is the same at tt, ss_cold and ff_hot (about 1.18 V).} -400 280 0 0 0.2 0.2 {}
 T {The divider sets the trip near VDD = 1.39 V (1.24 to 1.52 V over the crossed corners), and MP7 shorts R20 once supply_ok is high.} -400 305 0 0 0.2 0.2 {}
-T {hysteresis switch} -260 410 0 0 0.2 0.2 {}
-T {hysteresis, about 50 mV} -50 430 0 0 0.2 0.2 {}
+T {hysteresis switch} -240 520 0 0 0.2 0.2 {}
+T {hysteresis, about 50 mV} 280 500 0 0 0.2 0.2 {}
 T {upper divider, ratio trim} -50 630 0 0 0.2 0.2 {}
 T {lower divider, 47 kOhm units} 260 1160 0 0 0.2 0.2 {}
 T {load, sets the trip current near 2 uA} 890 360 0 0 0.2 0.2 {}
@@ -48,6 +49,8 @@ T {strong pfet, output high below 1 V} 1780 1545 0 0 0.2 0.2 {}
 T {strong nfet, supply_ok low below 1 V} 2080 1520 0 0 0.2 0.2 {}
 T {wire estimate} -60 1520 0 0 0.2 0.2 {}
 T {bias.sch     Constant-gm bias, start-up, bias_ok and power-on reset} -400 -480 0 0 0.4 0.4 {}
+T {MP8 opens the divider and the hysteresis switch while en is low, so the monitor draws nothing and supply_ok
+stays low. L = 0.25 um keeps its leakage near 10 pA at ff_hot, and 6 um adds about 0.7 kOhm to the 600 kOhm divider.} -400 335 0 0 0.2 0.2 {}
 N -170 -200 -170 -140 {lab=en}
 N -170 -140 -170 -80 {lab=en}
 N -400 -140 -170 -140 {lab=en}
@@ -189,7 +192,12 @@ N 2720 100 2920 100 {lab=VSS}
 N 2920 100 3120 100 {lab=VSS}
 N 3120 100 3400 100 {lab=VSS}
 N 3400 100 3680 100 {lab=VSS}
-N 200 440 200 400 {lab=VDD}
+N -180 460 -80 460 {lab=monitor_supply}
+N -80 460 -40 460 {lab=monitor_supply}
+N -40 460 -40 440 {lab=monitor_supply}
+N -40 440 200 440 {lab=monitor_supply}
+N -180 430 -180 400 {lab=VDD}
+N -220 430 -260 430 {lab=en_b}
 N 200 500 200 520 {lab=monitor_top}
 N 200 520 200 540 {lab=monitor_top}
 N 200 600 200 620 {lab=divider_1}
@@ -233,12 +241,9 @@ N 720 1000 720 1500 {lab=VSS}
 N 740 770 740 870 {lab=VSS}
 N 740 870 740 970 {lab=VSS}
 N 740 970 740 1500 {lab=VSS}
-N -80 470 -80 440 {lab=VDD}
-N -80 440 -80 400 {lab=VDD}
-N -80 500 -80 520 {lab=monitor_top}
 N -80 520 60 520 {lab=monitor_top}
 N 60 520 200 520 {lab=monitor_top}
-N -120 470 -160 470 {lab=monitor_ok_b}
+N -120 490 -160 490 {lab=monitor_ok_b}
 N 1120 440 1120 400 {lab=VDD}
 N 1120 500 1120 520 {lab=load_1}
 N 1120 520 1120 540 {lab=load_1}
@@ -310,7 +315,8 @@ N 440 1370 440 1340 {lab=monitor_tap}
 N 440 1430 440 1500 {lab=VSS}
 N 600 1370 600 1340 {lab=monitor_out}
 N 600 1430 600 1500 {lab=VSS}
-N -400 400 -80 400 {lab=VDD}
+N -400 400 -180 400 {lab=VDD}
+N -180 400 -80 400 {lab=VDD}
 N -80 400 200 400 {lab=VDD}
 N 200 400 1120 400 {lab=VDD}
 N 1120 400 1540 400 {lab=VDD}
@@ -327,6 +333,7 @@ N 740 1500 1120 1500 {lab=VSS}
 N 1120 1500 1540 1500 {lab=VSS}
 N 1540 1500 1840 1500 {lab=VSS}
 N 1840 1500 2140 1500 {lab=VSS}
+N -80 490 -40 490 {lab=VDD}
 C {iopin.sym} -400 -320 0 1 {name=p202 lab=VDD}
 C {iopin.sym} -400 100 0 1 {name=p203 lab=VSS}
 C {ipin.sym} -400 -140 0 0 {name=p204 lab=en}
@@ -376,7 +383,7 @@ C {lab_pin.sym} 2840 -90 0 0 {name=l19 lab=kick}
 C {lab_pin.sym} 3040 -90 0 0 {name=l20 lab=en_b}
 C {sky130_fd_pr/pfet_01v8.sym} 3380 -210 0 0 {name=MI1p W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3380 -90 0 0 {name=MI1n W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3660 -210 0 0 {name=MI2p W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3660 -210 0 0 {name=MI2p W=1.1 L=0.18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3660 -90 0 0 {name=MI2n W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 3520 -150 0 1 {name=l21 lab=timer_b}
 C {sky130_fd_pr/res_high_po.sym} 200 470 0 1 {name=R20 W=0.35 L=28 model=res_high_po spiceprefix=X mult=1}
@@ -407,9 +414,9 @@ C {sky130_fd_pr/res_high_po.sym} 720 970 0 1 {name=R40 W=0.35 L=50 model=res_hig
 C {lab_wire.sym} 590 740 0 1 {name=l33 lab=divider_18}
 C {lab_wire.sym} 720 820 0 0 {name=l34 lab=divider_19}
 C {lab_wire.sym} 720 920 0 0 {name=l35 lab=divider_20}
-C {sky130_fd_pr/pfet_01v8.sym} -100 470 0 0 {name=MP7 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 490 0 0 {name=MP7 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 60 520 0 0 {name=l36 lab=monitor_top}
-C {lab_pin.sym} -160 470 0 0 {name=l37 lab=monitor_ok_b}
+C {lab_pin.sym} -160 490 0 0 {name=l37 lab=monitor_ok_b}
 C {sky130_fd_pr/res_high_po.sym} 1120 470 0 1 {name=R50 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1120 570 0 1 {name=R51 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1120 670 0 1 {name=R52 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
@@ -449,3 +456,7 @@ C {capa.sym} 600 1400 0 0 {name=Cw5 value=3f lvs_ignore=open}
 C {lab_pin.sym} 600 1340 0 1 {name=l54 lab=monitor_out}
 C {lab_pin.sym} -400 400 0 0 {name=l55 lab=VDD}
 C {lab_pin.sym} -400 1500 0 0 {name=l56 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -200 430 0 0 {name=MP8 W=6 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -260 430 0 0 {name=l57 lab=en_b}
+C {lab_wire.sym} -40 440 0 0 {name=l58 lab=monitor_supply}
+C {lab_pin.sym} -40 490 0 1 {name=l59 lab=VDD}
