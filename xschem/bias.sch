@@ -50,7 +50,8 @@ T {strong nfet, supply_ok low below 1 V} 2080 1520 0 0 0.2 0.2 {}
 T {wire estimate} -60 1520 0 0 0.2 0.2 {}
 T {bias.sch     Constant-gm bias, start-up, bias_ok and power-on reset} -400 -480 0 0 0.4 0.4 {}
 T {MP8 opens the divider and the hysteresis switch while en is low, so the monitor draws nothing and supply_ok
-stays low. L = 0.25 um keeps its leakage near 10 pA at ff_hot, and 6 um adds about 0.7 kOhm to the 600 kOhm divider.} -400 335 0 0 0.2 0.2 {}
+stays low. L = 0.25 um keeps its leakage near 30 pA at ff_hot. Its 12 um adds about 0.6 kOhm to the 600 kOhm
+divider, and R21 is 1 um shorter to make up for it.} -400 335 0 0 0.2 0.2 {}
 N -170 -200 -170 -140 {lab=en}
 N -170 -140 -170 -80 {lab=en}
 N -400 -140 -170 -140 {lab=en}
@@ -387,7 +388,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 3660 -210 0 0 {name=MI2p W=1.1 L=0.18 nf=1 mult=1
 C {sky130_fd_pr/nfet_01v8.sym} 3660 -90 0 0 {name=MI2n W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 3520 -150 0 1 {name=l21 lab=timer_b}
 C {sky130_fd_pr/res_high_po.sym} 200 470 0 1 {name=R20 W=0.35 L=28 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 200 570 0 1 {name=R21 W=0.35 L=23 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 570 0 1 {name=R21 W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 200 670 0 1 {name=R22 W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 200 770 0 1 {name=R30 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 200 870 0 1 {name=R31 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
@@ -456,7 +457,7 @@ C {capa.sym} 600 1400 0 0 {name=Cw5 value=3f lvs_ignore=open}
 C {lab_pin.sym} 600 1340 0 1 {name=l54 lab=monitor_out}
 C {lab_pin.sym} -400 400 0 0 {name=l55 lab=VDD}
 C {lab_pin.sym} -400 1500 0 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -200 430 0 0 {name=MP8 W=6 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 430 0 0 {name=MP8 W=12 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -260 430 0 0 {name=l57 lab=en_b}
 C {lab_wire.sym} -40 440 0 0 {name=l58 lab=monitor_supply}
 C {lab_pin.sym} -40 490 0 1 {name=l59 lab=VDD}
