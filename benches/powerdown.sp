@@ -34,9 +34,10 @@ ren   en_src en_pin 1k
 run
 let idd = -1e6 * i(vdd)
 
-* The window holds five whole clock periods, from the rising edge at 205 ns,
-* and its halves must agree, so a start-up still dying away is caught rather
-* than averaged in.
+* The operating point leaves the core's SR latch at mid-rail, where it draws
+* about 40 uA until the run resolves it, so the window starts at the rising
+* edge at 205 ns and holds four whole clock periods. Its halves must agree,
+* so a start-up still dying away is caught rather than averaged in.
 let idd_window = -1e9
 let idd_early = -1e9
 let idd_late = -1e9
