@@ -35,7 +35,7 @@ run
 let idd = -1e6 * i(vdd)
 
 * The operating point leaves the core's SR latch at mid-rail, where it draws
-* about 40 uA until the run resolves it, so the window starts at the rising
+* tens of uA until the run resolves it, so the window starts at the rising
 * edge at 205 ns and holds four whole clock periods. Its halves must agree,
 * so a start-up still dying away is caught rather than averaged in.
 let idd_window = -1e9
