@@ -36,8 +36,8 @@ T {wire estimate} 1735 1475 0 0 0.2 0.2 {}
 T {minimum} 1180 1535 0 0 0.2 0.2 {}
 T {50 fF pin} 1500 1535 0 0 0.2 0.2 {}
 T {iobuf.sch     Pin buffers and control drivers} -400 -480 0 0 0.4 0.4 {}
-T {wire estimate} -195 -105 0 0 0.15 0.15 {}
-T {wire estimate} 445 -105 0 0 0.15 0.15 {}
+T {wire estimate} -195 -105 0 0 0.2 0.2 {}
+T {wire estimate} 445 -105 0 0 0.2 0.2 {}
 T {NAND of CLK and en_clk. With en_clk low the
 pin moves no node behind its gates, where a
 plain inverter would draw 0.6 uA at tt and
