@@ -13,8 +13,9 @@ vdd vdd 0 {vdd}
 * ------------------------------------------------------------------------------
 
 * EN rises at 100 ns and drops for 30 ns twice: 25 ns into COARSE, which
-* starts near 505 ns, and at 2.1 us, after READY.
-ven   en_src 0 pwl(0 0 100n 0 101n {vdd} 530n {vdd} 531n 0 560n 0 561n {vdd}
+* starts near 545 ns once the clock gate has passed the first whole CLK
+* pulse after EN, and at 2.1 us, after READY.
+ven   en_src 0 pwl(0 0 100n 0 101n {vdd} 570n {vdd} 571n 0 600n 0 601n {vdd}
 +                  2100n {vdd} 2101n 0 2130n 0 2131n {vdd})
 ren   en_src en_pin 1k
 
