@@ -3,8 +3,11 @@
 # ==============================================================================
 
 source layout/common.tcl
-addpath build/layout
+
+# The cell is created before build/layout joins the search path, so a core
+# left there by an earlier build is never loaded and drawn over.
 load core -force
+addpath build/layout
 
 # ------------------------------------------------------------------------------
 # Placement
@@ -40,7 +43,7 @@ proc wire_v {layer x y1 y2 {width 0.3}} {
 
 # Short metal2 drops from the preamplifier input and the pump switches onto
 # the array's metal3 strap, with nothing switching alongside.
-foreach x [list [expr {$amp + 0.6}] [expr {$pump + 4.36}]] {
+foreach x [list [expr {$amp + 0.6}] [expr {$pump + 6.06}]] {
     wire_v metal2 $x 47.8 [expr {$row + 0.3}]
     via via2 $x 48.1
 }
@@ -51,30 +54,29 @@ pin hold metal2 [expr {$amp + 0.45}] 52.0 [expr {$amp + 0.75}] 52.3
 # ------------------------------------------------------------------------------
 
 # dump from the pump to the follower and the dump capacitor
-set x [expr {$pump + 2.7}]
+set x [expr {$pump + 2.6}]
 wire_v metal2 $x 51.35 [expr {$row + 0.3}]
 via via2 $x 51.5
 wire_h metal3 51.5 -3.0 [expr {$x + 0.15}]
-wire_v metal2 21.665 49.5 51.65
-via via2 21.665 51.5
+wire_v metal2 22.6 49.5 51.65
+via via2 22.6 51.5
 pin dump metal3 -3.0 51.35 -2.7 51.65
 
-# vbn to the preamplifier tail and the follower, then over the pump on metal4
+# vbn to the preamplifier tail and the follower, then over the gate logic of
+# the pump on metal4, where the pump has no metal4
 set x [expr {$amp + 10.83}]
 wire_v metal2 $x 52.85 [expr {$row + 0.3}]
 via via2 $x 53.0
-set vbn [expr {$pump + 43.115}]
-wire_h metal3 53.0 19.85 [expr {$vbn + 0.15}]
-wire_v metal2 20.0 49.5 53.15
-via via2 20.0 53.0
+set vbn [expr {$pump + 33.0}]
+wire_h metal3 53.0 19.1 [expr {$vbn + 0.15}]
+wire_v metal2 19.25 49.5 53.15
+via via2 19.25 53.0
 stack 3 4 $vbn 53.0
-wire_v metal4 $vbn 53.0 79.0
-stack 2 4 $vbn 79.0
 
 # dfb, the follower's loop-break input, out to the left edge on metal4
-wire_v metal2 20.7 49.5 54.65
-stack 2 4 20.7 54.5
-wire_h metal4 54.5 -3.0 20.85
+wire_v metal2 20.9 49.5 54.65
+stack 2 4 20.9 54.5
+wire_h metal4 54.5 -3.0 21.05
 pin dfb metal4 -3.0 54.35 -2.7 54.65
 
 # ------------------------------------------------------------------------------
@@ -94,10 +96,11 @@ pin preset metal2 -3.0 41.05 -2.7 41.35
 # Decision from the latch to the pump
 # ------------------------------------------------------------------------------
 
-# Three metal3 columns in the gap between the cells; dec also leaves at the
-# top edge.
-set top 89.0
-foreach {name from to column} {done 24.7 14.8 63.0 decb 23.6 16.0 64.0 dec 22.5 15.4 65.0} {
+# Three metal3 columns in the gap between the cells, ordered so that no run
+# passes a via of another; dec also leaves at the top edge.
+set ptop  [expr {$row + 37.0}]
+set top   [expr {$ptop + 4.0}]
+foreach {name from to column} {decb 23.6 24.0 63.0 dec 22.5 23.4 64.0 done 24.7 22.8 65.0} {
     set y1 [expr {$row + $from}]
     set y2 [expr {$row + $to}]
     wire_h metal2 $y1 [expr {$amp + 45.9}] [expr {$column + 0.15}]
@@ -106,26 +109,34 @@ foreach {name from to column} {done 24.7 14.8 63.0 decb 23.6 16.0 64.0 dec 22.5 
     via via2 $column $y2
     wire_h metal2 $y2 [expr {$column - 0.15}] [expr {$pump + 0.4}]
 }
-wire_v metal3 65.0 [expr {$row + 15.25}] $top
-pin dec metal3 64.85 [expr {$top - 0.3}] 65.15 $top
+wire_v metal3 64.0 [expr {$row + 23.25}] $top
+pin dec metal3 63.85 [expr {$top - 0.3}] 64.15 $top
 
 # ------------------------------------------------------------------------------
 # Top edge
 # ------------------------------------------------------------------------------
 
 # Clock on metal4 above both cells, away from the analog inputs
+set yclk [expr {$ptop + 2.0}]
 set clk_amp [expr {$amp + 45.25}]
-set clk_pump [expr {$pump + 48.28}]
+set clk_pump [expr {$pump + 52.55}]
 wire_v metal2 $clk_amp [expr {$row + 28.7}] $top
-stack 2 4 $clk_amp 87.0
-wire_h metal4 87.0 [expr {$clk_amp - 0.15}] [expr {$clk_pump + 0.15}]
-stack 2 4 $clk_pump 87.0
-wire_v metal2 $clk_pump [expr {$row + 21.25}] 87.15
+stack 2 4 $clk_amp $yclk
+wire_h metal4 $yclk [expr {$clk_amp - 0.15}] [expr {$clk_pump + 0.15}]
+stack 2 4 $clk_pump $yclk
+wire_v metal2 $clk_pump [expr {$ptop - 0.25}] [expr {$yclk + 0.15}]
 pin clk metal2 [expr {$clk_amp - 0.15}] [expr {$top - 0.3}] [expr {$clk_amp + 0.15}] $top
 
-foreach {name offset} {fine 13.45 coarse 26.09 vbn 43.115 vrefp 52.0 vrefn 53.0} {
+# vbn leaves metal4 under the clock line
+set yv [expr {$ptop + 1.0}]
+wire_v metal4 $vbn 53.0 $yv
+stack 2 4 $vbn $yv
+wire_v metal2 $vbn $yv $top
+pin vbn metal2 [expr {$vbn - 0.15}] [expr {$top - 0.3}] [expr {$vbn + 0.15}] $top
+
+foreach {name offset} {fine 13.45 coarse 26.09 vrefp 57.6 vrefn 58.4} {
     set x [expr {$pump + $offset}]
-    wire_v metal2 $x [expr {$row + 21.25}] $top
+    wire_v metal2 $x [expr {$ptop - 0.25}] $top
     pin $name metal2 [expr {$x - 0.15}] [expr {$top - 0.3}] [expr {$x + 0.15}] $top
 }
 
@@ -133,20 +144,18 @@ foreach {name offset} {fine 13.45 coarse 26.09 vbn 43.115 vrefp 52.0 vrefn 53.0}
 # Supplies
 # ------------------------------------------------------------------------------
 
-# VDD along the top, down the left edge to the array's rail; VSS up the
-# right edge from the array's rail to the top row.
-rect metal1 -3.0 [expr {$row + 28.0}] 127.0 [expr {$row + 30.0}]
+# VDD along the top of the amplifier into the pump's logic rail, and down the
+# left edge to the array's rail; VSS up the right edge from the array's rail
+# to the bottom of the pump.
+rect metal1 -3.0 [expr {$row + 28.0}] $pump [expr {$row + 30.0}]
 rect metal1 -3.0 48.6 0.0 [expr {$row + 30.0}]
-rect metal1 [expr {$pump + 0.2}] [expr {$row + 21.5}] [expr {$pump + 1.0}] [expr {$row + 28.5}]
-rect metal1 123.7 [expr {$row + 20.75}] 124.5 [expr {$row + 28.5}]
-rect metal1 [expr {$pump + 57.5}] [expr {$row + 20.75}] 124.5 [expr {$row + 21.75}]
 pin VDD metal1 -3.0 [expr {$row + 29.0}] -2.0 [expr {$row + 30.0}]
 
 rect metal1 [expr {$amp + 46.2}] $row $pump [expr {$row + 1.0}]
-rect metal1 [expr {$pump + 57.5}] $row 126.0 [expr {$row + 1.0}]
-rect metal1 114.3 0.0 126.0 1.4
-rect metal1 125.0 0.0 126.0 [expr {$row + 1.0}]
-pin VSS metal1 125.0 0.0 126.0 1.0
+rect metal1 [expr {$pump + 60.5}] $row 128.0 [expr {$row + 1.0}]
+rect metal1 114.3 0.0 128.0 1.4
+rect metal1 127.0 0.0 128.0 [expr {$row + 1.0}]
+pin VSS metal1 127.0 0.0 128.0 1.0
 
 # array plates, labelled where they leave the array
 pin vtrip metal3 68.0 0.0 68.36 0.5

@@ -127,7 +127,7 @@ fet boot_m9  n 0.42 0.15  6.31 $yb
 fet boot_m8  n 0.42 0.15  9.2  $yb
 fet boot_m2n n 0.42 0.15 12.2  $yb
 
-mim boot_c1 5 5 3.5 28.6
+mim boot_c1 7 7 3.5 26.6
 
 # wells: VDD pair and the pair on the boosted node, kept apart
 rect nwell 1.5 43.6 3.6 46.0
@@ -187,8 +187,8 @@ path metal1 [at boot_m5 s] [at boot_m5 ls] [list 11.41 $tbot]
 path metal1 [at boot_m3 d] [at boot_m3 rs] [list 2.7 $tbot]
 path metal1 [at boot_m8 s] [at boot_m8 ls] [list 8.41 $tbot]
 foreach x {2.7 8.41 11.41} {via via1 $x $tbot}
-via via2 9.25 31.3
-path metal2 {9.25 31.3} [list 9.25 $tbot]
+via via2 11.25 31.3
+path metal2 {11.25 31.3} [list 11.25 $tbot]
 path metal2 [list 2.7 $tbot] [list 11.41 $tbot]
 
 # mid
@@ -223,16 +223,18 @@ rect metal1 0.6 0 1.0 36.5
 # Dump follower (core_follower) and XCD
 # ------------------------------------------------------------------------------
 
-set ym 45.1
-set yp 41.63
-set yx 38.49
+set ym 45.75
+set yp 41.1
+set yx 37.55
 
-fet fol_m4 p 1 0.5 18.0 $ym
-fet fol_m5 p 1 0.5 20.7 $ym
-fet fol_m1 n 1 0.5 18.0 $yp
-fet fol_m2 n 1 0.5 20.7 $yp
-fet fol_m3 n 1 1   20.0 $yx
-rect nwell 18.0 43.505 20.7 46.695
+# The pair and the mirror are 2 by 1 um for a few millivolts of offset
+# between dump and hold. The tail sits below the left column.
+fet fol_m4 p 2 1 17.6 $ym
+fet fol_m5 p 2 1 20.9 $ym
+fet fol_m1 n 2 1 17.6 $yp
+fet fol_m2 n 2 1 20.9 $yp
+fet fol_m3 n 1 1 16.6 $yx
+rect nwell 17.6 43.655 20.9 47.845
 
 mim xcd 10 10 13.9 24.0
 
@@ -242,42 +244,42 @@ path metal1 [list [xof [at fol_m4 ls]] [yof [at fol_m4 gb]]] [at fol_m5 gb]
 
 # VDD
 path metal1 [at fol_m4 d] [at fol_m5 s]
-path metal1 [list 19.35 $ym] [list 19.35 $vdd]
+path metal1 [list 19.25 $ym] [list 19.25 $vdd]
 tie fol_m4 tr
 tie fol_m5 tl
-rect metal1 18.82 46.285 19.88 46.575
+rect metal1 [xof [at fol_m4 tr]] 47.45 [xof [at fol_m5 tl]] 47.71
 
 # tail
 path metal1 [at fol_m1 d] [at fol_m2 s]
-path metal1 [at fol_m3 s] [at fol_m3 ls] [list [xof [at fol_m3 ls]] $yp]
+path metal1 [at fol_m3 d] [list 18.0 $yx] {18.0 39.03} {19.25 39.03} [list 19.25 $yp]
 
 # out: up to the port, down to XCD
-path metal1 [at fol_m5 d] [at fol_m5 rs] [list 21.665 $ym]
-path metal1 [at fol_m2 d] [list 21.665 $yp]
-path metal1 {21.665 35.85} {21.665 47.0}
-via via1 21.665 47.0
-path metal2 {21.665 47.0} [list 21.665 $edge]
-stack 1 4 21.665 35.85
-path metal4 {21.665 35.85} {21.665 33.5}
+path metal1 [at fol_m5 d] [at fol_m5 rs] [list 22.6 $ym]
+path metal1 [at fol_m2 d] [list 22.6 $yp]
+path metal1 {22.6 35.85} {22.6 47.0}
+via via1 22.6 47.0
+path metal2 {22.6 47.0} [list 22.6 $edge]
+stack 1 4 22.6 35.85
+path metal4 {22.6 35.85} {22.6 33.5}
 
 # hold to the pair
-path metal1 [at fol_m1 gt] {18.0 42.7}
-stack 1 3 18.0 42.7
-path metal3 {18.0 42.7} {18.0 48.1}
+rect metal1 17.12 [yof [at fol_m1 gt]] 18.08 42.89
+stack 1 3 17.6 42.7
+path metal3 {17.6 42.7} {17.6 48.1}
 
 # dfb and vbn
-path metal1 [at fol_m2 gt] {20.7 42.7}
-via via1 20.7 42.7
-path metal2 {20.7 42.7} [list 20.7 $edge]
-path metal1 [at fol_m3 gt] {20.0 39.55}
-via via1 20.0 39.55
-path metal2 {20.0 39.55} [list 20.0 $edge]
+rect metal1 20.42 [yof [at fol_m2 gt]] 21.38 42.89
+via via1 20.9 42.7
+path metal2 {20.9 42.7} [list 20.9 $edge]
+rect metal1 16.12 [yof [at fol_m3 gt]] 17.08 38.64
+via via1 16.6 38.45
+path metal2 {16.6 38.45} {19.25 38.45} [list 19.25 $edge]
 
-# VSS: pair rings through the tail ring
-rect locali 18.75 39.86 19.0 40.26
-rect locali 20.9 39.86 21.2 40.26
-path metal1 [at fol_m3 d] [at fol_m3 rs] {21.215 36.35}
-tie fol_m3 br
+# VSS: tail source to the line, pair rings through the tail ring
+path metal1 [at fol_m3 s] [at fol_m3 ls] [list [xof [at fol_m3 ls]] 36.35]
+tie fol_m3 bl
+rect locali 16.5 38.7 16.8 39.35
+rect locali 18.8 39.6 19.7 39.9
 
 # XCD bottom plate
 via via2 24.65 24.5

@@ -9,23 +9,30 @@ load core_pump -force
 # Floorplan
 # ------------------------------------------------------------------------------
 
-set width    57.5
-set height   21.75
+set width    60.5
 
 set pitch    1.58       ;# ring pitch of the L = 0.15 devices
 set finger   5.43       ;# ring pitch of the L = 4 source fingers
 set xswitch  1.2        ;# left ring side of the switch groups
-set xsource  7.52       ;# left ring side of the source rows and the logic
-set ydown    0.8        ;# ring bottom of the down sources and n switches
-set yup      5.06       ;# ring bottom of the up sources and p switches
-set ylogic   12.4       ;# ring bottom of the logic n row
-set ytop     20.95      ;# ring top of the logic p row
-set xvrefp   52.0
-set xvrefn   53.0
+set xlogic   7.52       ;# left ring side of the logic columns
+set ydown    0.8        ;# ring bottom of the first down row and n switches
+set xvrefp   57.6
+set xvrefn   58.4
 
-# Channel A runs between the logic rows, channel B under the logic
-for {set i 0} {$i < 7} {incr i} { set A($i) [expr {14.8 + 0.6 * $i}] }
-for {set i 0} {$i < 8} {incr i} { set B($i) [expr {7.6 + 0.6 * $i}] }
+# Two rows of sources for each direction, the second row sitting on the
+# first. The up rows keep 1 um of nwell clearance from the down rows.
+set ndown2   4.06
+set yup      8.32
+set nup2     11.63
+
+# Channel B carries the switch gates well above the source buses, channel A
+# runs between the logic rows, and the timer row sits on the logic VDD rail.
+for {set i 0} {$i < 8} {incr i} { set B($i) [expr {15.6 + 0.6 * $i}] }
+set ylogic   20.4
+for {set i 0} {$i < 7} {incr i} { set A($i) [expr {$ylogic + 2.4 + 0.6 * $i}] }
+set ytop     [expr {$ylogic + 8.55}]
+set ytimer   [expr {$ytop + 0.6}]
+set height   [expr {$ytimer + 7.45}]
 
 # ------------------------------------------------------------------------------
 # Device helpers
@@ -35,7 +42,7 @@ for {set i 0} {$i < 8} {incr i} { set B($i) [expr {7.6 + 0.6 * $i}] }
 # edge y or hanging from it, with the gate contact above (up) or below (down)
 # the diffusion. The offsets mirror the kit's MOS generator for a one-sided
 # gate contact. Abutting rings share a side, whose contacts must come from
-# one device only, so the right-hand device is given glc 0.
+# one device only, so the right-hand or upper device leaves them out.
 proc fet {name kind pad x edge y w l {extra {}}} {
     global dev
     set gap  [expr {$kind eq "n" ? 0.275 : 0.32}]
@@ -51,6 +58,7 @@ proc fet {name kind pad x edge y w l {extra {}}} {
     set dev($name,x)    $x
     set dev($name,y)    $yd
     set dev($name,l)    $l
+    set dev($name,hx)   $hx
     set dev($name,pad)  [expr {$yd + $sign * ($w / 2.0 + $gap)}]
     set dev($name,rail) [expr {$cy - $sign * $hy}]
     set dev($name,far)  [expr {$cy + $sign * $hy}]
@@ -101,6 +109,13 @@ proc track {y x1 x2} {
         [expr {max($x1, $x2) + 0.19}] [expr {$y + 0.15}]
 }
 
+# Metal2 run with a via1 at each end
+proc riser {x y1 y2} {
+    vrect metal2 [expr {$x - 0.15}] [expr {$x + 0.15}] $y1 $y2
+    via via1 $x $y1
+    via via1 $x $y2
+}
+
 # Metal3 run with a via2 at each end
 proc drop {x y1 y2} {
     vrect metal3 [expr {$x - 0.15}] [expr {$x + 0.15}] $y1 $y2
@@ -109,8 +124,8 @@ proc drop {x y1 y2} {
 }
 
 proc column {i} {
-    global xsource pitch
-    expr {$xsource + ($i + 0.5) * $pitch}
+    global xlogic pitch
+    expr {$xlogic + ($i + 0.5) * $pitch}
 }
 
 # Logic p device hangs from the VDD rail, n device stands on the VSS line.
@@ -126,15 +141,24 @@ proc pair {p n x wn {first 0}} {
 # Steering switches
 # ------------------------------------------------------------------------------
 
-# Each group reads dump | source | hold | source | dump from left to right,
-# so the two hold drains meet across one ring side.
+# Each group reads dump | fine source | hold | coarse source | dump from left
+# to right. The fine switches are long for a small threshold mismatch, the
+# coarse ones short and wide for six times the current, so the rings differ
+# in width and the joints are listed.
+set joint [list $xswitch]
+foreach l {1 1 0.5 0.5} {
+    lappend joint [expr {[lindex $joint end] + $l + 1.43}]
+}
+lassign $joint j0 j1 j2 j3 j4
+set xsource $j4
+
 set groups [list n $ydown {XSDFD XSDFH XSDCH XSDCD} {viagb 90} \
                  p $yup   {XSUFD XSUFH XSUCH XSUCD} {}]
 foreach {kind edge names extra} $groups {
     set i 0
-    foreach name $names {
-        set x [expr {$xswitch + ($i + 0.5) * $pitch}]
-        fet $name $kind up $x bottom $edge 0.42 0.15 [concat glc [expr {$i == 0}] $extra]
+    foreach name $names w {0.42 0.42 0.84 0.84} l {1 1 0.5 0.5} {
+        set x [expr {([lindex $joint $i] + [lindex $joint [expr {$i + 1}]]) / 2.0}]
+        fet $name $kind up $x bottom $edge $w $l [concat glc [expr {$i == 0}] $extra]
         incr i
     }
     lassign $names fd fh ch cd
@@ -142,63 +166,65 @@ foreach {kind edge names extra} $groups {
     bridge $fd $fh $y
     bridge $fh $ch $y
     bridge $ch $cd $y
-    rect metal1 $xswitch [expr {$y - 0.1}] [expr {[strip $fd left] + 0.115}] [expr {$y + 0.1}]
-    rect metal1 [expr {[strip $cd right] - 0.115}] [expr {$y - 0.1}] $xsource [expr {$y + 0.1}]
-    for {set i 0} {$i <= 4} {incr i} {
-        via via1 [expr {$xswitch + $i * $pitch}] $y
-    }
-    foreach i {0 2 4} { via via2 [expr {$xswitch + $i * $pitch}] $y }
+    rect metal1 $j0 [expr {$y - 0.1}] [expr {[strip $fd left] + 0.115}] [expr {$y + 0.1}]
+    rect metal1 [expr {[strip $cd right] - 0.115}] [expr {$y - 0.1}] $j4 [expr {$y + 0.1}]
+    foreach x $joint { via via1 $x $y }
+    foreach x [list $j0 $j2 $j4] { via via2 $x $y }
 }
 
 set yn $dev(XSDFD,y)
 set yp $dev(XSUFD,y)
-set xhold [expr {$xswitch + 2 * $pitch}]
 
 # Hold
-vrect metal3 [expr {$xhold - 0.15}] [expr {$xhold + 0.15}] $yn $yp
-vrect metal2 [expr {$xhold - 0.2}] [expr {$xhold + 0.2}] 0 $yn
-pin hold metal2 [expr {$xhold - 0.2}] 0 [expr {$xhold + 0.2}] 0.4
+vrect metal3 [expr {$j2 - 0.15}] [expr {$j2 + 0.15}] $yn $yp
+vrect metal2 [expr {$j2 - 0.2}] [expr {$j2 + 0.2}] 0 $yn
+pin hold metal2 [expr {$j2 - 0.2}] 0 [expr {$j2 + 0.2}] 0.4
 
 # Dump, joined under the n group
-set xdump [expr {$xswitch + 1.4}]
-foreach x [list $xswitch $xsource] {
+set xdump [expr {$j0 + 1.4}]
+foreach x [list $j0 $j4] {
     vrect metal3 [expr {$x - 0.15}] [expr {$x + 0.15}] 0.55 $yp
 }
-rect metal3 [expr {$xswitch - 0.15}] 0.55 [expr {$xsource + 0.15}] 0.85
+rect metal3 [expr {$j0 - 0.15}] 0.55 [expr {$j4 + 0.15}] 0.85
 via via2 $xdump 0.7
 vrect metal2 [expr {$xdump - 0.2}] [expr {$xdump + 0.2}] 0 0.7
 pin dump metal2 [expr {$xdump - 0.2}] 0 [expr {$xdump + 0.2}] 0.4
 
-# Source nodes up to their buses
-set bus(df) [list [expr {$yn + 1.2}] [expr {$xswitch + $pitch}]     $yn]
-set bus(dc) [list [expr {$yn + 0.6}] [expr {$xswitch + 3 * $pitch}] $yn]
-set bus(uf) [list [expr {$yp + 1.2}] [expr {$xswitch + $pitch}]     $yp]
-set bus(uc) [list [expr {$yp + 0.6}] [expr {$xswitch + 3 * $pitch}] $yp]
-foreach net {df dc uf uc} {
-    lassign $bus($net) y x ybridge
-    vrect metal2 [expr {$x - 0.15}] [expr {$x + 0.15}] $ybridge $y
-}
+# Source buses: the fine bus sits above the coarse one and both stay below
+# the gate line of their row, 2 um under channel B.
+set bus(df) [expr {$yn + 1.4}]
+set bus(dc) [expr {$yn + 0.6}]
+set bus(uf) [expr {$yp + 1.4}]
+set bus(uc) [expr {$yp + 0.6}]
+vrect metal2 [expr {$j1 - 0.15}] [expr {$j1 + 0.15}] $yn $bus(df)
+vrect metal2 [expr {$j3 - 0.15}] [expr {$j3 + 0.15}] $yn $bus(dc)
+vrect metal2 [expr {$j1 - 0.15}] [expr {$j1 + 0.15}] $yp $bus(uf)
+vrect metal2 [expr {$j3 - 0.15}] [expr {$j3 + 0.15}] $yp $bus(uc)
 
-# n gates leave on metal3 over the p group
+# n gates leave on metal3 over the p group, clear of the fine bus
+set yngate [expr {$bus(df) + 0.6}]
 foreach name {XSDFD XSDFH XSDCH XSDCD} {
-    set y [expr {$yn + 1.8}]
-    via via1 [gate $name $y] $y
-    via via2 $dev($name,x) $y
+    via via1 [gate $name $yngate] $yngate
+    via via2 $dev($name,x) $yngate
 }
 
 # ------------------------------------------------------------------------------
 # Pump sources
 # ------------------------------------------------------------------------------
 
-# Seven equal fingers per row, coarse around the fine one, with a dummy at
-# each end. Every finger has a ring of its own, so all see the same edges.
-set rows [list down n $ydown XMD {glc 0 viagb 90} dc df \
-               up   p $yup   XMU {glc 0 viagt 90} uc uf]
+# Seven equal fingers per row, a fine one beside the left dummy and six
+# coarse, with a dummy at each end; the second row of each direction repeats
+# the first on top of it. Every finger has a ring of its own, so all see the
+# same edges.
+set rows [list n1 n $ydown  XMD {glc 0 viagb 90}       dc df \
+               n2 n $ndown2 XME {glc 0 gbc 0}          dc df \
+               p1 p $yup    XMU {glc 0}                uc uf \
+               p2 p $nup2   XMV {glc 0 gbc 0 viagt 90} uc uf]
 foreach {row kind edge prefix extra coarse fine} $rows {
     set k 0
     set unit 0
     set gates {}
-    foreach role {D C C C F C C C D} {
+    foreach role {D F C C C C C C D} {
         set x [expr {$xsource + ($k + 0.5) * $finger}]
         switch $role {
             D { set name ${prefix}D$k }
@@ -214,8 +240,7 @@ foreach {row kind edge prefix extra coarse fine} $rows {
         } else {
             rect locali [expr {[strip $name right] - 0.085}] [expr {$y - 1}] \
                 [expr {$x + $finger / 2}] [expr {$y + 1}]
-            set busend($net) [strip $name left]
-            via via1 $busend($net) [lindex $bus($net) 0]
+            set drainx($row,$role,$unit) [strip $name left]
             lappend gates $x
         }
         incr k
@@ -224,16 +249,35 @@ foreach {row kind edge prefix extra coarse fine} $rows {
     rect metal1 [expr {[lindex $gates 0] - 1.98}] [expr {$pad - 0.115}] \
         [expr {[lindex $gates end] + 1.98}] [expr {$pad + 0.115}]
     set gateline($row) [list [expr {[lindex $gates end] + 1}] $pad]
-}
-foreach net {df dc uf uc} {
-    lassign $bus($net) y x
-    track $y $x $busend($net)
+    set rowy($row) $y
 }
 
-# Up row to VDD along its ring tops
-set y $dev(XMUD0,far)
+# Fine fingers: the bus runs to the first row's finger, and the second row's
+# finger sits straight above it on a metal2 riser. The coarse bus runs under
+# every coarse finger of the first row, and one riser joins the second row's
+# bus, so the joint has no long parallel run beside a gate line.
+foreach {dir r1 r2 f c} {down n1 n2 df dc up p1 p2 uf uc} {
+    set xf $drainx($r1,F,0)
+    track $bus($f) $j1 $xf
+    via via1 $xf $bus($f)
+    set yf2 [expr {$rowy($r2) - 0.3}]
+    riser $xf $bus($f) $yf2
+    set xc1 $drainx($r1,C,1)
+    set xc6 $drainx($r1,C,6)
+    track $bus($c) $j3 $xc6
+    set yc2 [expr {$rowy($r2) + 0.4}]
+    track $yc2 $xc1 $xc6
+    for {set u 1} {$u <= 6} {incr u} {
+        via via1 $drainx($r1,C,$u) $bus($c)
+        via via1 $drainx($r2,C,$u) $yc2
+    }
+    vrect metal2 [expr {$xc1 - 0.15}] [expr {$xc1 + 0.15}] $bus($c) $yc2
+}
+
+# Up rows to VDD along the top of the second row
+set y $dev(XMVD0,far)
 rect metal1 $xsource [expr {$y - 0.12}] [expr {$width - 0.2}] [expr {$y + 0.12}]
-rect metal1 [expr {$width - 1.2}] [expr {$y - 0.12}] [expr {$width - 0.2}] $height
+rect metal1 [expr {$width - 1.2}] [expr {$y - 0.12}] [expr {$width - 0.2}] [expr {$ytop + 0.8}]
 
 # ------------------------------------------------------------------------------
 # Gate logic
@@ -284,54 +328,62 @@ foreach {tag decrow out barrow outrow} $gates {
 # Switch gates: p gates rise on metal1, n gates on metal3
 set i 0
 foreach {p n} {ufh dfh_b ufh_b dfh uch_b dch uch dch_b} {
-    set x [expr {$xswitch + ($i + 0.5) * $pitch}]
+    set x $dev([lindex {XSDFD XSDFH XSDCH XSDCD} $i],x)
     lassign $target($p) xp yrow
     via via1 [gate [lindex {XSUFD XSUFH XSUCH XSUCD} $i] $yrow] $yrow
     track $yrow $x $xp
     lassign $target($n) xn yrow
-    drop $x [expr {$yn + 1.8}] $yrow
+    drop $x $yngate $yrow
     track $yrow $x $xn
     incr i
 }
 
 # ------------------------------------------------------------------------------
-# Window timer and clock buffers
+# Window, timer comparator and clock buffers
 # ------------------------------------------------------------------------------
 
-for {set i 16} {$i < 20} {incr i} { set x$i [column $i] }
+# Columns 16 to 20: the window NAND3 with its inverter and the start buffer,
+# then the completion inverter, the timer reset, the comparator and the clock
+# buffers. Channel A rows here: done 0, ckl 1, start 2, winb 3, win 4,
+# ramp 5 and tmrb 6; tmr takes row 3 beyond the NAND3.
+for {set i 16} {$i < 24} {incr i} { set x$i [column $i] }
 pair XMW2p XMW2n $x16 0.42
 pair XMWp0 XMWn0 $x17 0.84
 pair XMWp1 XMWn1 $x18 0.84
-pair XMR4p XMR4n $x19 0.42
-foreach name {XMW2p XMW2n XMWp0 XMWp1 XMWn1 XMR4p XMR4n} { tie $name right }
+pair XMWp2 XMWn2 $x19 0.84
+pair XMR4p XMR4n $x20 0.42
+fet XMR1 p down $x21 top $ytop 0.42 0.15 {glc 0 viagt 90}
+fet XMR3 n up $x21 bottom $ylogic 0.84 0.15 {glc 0 viagb 90}
+fet XMTR n up $x22 bottom $ylogic 0.42 0.15 {glc 0 viagb 90}
+fet XMTIp p down $x23 top $ytop 0.42 0.15 {glc 0 viagt 90}
+for {set k 0} {$k < 4} {incr k} {
+    set xti($k) [column [expr {23 + $k}]]
+    fet XMTIn$k n up $xti($k) bottom $ylogic 1 0.15 {glc 0 viagb 90}
+}
+
+foreach name {XMW2p XMW2n XMWp0 XMWp1 XMWp2 XMWn2 XMR4p XMR4n XMR1 XMR3 XMTR XMTIp} {
+    tie $name right
+}
+for {set k 0} {$k < 4} {incr k} { tie XMTIn$k right }
 bridge XMWn0 XMWn1 $ybridge
-foreach {name r} {XMW2p 3 XMW2n 3 XMWp0 2 XMWn0 2 XMWp1 1 XMWn1 1 XMR4p 5 XMR4n 5} {
+bridge XMWn1 XMWn2 $ybridge
+
+foreach {name r} {XMW2p 3 XMW2n 3 XMWp0 2 XMWn0 2 XMWp1 1 XMWn1 1 XMWp2 6 XMWn2 6
+                  XMR4p 5 XMR4n 5 XMR1 0 XMR3 0 XMTR 5 XMTIp 3} {
     via via1 [gate $name $A($r)] $A($r)
 }
-foreach {name r} {XMW2p 4 XMW2n 4 XMWp0 3 XMWn0 3 XMWp1 3 XMR4p 2 XMR4n 2} {
+foreach {name r} {XMW2p 4 XMW2n 4 XMWp0 3 XMWn0 3 XMWp1 3 XMWp2 3 XMR4p 2 XMR4n 2
+                  XMR1 5 XMR3 5 XMTR 3 XMTIp 6} {
     via via1 [drain $name $A($r)] $A($r)
 }
-
-# Start delay
-set xr5 [expr {[column 19] + 0.79 + 1.39}]
-set xr2 [expr {$xr5 + 1.39 + 1.215}]
-set xr3 [expr {$xr2 + 1.215 + 0.79}]
-fet XMR5 n up   $xr5 bottom $ylogic 1.35 1.35 {glc 0 viagb 90}
-fet XMR2 n up   $xr2 bottom $ylogic 1    1    {glc 0 viagb 90}
-fet XMR3 n up   $xr3 bottom $ylogic 0.84 0.15 {glc 0 viagb 90}
-fet XMR1 p down $xr3 top    $ytop   0.42 0.15 {glc 1 viagt 90}
-foreach {name side} {XMR5 left XMR5 right XMR3 right XMR1 right} { tie $name $side }
-bridge XMR2 XMR3 $ybridge
-via via1 [gate XMR5 $A(5)] $A(5)
-via via1 [drain XMR2 $A(5)] $A(5)
-via via1 [drain XMR1 $A(5)] $A(5)
-gate XMR1 $A(0)
-via via1 [gate XMR3 $A(0)] $A(0)
-via via1 [gate XMR2 $A(6)] $A(6)
+for {set k 0} {$k < 4} {incr k} {
+    via via1 [gate XMTIn$k $A(3)] $A(3)
+    via via1 [drain XMTIn$k $A(6)] $A(6)
+}
 
 # Clock buffers
-set xk2 [expr {$xr3 + $pitch}]
-set xk1 [expr {$xk2 + $pitch}]
+set xk2 [column 27]
+set xk1 [column 28]
 pair XMK2p XMK2n $xk2 0.42
 pair XMK1p XMK1n $xk1 0.42
 foreach name {XMK2p XMK2n XMK1p XMK1n} { tie $name right }
@@ -341,16 +393,121 @@ rect metal1 [expr {$xk2 - 0.13}] [expr {$A(3) - 0.1}] [expr {$xk1 - 0.4}] [expr 
 via via1 $xk1 $A(6)
 
 # Channel A tracks
-track $A(0) 0.19       $xr3
+track $A(0) 0.19       $x21
 track $A(1) 0.19       [column 10]
 track $A(2) 0.19       [column 14]
 track $A(3) [column 1] [column 5]
 track $A(3) [column 9] [column 13]
 track $A(4) [column 0] [expr {$x16 - 0.55}]
 track $A(1) $x18       [expr {$xk2 - 0.55}]
-track $A(2) $x17       [expr {$x19 - 0.55}]
-track $A(3) $x16       [expr {$x18 - 0.55}]
-track $A(5) $x19       [expr {$xr3 - 0.55}]
+track $A(2) $x17       [expr {$x20 - 0.55}]
+track $A(3) $x16       [expr {$x19 - 0.55}]
+track $A(5) $x20       $x22
+track $A(6) $x19       [expr {$xti(3) - 0.55}]
+track $A(3) [expr {$x22 - 0.55}] $xti(3)
+
+# ------------------------------------------------------------------------------
+# Timer
+# ------------------------------------------------------------------------------
+
+# Twenty-four vrefp fingers in four six-finger devices, two rows sitting on
+# the logic VDD rail with their gate lines side by side, and the cascode at
+# the end of the first row. The cascode's gate is on VSS, brought up beside
+# tmr.
+set tpitch 4.29
+set ttop [expr {$ytimer + 3.31}]
+foreach {name left first} {XMTa 1.0 1 XMTb 27.88 0} {
+    set cy [expr {$ytimer + 1.655}]
+    device sky130_fd_pr__pfet_01v8 $name [expr {$left - 0.265}] [expr {$ytimer - 0.265}] \
+        [list w 2 l 4 nf 6 topc 1 botc 0 glc $first viagb 90]
+    set dev($name,x)    [expr {$left + 13.44}]
+    set dev($name,y)    [expr {$cy - 0.18}]
+    set dev($name,pad)  [expr {$cy - 0.18 + 1.32}]
+    set dev($name,rail) $ytimer
+}
+foreach {name left first} {XMTc 1.0 1 XMTd 27.88 0} {
+    set cy [expr {$ttop + 1.655}]
+    device sky130_fd_pr__pfet_01v8 $name [expr {$left - 0.265}] [expr {$ttop - 0.265}] \
+        [list w 2 l 4 nf 6 topc 0 botc 1 glc $first gbc 0 viagt 90]
+    set dev($name,x)    [expr {$left + 13.44}]
+    set dev($name,y)    [expr {$cy + 0.18}]
+    set dev($name,pad)  [expr {$cy + 0.18 - 1.32}]
+    set dev($name,rail) [expr {$ttop + 3.31}]
+}
+set xtc [expr {27.88 + 26.88 + 0.965}]
+fet XMTC p up $xtc bottom $ytimer 2 0.5 {glc 0 viagb 90}
+
+# Sources to the rail, drains to tsrc on metal2 along the row
+set ytsrc [expr {$dev(XMTa,y) + 0.4}]
+set ytsrc2 [expr {$dev(XMTc,y) - 0.4}]
+foreach name {XMTa XMTb XMTc XMTd} yt [list $ytsrc $ytsrc $ytsrc2 $ytsrc2] {
+    for {set k 0} {$k <= 6} {incr k} {
+        set xs [expr {$dev($name,x) + ($k - 3) * $tpitch}]
+        if {$k % 2 == 0} {
+            vrect metal1 [expr {$xs - 0.115}] [expr {$xs + 0.115}] $dev($name,y) $dev($name,rail)
+        } else {
+            via via1 $xs $yt
+        }
+    }
+}
+track $ytsrc [expr {$dev(XMTa,x) - 2 * $tpitch}] [strip XMTC left]
+via via1 [strip XMTC left] $ytsrc
+track $ytsrc2 [expr {$dev(XMTc,x) - 2 * $tpitch}] [expr {$dev(XMTd,x) + 2 * $tpitch}]
+set xr [expr {$dev(XMTd,x) - 2 * $tpitch}]
+vrect metal2 [expr {$xr - 0.15}] [expr {$xr + 0.15}] $ytsrc $ytsrc2
+
+# Second row's sources to VDD along its top, down the right edge
+set yt2 $dev(XMTc,rail)
+rect metal1 1.0 [expr {$yt2 - 0.12}] [expr {$width - 0.2}] [expr {$yt2 + 0.12}]
+rect metal1 [expr {$width - 1.2}] [expr {$ytop - 0.2}] [expr {$width - 0.2}] [expr {$yt2 + 0.12}]
+
+# Gates of both timer devices to vrefp
+set ytg $dev(XMTa,pad)
+rect metal1 [expr {$dev(XMTa,x) - 3 * $tpitch}] [expr {$ytg - 0.115}] \
+    [expr {$dev(XMTb,x) + 3 * $tpitch}] [expr {$ytg + 0.115}]
+rect metal1 [expr {$dev(XMTc,x) - 3 * $tpitch}] [expr {$dev(XMTc,pad) - 0.115}] \
+    [expr {$dev(XMTd,x) + 3 * $tpitch}] [expr {$dev(XMTc,pad) + 0.115}]
+foreach name {XMTa XMTb} {
+    foreach j {0 5} {
+        set xg [expr {$dev($name,x) + ($j - 2.5) * $tpitch}]
+        vrect metal1 [expr {$xg - 0.13}] [expr {$xg + 0.13}] $ytg $dev(XMTc,pad)
+    }
+}
+via via1 [expr {$dev(XMTb,x) + 2.5 * $tpitch}] $ytg
+track $ytg [expr {$dev(XMTb,x) + 2.5 * $tpitch}] $xvrefp
+via via2 $xvrefp $ytg
+
+# tmr: cascode drain over to a metal3 drop through channel A to the ramp
+# capacitor
+set xtmr [expr {$x22 - 0.55}]
+set ytmr [expr {$dev(XMTC,y) - 0.5}]
+via via1 [strip XMTC right] $ytmr
+track $ytmr $xtmr [strip XMTC right]
+
+# Cascode gate on VSS: a metal3 column from the logic VSS line
+set xvss [expr {$xtmr - 1.0}]
+set yvss [expr {$ytg + 0.75}]
+vrect metal1 [expr {$xtc - 0.13}] [expr {$xtc + 0.13}] $dev(XMTC,pad) $yvss
+via via1 $xtc $yvss
+track $yvss $xvss $xtc
+stack 1 3 $xvss $ylogic
+vrect metal3 [expr {$xvss - 0.15}] [expr {$xvss + 0.15}] $ylogic $yvss
+via via2 $xvss $yvss
+
+# Ramp capacitor over the comparator, its bottom plate on the VSS column and
+# its top plate to tmr on metal4. The metal4 comes in from above, because the
+# bottom plate's contact strip on the right also reaches metal4.
+set ctx [expr {$xvss - 3.92}]
+set cty [expr {$ylogic + 0.8}]
+set ytop4 [expr {$cty + 3.3}]
+device sky130_fd_pr__cap_mim_m3_1 XCT $ctx $cty {w 2.32 l 2.32}
+rect metal3 [expr {$ctx + 0.3}] [expr {$cty + 0.3}] [expr {$xvss + 0.15}] [expr {$cty + 0.8}]
+stack 3 4 $xtmr $ytop4
+rect metal4 [expr {$ctx + 0.9}] [expr {$ytop4 - 0.3}] [expr {$xtmr + 0.25}] [expr {$ytop4 + 0.3}]
+rect metal4 [expr {$ctx + 0.9}] [expr {$cty + 1.0}] [expr {$ctx + 1.5}] [expr {$ytop4 + 0.3}]
+vrect metal3 [expr {$xtmr - 0.15}] [expr {$xtmr + 0.15}] $ytop4 $ytmr
+via via2 $xtmr $A(3)
+via via2 $xtmr $ytmr
 
 # ------------------------------------------------------------------------------
 # Supplies and wells
@@ -358,33 +515,35 @@ track $A(5) $x19       [expr {$xr3 - 0.55}]
 
 set xend [expr {$xk1 + 0.79}]
 rect metal1 0 0 $width 1
-rect metal1 0 [expr {$height - 1}] $width $height
+rect metal1 0 [expr {$ytop - 0.2}] $width [expr {$ytop + 0.8}]
 rect metal1 0.2 [expr {$ylogic - 0.15}] $xend [expr {$ylogic + 0.15}]
 rect metal1 0.2 0 0.7 [expr {$ylogic + 0.15}]
 rect nwell [expr {$xswitch - 0.265}] [expr {$yup - 0.265}] \
-    [expr {$xsource + 9 * $finger + 0.265}] [expr {$dev(XMUD0,far) + 0.265}]
-rect nwell [expr {$xsource - 0.265}] [expr {$ytop - 2.415}] [expr {$xend + 0.265}] \
-    [expr {$ytop + 0.265}]
+    [expr {$xsource + 9 * $finger + 0.265}] [expr {$dev(XMVD0,far) + 0.265}]
+rect nwell 0.735 [expr {$ytop - 2.415}] [expr {$xtc + 1.23}] [expr {$ttop + 3.575}]
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 
-# Reference gate lines out to the right of the logic
-foreach {row x} [list down $xvrefn up $xvrefp] {
-    lassign $gateline($row) x0 y
-    via via1 $x0 $y
-    rect metal2 $x0 [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+# Reference gate lines out to the right of the logic, each column joining
+# the two rows of its direction
+foreach {r1 r2 x} [list n1 n2 $xvrefn p1 p2 $xvrefp] {
+    foreach row [list $r1 $r2] {
+        lassign $gateline($row) x0 y
+        via via1 $x0 $y
+        rect metal2 $x0 [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+    drop $x [lindex $gateline($r1) 1] [lindex $gateline($r2) 1]
 }
 
 # Top pins drop on metal3
 set top [expr {$height - 0.25}]
 set pins [list fine   [expr {[column 3] + 0.4}]  $A(3) \
                coarse [expr {[column 11] + 0.4}] $A(3) \
-               vbn    $xr2                       $A(6) \
                clk    $xk1                       $A(6) \
-               vrefp  $xvrefp                    [lindex $gateline(up) 1] \
-               vrefn  $xvrefn                    [lindex $gateline(down) 1]]
+               vrefp  $xvrefp                    [lindex $gateline(p2) 1] \
+               vrefn  $xvrefn                    [lindex $gateline(n2) 1]]
 foreach {name x y} $pins {
     drop $x $y $top
     pin $name metal2 [expr {$x - 0.25}] [expr {$height - 0.5}] [expr {$x + 0.25}] $height
@@ -392,8 +551,9 @@ foreach {name x y} $pins {
 foreach {name r} {done 0 dec 1 decb 2} {
     pin $name metal2 0 [expr {$A($r) - 0.15}] 0.4 [expr {$A($r) + 0.15}]
 }
-pin VDD metal1 0 [expr {$height - 1}] 1 $height
+pin VDD metal1 0 [expr {$ytop - 0.2}] 1 [expr {$ytop + 0.8}]
 pin VSS metal1 0 0 1 1
 
+puts "core_pump: width $width height $height xhold $j2 xdump $xdump xk1 $xk1 A0 $A(0)"
 finish core_pump
 quit -noprompt

@@ -14,7 +14,7 @@ C {iopin.sym} -300 100 0 1 {name=pin3 lab=a}
 C {iopin.sym} 1580 40 0 0 {name=pin4 lab=b}
 C {ipin.sym} -300 -250 0 0 {name=pin5 lab=on}
 C {sky130_fd_pr/nfet_01v8.sym} 1220 -60 0 0 {name=M1 W=0.42 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -130 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -130 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -320 0 0 {name=M2p W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -100 -180 0 0 {name=M2n W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 760 100 0 0 {name=M3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 380 315 0 0 {name=l16 lab=mid}
 C {lab_pin.sym} 340 370 0 0 {name=l17 lab=onb}
 C {lab_wire.sym} 1180 -130 0 0 {name=l18 lab=a}
 T {switch, a few kOhm keeps the TIA stable into 4 pF} 1260 -20 0 0 0.2 0.2 {}
-T {boost capacitor, about ten times the gate node} 800 -95 0 0 0.2 0.2 {}
+T {boost capacitor, about ten times the gate and top nodes} 800 -95 0 0 0.2 0.2 {}
 T {logic, near minimum} -60 -280 0 0 0.2 0.2 {}
 T {logic, near minimum} -60 -140 0 0 0.2 0.2 {}
 T {bottom plate to VSS while open} 800 140 0 0 0.2 0.2 {}

@@ -14,11 +14,11 @@ C {ipin.sym} -260 0 0 0 {name=pin3 lab=inp}
 C {ipin.sym} -260 40 0 0 {name=pin4 lab=inn}
 C {ipin.sym} -260 130 0 0 {name=pin5 lab=vbn}
 C {opin.sym} 640 -140 0 0 {name=pin6 lab=out}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 1 {name=M2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 1 {name=M2 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 190 130 0 0 {name=M3 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 40 -210 0 1 {name=M4 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 380 -210 0 0 {name=M5 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 40 -210 0 1 {name=M4 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -210 0 0 {name=M5 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {capa.sym} -80 -70 0 0 {name=Cw1 value=2f m=1 lvs_ignore=open}
 C {capa.sym} 480 130 0 0 {name=Cw2 value=2f m=1 lvs_ignore=open}
 C {lab_pin.sym} 480 0 0 1 {name=l1 lab=inn}
@@ -26,11 +26,11 @@ C {lab_wire.sym} 100 -140 0 0 {name=l4 lab=mir}
 C {lab_wire.sym} 120 70 0 0 {name=l5 lab=tail}
 C {lab_wire.sym} 210 0 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} -80 -40 0 1 {name=l3 lab=VSS}
-T {non-inverting input on hold} -20 40 0 1 0.2 0.2 {}
+T {input on hold, 2 um2 for a few mV of offset} -20 40 0 1 0.2 0.2 {}
 T {inverting input (dfb), matched half} 440 40 0 0 0.2 0.2 {}
 T {one vbn unit, 5 uA} 230 170 0 0 0.2 0.2 {}
-T {mirror load} 0 -170 0 1 0.2 0.2 {}
-T {mirror output, sources or sinks 0.75 uA} 420 -170 0 0 0.2 0.2 {}
+T {mirror load, sized as the pair} 0 -170 0 1 0.2 0.2 {}
+T {mirror output, takes the dumped pump current} 420 -170 0 0 0.2 0.2 {}
 T {wire estimates} 500 170 0 0 0.15 0.15 {}
 T {wire estimate} -95 -75 0 1 0.15 0.15 {}
 N -260 -300 20 -300 {lab=VDD}

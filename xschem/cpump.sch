@@ -12,21 +12,12 @@ N -130 -50 -130 -80 {}
 N -130 150 -130 180 {}
 N -130 -80 -130 -100 {}
 N -130 -20 -130 0 {}
-N -130 0 -130 20 {}
-N -130 80 -130 120 {}
 N -130 180 -130 200 {}
-N -130 50 -10 50 {}
-N -10 50 -10 200 {}
 N -300 -50 -210 -50 {}
 N -210 -50 -170 -50 {}
 N -210 -50 -210 150 {}
 N -210 150 -170 150 {}
 N -130 0 300 0 {}
-N 300 0 300 100 {}
-N 300 100 320 100 {}
-N 360 70 360 100 {}
-N 360 100 360 130 {}
-N 360 130 360 200 {}
 N 300 0 480 0 {}
 N 540 -50 540 -80 {}
 N 540 50 540 80 {}
@@ -70,20 +61,9 @@ N 1140 140 1140 120 {}
 N 920 200 920 230 {}
 N 1140 200 1140 230 {}
 N 920 230 1140 230 {}
-N 920 230 920 270 {}
-N 920 330 920 370 {}
-N 920 430 920 500 {}
-N 920 300 1100 300 {}
-N 1100 300 1100 400 {}
-N 920 400 1100 400 {}
-N 1100 400 1100 500 {}
 N 540 0 850 0 {}
 N 850 0 850 170 {}
 N 850 170 880 170 {}
-N 850 170 850 300 {}
-N 850 300 880 300 {}
-N 70 400 880 400 {}
-N 1140 230 1320 230 {}
 N 1380 180 1380 150 {}
 N 1380 280 1380 310 {}
 N 1340 180 1320 180 {}
@@ -395,11 +375,7 @@ C {ipin.sym} -300 800 0 0 {name=pin16 lab=vrefp}
 C {ipin.sym} -300 960 0 0 {name=pin17 lab=dfb}
 C {opin.sym} 5010 100 0 0 {name=pin18 lab=dump}
 C {sky130_fd_pr/pfet_01v8.sym} -150 -50 0 0 {name=MR1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -150 50 0 0 {name=MR2 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -150 150 0 0 {name=MR3 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_wire.sym} -130 100 0 0 {name=l1 lab=rsrc}
-C {lab_pin.sym} -170 50 0 0 {name=l2 lab=vbn}
-C {sky130_fd_pr/nfet_01v8.sym} 340 100 0 0 {name=MR5 W=1.35 L=1.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_wire.sym} -90 0 2 0 {name=l3 lab=ramp}
 C {sky130_fd_pr/pfet_01v8.sym} 520 -50 0 0 {name=MR4p W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 520 50 0 0 {name=MR4n W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -413,9 +389,9 @@ C {lab_wire.sym} -90 400 2 0 {name=l6 lab=ckb}
 C {lab_pin.sym} -160 300 0 0 {name=l7 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 900 170 0 0 {name=MWp0 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1120 170 0 0 {name=MWp1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MWn0 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MWn1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_wire.sym} 920 350 0 0 {name=l8 lab=mw_0}
+C {sky130_fd_pr/nfet_01v8.sym} 900 280 0 0 {name=MWn0 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 360 0 0 {name=MWn1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 920 320 0 0 {name=l8 lab=mw_0}
 C {lab_wire.sym} 580 0 2 0 {name=l9 lab=start}
 C {lab_wire.sym} 110 400 2 0 {name=l10 lab=ckl}
 C {lab_pin.sym} 1100 170 0 0 {name=l11 lab=ckl}
@@ -497,23 +473,23 @@ C {lab_pin.sym} 2330 1150 0 1 {name=l52 lab=dch}
 C {lab_pin.sym} 1650 1050 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 1650 1460 0 0 {name=l54 lab=VSS}
 C {lab_wire.sym} 1440 230 2 0 {name=l55 lab=win}
-C {sky130_fd_pr/pfet_01v8.sym} 3210 -100 0 0 {name=MUF W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3910 -100 0 1 {name=MUC W=12 L=4 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3210 -100 0 0 {name=MUF W=4 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3910 -100 0 1 {name=MUC W=24 L=4 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3130 -150 0 0 {name=l56 lab=VDD}
 C {lab_pin.sym} 3190 -100 0 0 {name=l57 lab=vrefp}
 C {lab_pin.sym} 3930 -100 0 1 {name=l58 lab=vrefp}
-C {sky130_fd_pr/pfet_01v8.sym} 3010 0 0 0 {name=SUFD W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3450 0 0 1 {name=SUFH W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3670 0 0 0 {name=SUCH W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 4110 0 0 1 {name=SUCD W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3010 180 0 0 {name=SDFD W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3450 180 0 1 {name=SDFH W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3670 180 0 0 {name=SDCH W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4110 180 0 1 {name=SDCD W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3010 0 0 0 {name=SUFD W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3450 0 0 1 {name=SUFH W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3670 0 0 0 {name=SUCH W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4110 0 0 1 {name=SUCD W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3010 180 0 0 {name=SDFD W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3450 180 0 1 {name=SDFH W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3670 180 0 0 {name=SDCH W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4110 180 0 1 {name=SDCD W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 3090 -50 2 0 {name=l59 lab=uf}
 C {lab_wire.sym} 4030 -50 2 1 {name=l60 lab=uc}
-C {sky130_fd_pr/nfet_01v8.sym} 3210 280 0 0 {name=MDF W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3910 280 0 1 {name=MDC W=12 L=4 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3210 280 0 0 {name=MDF W=4 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3910 280 0 1 {name=MDC W=24 L=4 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 3090 230 2 0 {name=l61 lab=df}
 C {lab_wire.sym} 4030 230 2 1 {name=l62 lab=dc}
 C {lab_pin.sym} 3190 280 0 0 {name=l63 lab=vrefn}
@@ -571,32 +547,14 @@ T {Cs unit, 0.5 pF, own instance for the array} 3725 870 0 0 0.2 0.2 {}
 T {Cs unit, 0.5 pF, own instance for the array} 4025 870 0 0 0.2 0.2 {}
 T {Cs unit, 0.5 pF, own instance for the array} 4325 870 0 0 0.2 0.2 {}
 T {Cs unit, 0.5 pF, own instance for the array} 4625 870 0 0 0.2 0.2 {}
-T {fine up, 1 vrefp unit} 3240 -72 0 0 0.2 0.2 {}
-T {coarse up, 6 units} 3880 -72 0 1 0.2 0.2 {}
-T {fine down, 1 vrefn unit} 3240 308 0 0 0.2 0.2 {}
-T {coarse down, 6 units} 3880 308 0 1 0.2 0.2 {}
-T {steering, small for low injection} 3420 30 0 1 0.2 0.2 {}
-T {dump side, same size} 3040 30 0 0 0.2 0.2 {}
-T {steering, small for low injection} 3700 30 0 0 0.2 0.2 {}
-T {dump side, same size} 4080 30 0 1 0.2 0.2 {}
-T {nfet steering cascodes the down source} 3420 210 0 1 0.2 0.2 {}
-T {dump side, same size} 3040 210 0 0 0.2 0.2 {}
-T {nfet steering cascodes the down source} 3700 210 0 0 0.2 0.2 {}
-T {dump side, same size} 4080 210 0 1 0.2 0.2 {}
+T {fine up, 2 vrefp units} 3240 -72 0 0 0.2 0.2 {}
+T {coarse up, 12 units} 3880 -72 0 1 0.2 0.2 {}
+T {fine down, 2 vrefn units} 3240 308 0 0 0.2 0.2 {}
+T {coarse down, 12 units} 3880 308 0 1 0.2 0.2 {}
 T {clock buffer} -120 380 0 0 0.2 0.2 {}
 T {clock buffer} -120 480 0 0 0.2 0.2 {}
 T {clock buffer} 80 380 0 0 0.2 0.2 {}
 T {clock buffer} 80 480 0 0 0.2 0.2 {}
-T {ramp held at VDD until completion} -120 -20 0 0 0.2 0.2 {}
-T {one vbn unit discharges the ramp capacitor} 0 44 0 0 0.2 0.2 {}
-T {starts the ramp} -120 180 0 0 0.2 0.2 {}
-T {gate oxide ramp capacitor, so the delay scales with VDD and the window holds its length} 300 212 0 0 0.2 0.2 {}
-T {pump starts at half VDD on the ramp} 550 -20 0 0 0.2 0.2 {}
-T {pump starts at half VDD on the ramp} 550 80 0 0 0.2 0.2 {}
-T {window: completion and clk} 930 200 0 0 0.2 0.2 {}
-T {window: completion and clk} 1150 200 0 0 0.2 0.2 {}
-T {window: completion and clk} 930 330 0 0 0.2 0.2 {}
-T {window: completion and clk} 930 430 0 0 0.2 0.2 {}
 T {drives four gates} 1390 210 0 0 0.2 0.2 {}
 T {drives four gates} 1390 310 0 0 0.2 0.2 {}
 T {logic, near minimum} 1680 -370 0 0 0.2 0.2 {}
@@ -641,3 +599,98 @@ T {wire load estimate} 2890 -26 0 1 0.2 0.2 {}
 T {wire load estimate} 4260 -26 0 0 0.2 0.2 {}
 T {wire load estimate} 2890 254 0 1 0.2 0.2 {}
 T {wire load estimate} 4260 254 0 0 0.2 0.2 {}
+N -130 0 -130 120 {}
+T {completion inverter, ramp is done inverted} -120 -20 0 0 0.2 0.2 {}
+T {completion inverter} -120 180 0 0 0.2 0.2 {}
+T {window starts two gates after completion,} 550 -20 0 0 0.2 0.2 {}
+T {once dec and decb have settled} 550 0 0 0 0.2 0.2 {}
+T {start buffer} 550 80 0 0 0.2 0.2 {}
+N 920 230 920 250 {}
+N 920 310 920 330 {}
+N 920 390 920 410 {}
+N 920 470 920 500 {}
+N 920 280 1100 280 {}
+N 1100 280 1100 500 {}
+N 920 360 1100 360 {}
+N 920 440 1100 440 {}
+N 850 170 850 280 {}
+N 850 280 880 280 {}
+N 70 400 830 400 {}
+N 830 400 830 360 {}
+N 830 360 880 360 {}
+N 1140 230 1250 230 {}
+N 1250 230 1320 230 {}
+N 1250 200 1250 230 {}
+N 1250 170 1250 140 {}
+N 1250 140 1250 120 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 440 0 0 {name=MWn2 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1230 170 0 0 {name=MWp2 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 920 400 0 0 {name=l92 lab=mw_1}
+C {lab_pin.sym} 880 440 0 0 {name=l93 lab=tmrb}
+C {lab_pin.sym} 1210 170 0 0 {name=l94 lab=tmrb}
+T {window gate} 930 200 0 0 0.2 0.2 {}
+T {window gate} 1150 200 0 0 0.2 0.2 {}
+T {window gate} 930 310 0 0 0.2 0.2 {}
+T {window gate} 930 390 0 0 0.2 0.2 {}
+T {window gate} 930 470 0 0 0.2 0.2 {}
+N 0 -470 840 -470 {}
+N 0 -150 840 -150 {}
+N 220 -450 220 -470 {}
+N 220 -420 220 -450 {}
+N 220 -390 220 -360 {}
+N 220 -330 260 -330 {}
+N 220 -300 220 -230 {}
+N 220 -260 700 -260 {}
+N 360 -260 360 -230 {}
+N 220 -170 220 -150 {}
+N 220 -200 220 -170 {}
+N 360 -170 360 -150 {}
+N 760 -360 760 -470 {}
+N 760 -330 760 -360 {}
+N 760 -300 760 -260 {}
+N 760 -230 760 -200 {}
+N 720 -330 700 -330 {}
+N 700 -330 700 -230 {}
+N 700 -230 720 -230 {}
+N 760 -200 760 -170 {}
+N 760 -170 760 -150 {}
+N 760 -260 840 -260 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -420 0 0 {name=MT W=48 L=4 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -330 0 0 {name=MTC W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MTR W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -200 0 0 {name=CT model=cap_mim_m3_1 W=2.32 L=2.32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 740 -330 0 0 {name=MTIp W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 740 -230 0 0 {name=MTIn W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 0 -470 0 0 {name=l95 lab=VDD}
+C {lab_pin.sym} 0 -150 0 0 {name=l96 lab=VSS}
+C {lab_pin.sym} 180 -420 0 0 {name=l97 lab=vrefp}
+C {lab_pin.sym} 180 -330 0 0 {name=l98 lab=VSS}
+C {lab_pin.sym} 260 -330 0 1 {name=l99 lab=VDD}
+C {lab_pin.sym} 180 -200 0 0 {name=l100 lab=ramp}
+C {lab_wire.sym} 220 -370 0 1 {name=l101 lab=tsrc}
+C {lab_wire.sym} 300 -260 0 0 {name=l102 lab=tmr}
+C {lab_pin.sym} 840 -260 0 1 {name=l103 lab=tmrb}
+C {capa.sym} 430 -200 0 0 {name=Cw8 value=2f m=1 lvs_ignore=open}
+N 430 -230 430 -260 {}
+N 430 -170 430 -150 {}
+T {24 vrefp units: the window is C V / I,} 250 -450 0 0 0.2 0.2 {}
+T {so the step keeps the hold ratio} 250 -430 0 0 0.2 0.2 {}
+T {cascode, gate on VSS, hides the} 250 -350 0 0 0.2 0.2 {}
+T {drain capacitance of the units} 250 -330 0 0 0.2 0.2 {}
+T {resets the ramp until completion} 90 -170 0 0 0.2 0.2 {}
+T {ramp capacitor, MIM as Ch and Cs} 370 -180 0 0 0.2 0.2 {}
+T {wire load estimate} 440 -180 0 0 0.2 0.2 {}
+T {weak pfet and wide nfet: trip near 0.65 V,} 780 -340 0 0 0.2 0.2 {}
+T {flat over the corners} 780 -320 0 0 0.2 0.2 {}
+T {ends the window} 780 -220 0 0 0.2 0.2 {}
+T {fine steering: long, so the Vth mismatch} 3420 30 0 1 0.2 0.2 {}
+T {that moves uf stays small} 3420 50 0 1 0.2 0.2 {}
+T {matched to its hold switch} 3040 30 0 0 0.2 0.2 {}
+T {coarse steering: six times the} 3700 30 0 0 0.2 0.2 {}
+T {current at a short length} 3700 50 0 0 0.2 0.2 {}
+T {matched to its hold switch} 4080 30 0 1 0.2 0.2 {}
+T {fine steering: saturated at ss_cold,} 3420 210 0 1 0.2 0.2 {}
+T {long for a small df shift} 3420 230 0 1 0.2 0.2 {}
+T {matched to its hold switch} 3040 210 0 0 0.2 0.2 {}
+T {coarse steering, as coarse up} 3700 210 0 0 0.2 0.2 {}
+T {matched to its hold switch} 4080 210 0 1 0.2 0.2 {}
