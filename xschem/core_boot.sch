@@ -25,7 +25,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 520 -170 0 0 {name=M7 W=0.42 L=0.15 nf=1 mult=1 a
 C {sky130_fd_pr/nfet_01v8.sym} 520 -60 0 0 {name=M8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 360 260 0 0 {name=M9 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 360 370 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {capa.sym} 660 300 0 0 {name=Cw1 value=1f m=1 lvs_ignore=open}
+C {capa.sym} 660 300 0 0 {name=Cw1 value=4f m=1 lvs_ignore=open}
 C {lab_pin.sym} 540 -220 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 340 260 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 780 150 0 0 {name=l3 lab=VSS}

@@ -508,12 +508,12 @@ C {lab_pin.sym} 3650 180 0 0 {name=l75 lab=dch}
 C {lab_pin.sym} 4130 180 0 1 {name=l76 lab=dch_b}
 C {lab_pin.sym} 2830 330 0 0 {name=l77 lab=VSS}
 C {lab_pin.sym} 4290 330 0 1 {name=l78 lab=VSS}
-C {capa.sym} 2910 -20 0 0 {name=Cw2 value=1f m=1 lvs_ignore=open}
+C {capa.sym} 2910 -20 0 0 {name=Cw2 value=4f m=1 lvs_ignore=open}
 C {lab_pin.sym} 2910 30 0 0 {name=l79 lab=VSS}
-C {capa.sym} 4210 -20 0 0 {name=Cw3 value=1f m=1 lvs_ignore=open}
+C {capa.sym} 4210 -20 0 0 {name=Cw3 value=15f m=1 lvs_ignore=open}
 C {lab_pin.sym} 4210 30 0 1 {name=l80 lab=VSS}
-C {capa.sym} 2910 260 0 0 {name=Cw4 value=1f m=1 lvs_ignore=open}
-C {capa.sym} 4210 260 0 0 {name=Cw5 value=1f m=1 lvs_ignore=open}
+C {capa.sym} 2910 260 0 0 {name=Cw4 value=4f m=1 lvs_ignore=open}
+C {capa.sym} 4210 260 0 0 {name=Cw5 value=15f m=1 lvs_ignore=open}
 C {core_follower.sym} 3810 440 0 0 {name=xfol}
 C {lab_pin.sym} 3750 400 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 3750 420 0 0 {name=l82 lab=VSS}
@@ -670,7 +670,7 @@ C {lab_pin.sym} 180 -200 0 0 {name=l100 lab=ramp}
 C {lab_wire.sym} 220 -370 0 1 {name=l101 lab=tsrc}
 C {lab_wire.sym} 300 -260 0 0 {name=l102 lab=tmr}
 C {lab_pin.sym} 840 -260 0 1 {name=l103 lab=tmrb}
-C {capa.sym} 430 -200 0 0 {name=Cw8 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 430 -200 0 0 {name=Cw8 value=11f m=1 lvs_ignore=open}
 N 430 -230 430 -260 {}
 N 430 -170 430 -150 {}
 T {24 vrefp units: the window is C V / I,} 250 -450 0 0 0.2 0.2 {}
