@@ -673,16 +673,16 @@ C {lab_pin.sym} 840 -260 0 1 {name=l103 lab=tmrb}
 C {capa.sym} 430 -200 0 0 {name=Cw8 value=11f m=1 lvs_ignore=open}
 N 430 -230 430 -260 {}
 N 430 -170 430 -150 {}
-T {24 vrefp units: the window is C V / I,} 250 -450 0 0 0.2 0.2 {}
-T {so the step keeps the hold ratio} 250 -430 0 0 0.2 0.2 {}
-T {cascode, gate on VSS, hides the} 250 -350 0 0 0.2 0.2 {}
-T {drain capacitance of the units} 250 -330 0 0 0.2 0.2 {}
+T {24 vrefp units: the window is C V / I,} 230 -393 0 0 0.2 0.2 {}
+T {so the step keeps the hold ratio} 230 -381 0 0 0.2 0.2 {}
+T {cascode, gate on VSS, hides the} 230 -298 0 0 0.2 0.2 {}
+T {drain capacitance of the units} 230 -286 0 0 0.2 0.2 {}
 T {resets the ramp until completion} 90 -170 0 0 0.2 0.2 {}
-T {ramp capacitor, MIM as Ch and Cs} 370 -180 0 0 0.2 0.2 {}
-T {wire load estimate} 440 -180 0 0 0.2 0.2 {}
-T {weak pfet and wide nfet: trip near 0.65 V,} 780 -340 0 0 0.2 0.2 {}
-T {flat over the corners} 780 -320 0 0 0.2 0.2 {}
-T {ends the window} 780 -220 0 0 0.2 0.2 {}
+T {ramp capacitor, MIM as Ch and Cs} 300 -244 0 0 0.2 0.2 {}
+T {wire load from the extraction} 440 -180 0 0 0.2 0.2 {}
+T {weak pfet and wide nfet: trip near 0.65 V,} 770 -298 0 0 0.2 0.2 {}
+T {flat over the corners} 770 -286 0 0 0.2 0.2 {}
+T {ends the window} 770 -172 0 0 0.2 0.2 {}
 T {fine steering: long, so the Vth mismatch} 3420 30 0 1 0.2 0.2 {}
 T {that moves uf stays small} 3420 50 0 1 0.2 0.2 {}
 T {matched to its hold switch} 3040 30 0 0 0.2 0.2 {}
@@ -694,3 +694,4 @@ T {long for a small df shift} 3420 230 0 1 0.2 0.2 {}
 T {matched to its hold switch} 3040 210 0 0 0.2 0.2 {}
 T {coarse steering, as coarse up} 3700 210 0 0 0.2 0.2 {}
 T {matched to its hold switch} 4080 210 0 1 0.2 0.2 {}
+T {window gate} 1260 200 0 0 0.2 0.2 {}
