@@ -190,8 +190,8 @@ via via2 $xdump 0.7
 vrect metal2 [expr {$xdump - 0.2}] [expr {$xdump + 0.2}] 0 0.7
 pin dump metal2 [expr {$xdump - 0.2}] 0 [expr {$xdump + 0.2}] 0.4
 
-# Source buses: the fine bus sits above the coarse one and both stay below
-# the gate line of their row, 2 um under channel B.
+# Source buses: the fine bus sits above the coarse one, both below the gate
+# line of their row. Channel B starts 2 um above the top up row.
 set bus(df) [expr {$yn + 1.4}]
 set bus(dc) [expr {$yn + 0.6}]
 set bus(uf) [expr {$yp + 1.4}]
@@ -216,11 +216,11 @@ foreach name {XSDFD XSDFH XSDCH XSDCD} {
 # coarse, with a dummy at each end; the second row of each direction repeats
 # the first on top of it. Every finger has a ring of its own, so all see the
 # same edges.
-set rows [list n1 n $ydown  XMD {glc 0 viagb 90}       dc df \
-               n2 n $ndown2 XME {glc 0 gbc 0}          dc df \
-               p1 p $yup    XMU {glc 0}                uc uf \
-               p2 p $nup2   XMV {glc 0 gbc 0 viagt 90} uc uf]
-foreach {row kind edge prefix extra coarse fine} $rows {
+set rows [list n1 n $ydown  XMD {glc 0 viagb 90} \
+               n2 n $ndown2 XME {glc 0 gbc 0} \
+               p1 p $yup    XMU {glc 0} \
+               p2 p $nup2   XMV {glc 0 gbc 0 viagt 90}]
+foreach {row kind edge prefix extra} $rows {
     set k 0
     set unit 0
     set gates {}
@@ -228,8 +228,8 @@ foreach {row kind edge prefix extra coarse fine} $rows {
         set x [expr {$xsource + ($k + 0.5) * $finger}]
         switch $role {
             D { set name ${prefix}D$k }
-            F { set name ${prefix}F ; set net $fine }
-            C { set name ${prefix}C[incr unit] ; set net $coarse }
+            F { set name ${prefix}F }
+            C { set name ${prefix}C[incr unit] }
         }
         fet $name $kind up $x bottom $edge 2 4 $extra
         set y $dev($name,y)
@@ -256,7 +256,7 @@ foreach {row kind edge prefix extra coarse fine} $rows {
 # finger sits straight above it on a metal2 riser. The coarse bus runs under
 # every coarse finger of the first row, and one riser joins the second row's
 # bus, so the joint has no long parallel run beside a gate line.
-foreach {dir r1 r2 f c} {down n1 n2 df dc up p1 p2 uf uc} {
+foreach {r1 r2 f c} {n1 n2 df dc p1 p2 uf uc} {
     set xf $drainx($r1,F,0)
     track $bus($f) $j1 $xf
     via via1 $xf $bus($f)
@@ -554,6 +554,5 @@ foreach {name r} {done 0 dec 1 decb 2} {
 pin VDD metal1 0 [expr {$ytop - 0.2}] 1 [expr {$ytop + 0.8}]
 pin VSS metal1 0 0 1 1
 
-puts "core_pump: width $width height $height xhold $j2 xdump $xdump xk1 $xk1 A0 $A(0)"
 finish core_pump
 quit -noprompt
