@@ -32,13 +32,16 @@ build: netlist rtl layout gates
 # Checks run by continuous integration
 # ------------------------------------------------------------------------------
 
-# The configurations run side by side, because the drawn core's runs fit in
-# the cores that the chain's long last runs leave idle.
+# The configurations run side by side. The chain's takes every core, and
+# each of the others one, because their runs are short and few.
+CORES ?= $(shell nproc)
+
 test: build
 	$(PYTHON) -m pytest -q
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    { signoff run $$config > $(BUILD)/signoff-$$name.log 2>&1; \
+	    if [ $$name = muscat ]; then jobs=$(CORES); else jobs=1; fi; \
+	    { signoff run -j $$jobs $$config > $(BUILD)/signoff-$$name.log 2>&1; \
 	      echo $$? > $(BUILD)/signoff-$$name.status; } & \
 	done; wait
 	@for config in $(CONFIGS); do \
@@ -199,10 +202,11 @@ swing_chain: build
 swing_model: build
 	$(call record,swing_model,model,--at ibg=1u$(comma)8u)
 
-# Block benches of the core at the three corners, on the schematic, because
-# they probe nets inside the core.
+# The preamplifier's block bench at the three corners, on the schematic,
+# because it probes nets inside the core. The pump's bench runs on the
+# extraction in every sign-off run.
 blocks: build
-	$(call record,blocks,preamp cpump,--schematic)
+	$(call record,blocks,preamp,--schematic)
 
 # The shortest bench of each block, and the chain's acquisition, at the
 # crossings of process, supply, temperature and passives that the
