@@ -285,3 +285,108 @@ The crossed corners that the specification's ranges allow (slow and cold at
 ``make crossed`` and recorded in ``results/crossed.txt``. Their one failure,
 supply_ok rising at 1.58 V at ss, -40 C with low resistors and capacitors,
 was mended (failure note 6.3).
+
+4. Review of the drawn core, the model and the logic
+----------------------------------------------------
+
+Once the core was drawn and the model, the sequencer's testbench and the flow
+had landed, the layout scripts, the extraction, the model, the logic and the
+records were read again, and the pump testbench and a 10-sample mismatch run
+of acquire at ss_cold were run on the extracted core. The findings and their
+repairs are listed in the following table. Every figure in it comes from
+``signoff sim`` on the extracted core with the schematic chain, one bench at
+one corner, unless the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 30 30 22
+
+   * - Name
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-27 drawn pump steps
+     - serious
+     - acquire at ss_cold, 1 uA, sample 10 of a 10-sample mismatch run never
+       raised READY: its fine down step was about 0.04 mV against 0.5 mV up,
+       so FINE never saw four reversals. The pump bench gave fine down steps
+       of 0.078 and 0.165 mV in samples 10 and 9 at ss_cold, and on the
+       nominal extraction 0.744 / 0.414 mV fine at tt. CI ran mismatch at tt
+       only.
+     - The down steering switches sat in saturation at ss_cold with their
+       source node a threshold below the gate, so a few tens of millivolts
+       of switch mismatch made that node slew at 13 mV/ns while the window
+       was open (failure note 8.1). The switches are longer and matched, the
+       source wiring shorter, the switch gates run in a channel 2 um above
+       the source buses (ufh to uf fell from 0.825 to 0.13 fF), and the
+       window now closes when a vrefp mirror has charged a MIM ramp, so each
+       step is a ratio of MIM capacitors and mirror currents over the
+       corners. With the new layout the same mismatch run gives fine down
+       steps of 0.491 to 0.552 mV and READY by 1.21 us in every sample.
+     - Ten project rows on the pump testbench at every corner and in
+       10-sample mismatch runs at ss_cold and ff_hot (CI);
+       ``make mismatch_corners``, acquire with 10 samples at ss_cold and
+       ff_hot on both backgrounds (recorded).
+   * - DR-28 drawn preset switch
+     - moderate
+     - The pump testbench on the extraction gave r_preset_max_kohm 34.45 at
+       ss_cold, 21.8 to 62.1 kOhm in mismatch, while the pending list quoted
+       the schematic's 10.99 kOhm.
+     - The 34 kOhm came from forcing tia to 1.5 V, above the hold range in
+       use (0.93 to 1.19 V at ss_cold). The boost capacitor grew from 5 x 5
+       to 7 x 7 um against the bootstrap node's wiring, and the testbench
+       reads the resistance at backgrounds of 0 to 10 uA, 1 uA beyond the
+       range at each end, at every corner.
+     - preset_resistance and preset_resistance_mismatch (CI).
+   * - DR-29 figures from a failed run
+     - moderate
+     - README and datasheet cited the CI of 67f4394, which ended in
+       SIGNOFF FAIL, and named no verdict.
+     - Every figure names a whole ``bash .ci/run`` of the commit that made
+       it, with its verdict, or a recorded make target.
+     - README and datasheet.
+   * - DR-30 no fault on a model figure
+     - moderate
+     - With the replica fault the model's step fell from 94.7 to 45.6 mV,
+       but the model's threshold ramp and the chain's covered about 15 mV,
+       so the model testbench stopped with an error and no model figure was
+       judged.
+     - Every threshold is now found by a successive-approximation search of
+       12 decisions over 0.6 of the modulation either way (about 50 mV at
+       SWING 11), in the chain decks and in the model alike, so a threshold
+       far beyond the limit is printed. A new project row holds the model's
+       own threshold error to 12 mV, and a planted fault draws the code
+       mirrors with 1 um fingers: the model's step falls from 94.7 to
+       40.8 mV and its threshold error rises from 1.04 to 27.8 mV at tt
+       (model testbench on a patched copy, 8 uA).
+     - model_threshold_error with the fault code_mirrors_half_width (CI).
+   * - DR-31 EN low is no power-down
+     - serious
+     - The chain with EN low drew 28 uA with CLK running at tt.
+     - EN low turns off the reference follower and pulls vrefn and vrefp to
+       their rails, which stops Ioff, the replica's share, the code mirrors
+       and every pump source, opens the supply monitor's divider, and stops
+       the clock at the CLK receiver with a NAND whose enable a latch passes
+       only while CLK is low, so every clock pulse after EN is whole. The
+       IREF device stays biased by the pin's own current through a level
+       diode. The pfets held off at full supply are drawn at 0.18 or
+       0.25 um, because at ff_hot an 0.15 um pfet leaks about 52 nA/um.
+     - powerdown_current at every corner (CI); acquire, pulses and startup
+       after EN rises (CI, ``make pulses``).
+   * - DR-32 step_left_mv reads the ripple
+     - moderate
+     - acquire read hold 5.5 ns before a rising edge and just after a
+       falling one, so the recorded 0.24 to 1.47 mV were the clock ripple.
+     - hold is read 0.5 ns before the rising edge after READY and before the
+       edge of the background sample, on successive periods.
+     - acquire (CI).
+   * - DR-33 core_acquire's levels chosen by supply
+     - moderate
+     - The core testbench picked tia's and vtrip's levels by supply alone and
+       fixed vbn's current at 5 uA, so ss_hot_lv ran on ss_cold's levels.
+     - The testbench takes tia, vtrip and vstep and the three bias currents
+       from an operating point of the chain's own tia, stepgen and bias,
+       joined to nothing in the core's circuit, at the corner of the run,
+       before the transient.
+     - core_threshold_error (CI); ``make crossed`` (recorded).

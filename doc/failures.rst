@@ -222,3 +222,113 @@ schematic simulations at the named corner.
    label in place, so the net carried two labels and xschem stopped with
    exit status 10. signoff counted the failed build as no catch. The patch
    now removes the tap's label with the resistor.
+
+8. Drawn pump, power-down and threshold search
+----------------------------------------------
+
+The figures of this section come from ``signoff sim`` on the extracted core
+with the schematic chain, one bench at one corner, unless a note says
+otherwise.
+
+8.1 Fine down step lost to the steering switches' mismatch
+   At ss_cold the fine-down steering nfets have their gates at 1.62 V and
+   their drains near 0.95 V, so they are saturated and the source node df
+   sits a threshold below the gate. The minimum-size pair differed by about
+   44 mV in threshold, and with about 9.6 fF on df the one-unit fine current
+   slewed it at 13 mV/ns, so in sample 10 of the mismatch run df was still
+   moving when the 12 ns window closed and hold received almost nothing
+   (0.078 mV). The switches are longer and matched, the source wiring is
+   shorter, and the fine sources have two units.
+
+8.2 Pump window set by the start delay
+   The window opened after a delay from a ramp starved by vbn and closed at
+   the falling clock edge, so it lasted 10.8 to 13.4 ns over mismatch at
+   ss_cold, and each step also moved with the MIM capacitance of hold by
+   about 12 % over the corners. The window now closes when 24 vrefp units
+   have charged a MIM ramp to an inverter's trip, so each step is a ratio of
+   MIM capacitors and mirror currents. The nominal steps stay within 6 % over
+   the corners.
+
+8.3 Pump window too long on the extraction
+   The first MIM timer gave 15 ns windows and 0.9 mV fine steps on the
+   extraction, because the comparator's gate and Miller capacitance and the
+   wiring put about 11 fF on the ramp node beside the MIM capacitor. The
+   timer current was doubled to 24 units and the capacitor sized on the
+   extraction, so the MIM share of the ramp stays high.
+
+8.4 Timer shorted to VSS in LVS
+   The ramp capacitor's bottom-plate contact strip reaches metal4, so the
+   timer's metal4 link shorted its ramp node to VSS. The link now enters the
+   top plate from above.
+
+8.5 Stale core cell in the layout build
+   layout/core.tcl added build/layout to Magic's search path before it
+   loaded the core cell, so a core.mag left by an earlier build was loaded
+   and the new wiring drawn over the old. The cell is now loaded first.
+
+8.6 Supply monitor that held itself on
+   Switching only the divider resistor left the hysteresis pfet feeding the
+   divider from VDD, so once supply_ok was high the monitor kept itself on
+   and drew 6.4 uA with EN low at tt. The hysteresis pfet is now fed from
+   the switched node.
+
+8.7 Leakage of short pfets at ff_hot
+   With every branch gated, ff_hot still drew 2.10 uA with EN low, because
+   the ff model's 0.15 um pfet leaks about 52 nA/um at 85 C and 1.98 V,
+   against 2.5 nA/um at 0.18 um and 2.6 pA/um at 0.25 um. iobuf's pfets that
+   sit off at full supply are drawn at 0.18 um and the power-down switches at
+   0.25 um, which gives 0.56 uA. The core's 0.15 um pfets give 0.53 uA of
+   that.
+
+8.8 Clock gate's latch too strong, then too weak
+   A keeper of L = 1 um held the enable latch at 0.45 V at ss_cold, so the
+   clock never started (scratch run of iobuf). With an L = 4 um keeper, an
+   EN edge within about 10 ps of a rising CLK edge left the latch half way
+   for 10 ns and made clock pulses of 5 to 9 ns. The latch now has clocked
+   feedback that closes while CLK is high and resolves within 1 ns.
+
+8.9 IREF pin parked too high in power-down
+   With the IREF device alone carrying the pin's current while EN was low,
+   the pin sat 74 to 82 mV above its level in use, and vrefn was still
+   3.8 mV high 300 ns after EN at ss_cold. A level diode near the follower's
+   current density now holds the pin within 20 mV of its level in use.
+
+8.10 Monitor thresholds moved by its switch
+   The first supply switch of the monitor (6 um, L = 0.25 um) raised
+   supply_ok's thresholds by 3.7 and 5.6 mV. A 12 um switch and a divider
+   resistor 1 um shorter bring them back within 0.6 mV.
+
+8.11 Comparisons that wrote files
+   In ngspice's control language ``<`` and ``>`` redirect output, so
+   ``let d = x > level`` wrote a file named level and set nothing. The
+   search uses ``gt``, ``lt``, ``ge``, ``and`` and ``not``.
+
+8.12 A failed step that left old values
+   A failed analysis or a failed ``let`` keeps the old vectors and the
+   control block goes on, so a broken trial run wrote a plausible table of
+   12 decisions. Every stop is checked to have been reached and every
+   reading to have been taken, the block declares the search done only on a
+   condition that a missing vector makes false, and the measurement code
+   checks every decision against the waveform.
+
+8.13 Stop times rounded to six digits
+   A stop time reaches ngspice as text of six significant digits, so a stop
+   at 15.5 ns past an edge would round by 0.5 ns at 100 us. The stops fall
+   on whole nanoseconds, 11 ns after the bench clock's rising edge.
+
+8.14 Search below zero photocurrent
+   A fixed range of 2.4 uA either way reached -0.65 uA on SWING 00 at 1 uA,
+   outside the model's levels sweep, and the first model run failed. The
+   range is 0.6 of the modulation either way, which keeps every code
+   between 0.85 and 12.4 uA at 1 and 8 uA of background.
+
+8.15 A comment that opened a control block
+   A comment line in the shared search file that read "in a .control block"
+   was taken by the deck reader for the start of a control section, and
+   every chain run stopped with a nesting error. The comment was reworded.
+
+8.16 Vectors lost with the operating point's plot
+   The core testbench runs an operating point before the transient, so the
+   search's vectors were made in the operating point's plot and could not be
+   seen once the transient's plot became current. The testbench returns to
+   the constant plot before the search starts.
