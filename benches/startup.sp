@@ -25,7 +25,7 @@ xiobuf_a   vdd_a 0 clk_pin_a en_pin_a swing1_pin_a swing0_pin_a data_a ready_a
 +          0 0 0 0 0 0 preset_a coarse_a fine_a step_a iobuf
 xtia_a     vdd_a 0 pd_a pd_a tia_a en_a vbp_a vrefn_a tia
 xstepgen_a vdd_a 0 iref_a swing1_a swing0_a step_a en_a vbp_a vrefn_a vrefp_a
-+          vstep_a vtrip_a rin_a rin_a iref_a stepgen
++          vstep_a vtrip_a rin_a rin_a iref_a bias_ok_a stepgen
 xcore_a    vdd_a 0 tia_a hold_a vtrip_a vstep_a clk_a preset_a coarse_a fine_a
 +          vbn_a vrefn_a vrefp_a dec_a dump_a dump_a core
 
@@ -71,7 +71,7 @@ xiobuf_b   vdd_b 0 clk_pin_b en_pin_b swing1_pin_b swing0_pin_b data_b ready_b
 +          0 0 0 0 0 0 preset_b coarse_b fine_b step_b iobuf
 xtia_b     vdd_b 0 pd_b pd_b tia_b en_b vbp_b vrefn_b tia
 xstepgen_b vdd_b 0 iref_b swing1_b swing0_b step_b en_b vbp_b vrefn_b vrefp_b
-+          vstep_b vtrip_b rin_b rin_b iref_b stepgen
++          vstep_b vtrip_b rin_b rin_b iref_b bias_ok_b stepgen
 xcore_b    vdd_b 0 tia_b hold_b vtrip_b vstep_b clk_b preset_b coarse_b fine_b
 +          vbn_b vrefn_b vrefp_b dec_b dump_b dump_b core
 

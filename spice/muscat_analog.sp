@@ -14,7 +14,7 @@
 * Buffered copies of the pins carry a suffix because SPICE names ignore case.
 xtia     VDD VSS PD PD tia en_core vbp vrefn tia
 xstepgen VDD VSS IREF swing1_core swing0_core step en_core vbp vrefn vrefp vstep vtrip
-+        rin rin IREF stepgen
++        rin rin IREF bias_ok stepgen
 xcore    VDD VSS tia hold vtrip vstep clk_core preset coarse fine vbn vrefn vrefp dec
 +        dump dump core
 xbias    VDD VSS en_core vbp vbn bias_ok supply_ok bias

@@ -134,7 +134,7 @@ N 1330 35 1370 35 {lab=vrefp}
 N 1370 -30 1370 -60 {lab=VDD}
 N 1370 -60 1370 -300 {lab=VDD}
 N 1370 35 1600 35 {lab=vrefp}
-N 1600 35 4050 35 {lab=vrefp}
+N 1600 35 2100 35 {lab=vrefp}
 N 1050 200 1050 240 {lab=vrefn}
 N 1050 240 1330 240 {lab=vrefn}
 N 1330 240 1600 240 {lab=vrefn}
@@ -501,3 +501,63 @@ C {lab_pin.sym} 760 -60 0 1 {name=l80 lab=VSS}
 C {lab_pin.sym} 680 30 0 0 {name=l81 lab=VSS}
 C {lab_pin.sym} 790 30 0 1 {name=l82 lab=en_b}
 C {lab_wire.sym} 720 -30 0 0 {name=l83 lab=level}
+T {Restart boost. Mprefn's 1 uA alone takes over
+1 us to pull the 3 pF of pump source gates down
+from VDD, so Rboost helps while en is high and
+bias_ok is still low.} 2230 -40 0 0 0.15 0.15 {}
+T {About 150 kOhm. At tt, ss_cold and ff_hot vrefp
+reaches its level at 70 to 80 % of the time to
+bias_ok and dips at most 100 mV below it. Mprefp
+settles the rest with a time constant near 100 ns.} 2230 65 0 0 0.15 0.15 {}
+T {Drops under 20 mV. L = 0.5 um keeps its
+leakage with VDD on its drain to picoamperes
+while en is low.} 2230 155 0 0 0.15 0.15 {}
+T {Boost gate, en and not bias_ok. L = 0.25 um
+keeps the off pfet's leakage to picoamperes at
+ff_hot while en is low.} 2720 -330 0 0 0.15 0.15 {}
+N 2100 35 4050 35 {lab=vrefp}
+N 2100 35 2100 60 {lab=vrefp}
+N 2080 90 2040 90 {lab=VSS}
+N 2100 120 2100 140 {lab=sink}
+N 2060 170 2020 170 {lab=boost}
+N 2100 170 2140 170 {lab=VSS}
+N 2100 200 2100 220 {lab=VSS}
+N 2400 -400 2400 -370 {lab=VDD}
+N 2400 -340 2440 -340 {lab=VDD}
+N 2360 -340 2320 -340 {lab=bias_ok}
+N 2400 -310 2400 -290 {lab=boost_mid}
+N 2400 -260 2440 -260 {lab=VDD}
+N 2360 -260 2320 -260 {lab=en_b}
+N 2400 -230 2400 -200 {lab=boost}
+N 2400 -200 2620 -200 {lab=boost}
+N 2360 -170 2320 -170 {lab=bias_ok}
+N 2400 -170 2440 -170 {lab=VSS}
+N 2400 -140 2400 -110 {lab=VSS}
+N 2580 -170 2540 -170 {lab=en_b}
+N 2620 -170 2660 -170 {lab=VSS}
+N 2620 -140 2620 -110 {lab=VSS}
+C {ipin.sym} -400 1160 0 0 {name=p16 lab=bias_ok}
+C {sky130_fd_pr/res_high_po.sym} 2100 90 0 0 {name=Rboost W=0.35 L=150 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2040 90 0 0 {name=l84 lab=VSS}
+C {lab_wire.sym} 2100 140 0 0 {name=l85 lab=sink}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 170 0 0 {name=Mboost W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 170 0 0 {name=l86 lab=boost}
+C {lab_pin.sym} 2140 170 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 2100 220 0 1 {name=l88 lab=VSS}
+C {lab_pin.sym} 2400 -400 0 1 {name=l89 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2380 -340 0 0 {name=Mnorp1 W=0.84 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2440 -340 0 1 {name=l90 lab=VDD}
+C {lab_pin.sym} 2320 -340 0 0 {name=l91 lab=bias_ok}
+C {lab_wire.sym} 2400 -290 0 0 {name=l92 lab=boost_mid}
+C {sky130_fd_pr/pfet_01v8.sym} 2380 -260 0 0 {name=Mnorp2 W=0.84 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2440 -260 0 1 {name=l93 lab=VDD}
+C {lab_pin.sym} 2320 -260 0 0 {name=l94 lab=en_b}
+C {lab_wire.sym} 2510 -200 0 0 {name=l95 lab=boost}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 -170 0 0 {name=Mnorn1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 -170 0 0 {name=l96 lab=bias_ok}
+C {lab_pin.sym} 2440 -170 0 1 {name=l97 lab=VSS}
+C {lab_pin.sym} 2400 -110 0 1 {name=l98 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -170 0 0 {name=Mnorn2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2540 -170 0 0 {name=l99 lab=en_b}
+C {lab_pin.sym} 2660 -170 0 1 {name=l100 lab=VSS}
+C {lab_pin.sym} 2620 -110 0 1 {name=l101 lab=VSS}
