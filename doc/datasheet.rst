@@ -549,9 +549,21 @@ The bias nets and the reference lines that the cells share are listed below.
 
 
 Ioff is 48 reference units, the replica's share 24, Icode/2 is 6, 8, 12 or 16
-units for SWING 00 to 11, a fine pump step one unit and a coarse step six.
-The pump runs from the latch's completion, delayed so the window is about
-15.7 ns, to the falling edge of CLK, and steers up when dec is 1.
+units for SWING 00 to 11, a fine pump source two units and a coarse source
+twelve. The pump window opens two gate delays after the latch's completion
+and closes when 24 vrefp units, through a cascode, have charged a
+2.32 x 2.32 um MIM capacitor to an inverter's trip, or at the falling edge
+of CLK if that comes first. Each step is then the ratio of two MIM
+capacitances and two mirror currents times the trip voltage, so it keeps
+its size over the corners, where hold's MIM capacitance moves by about 12 %.
+The pump steers up when dec is 1.
+
+EN low switches stepgen's follower off and pulls vrefn to VSS and vrefp to
+VDD, which stops Ioff, the replica's share, the code mirrors and every pump
+source, and the IREF device stays biased by the pin's own current through a
+level diode. When EN rises, a 150 kOhm resistor pulls vrefp down until the
+bias block's bias_ok rises, because the 1 uA of vrefp's diode alone would
+need 1.3 to 1.6 us to slew the pump sources' gates (failure note 8.17).
 
 The sequencer (``rtl/sequencer.sv``) is placed and routed by the kit's stock
 OpenROAD flow on sky130hd (``flow/run.sh``), and its routed netlist holds 131
@@ -621,7 +633,7 @@ the following table.
      - Content
      - Figures
    * - acquire
-     - EN, acquisition, a 0.5 mV a cycle ramp about the eye midpoint, the lit level
+     - EN, acquisition, then from the first clock period after READY the background level, a successive-approximation search of the photocurrent in 12 decisions over 0.6 of the modulation either way about the eye midpoint, and the lit level
      - thr_err_mv, ready_us, preset_mv, step_left_mv, retries
    * - packet
      - acquisition, then a 127-bit PRBS-7 packet at 4 uA
@@ -639,14 +651,20 @@ the following table.
      - bias from an EN edge and from a 10 us supply ramp with EN high
      - t_start_ns, supply_ok_rise_v, supply_ok_fall_v, bias_ok_ns
    * - offset
-     - analog chain with hold preset and frozen, threshold ramp
+     - analog chain with hold preset and frozen, then the search of the photocurrent over 1.2 uA either way about the background
      - offset_mv
    * - core_acquire
-     - the core alone (``signoff/core.toml``): tia, vtrip and vstep from bench sources through the stages' output impedances, bias lines from bench currents through diodes, controls at the sequencer's timings, a vstep step equal to the tia step, a 0.5 mV a cycle ramp of 30 mV either side of the midpoint
-     - thr_err_mv, preset_mv, step_ratio
-   * - preamp, cpump
-     - block benches of the core (``make blocks``)
-     - gain, bandwidth, tail_vds_v, t_resolve_ns, the four pump steps, r_preset_max_kohm, settle_err_mv, leak_na
+     - the core alone (``signoff/core.toml``): tia, vtrip and vstep from bench sources through the stages' output impedances, bias lines from bench currents through diodes, all at the levels that an operating point of the chain's own tia, stepgen and bias gives at the corner of the run; controls at the sequencer's timings, a vstep step equal to the tia step, then the search of tia's source over 60 mV either way about the midpoint
+     - tia_bg_v, trip_v, vstep_off_v, the bias currents, thr_err_mv, preset_mv, step_ratio
+   * - cpump
+     - the chain with the sequencer's controls from sources: three fine and two coarse pump cycles up and the same down, hold read just before each rising edge; then hold forced 20 mV above tia through the closed preset switch at backgrounds of 0 to 10 uA
+     - step_fine_up_mv, step_fine_down_mv, step_coarse_up_mv, step_coarse_down_mv, r_preset_max_kohm and the resistance at each background
+   * - powerdown
+     - the chain with EN held low and CLK, IREF and 1 uA of background running, mean VDD current over four clock periods after the start
+     - idd_off_ua
+   * - preamp
+     - block bench of the preamplifier on the schematic (``make blocks``)
+     - gain, bandwidth, tail_vds_v, t_resolve_ns
    * - model
      - command ``python3 -m muscat.model_bench``: block decks in ``benches/model/`` (levels, transimpedance, replica steps, output impedances and .noise; the extracted core driven through those impedances for its offsets, four pump steps, injection, step ratio and droop; tia's settling in SETTLE), the loop model, and one acquire run of the chain
      - thr_err_model_mv, thr_err_chain_mv, thr_delta_mv, thr_random_mv, sens_ua, ready_model_us, thr_err_code0_mv to thr_err_code3_mv, the parameters and the error terms
@@ -657,13 +675,13 @@ the following table.
      - command ``python3 -m muscat.flow_bench``: ``flow/run.sh``, the kit's stock OpenROAD flow on sky130hd at 40 ns with CORNERS = slow fast, then OpenSTA on the routed design at each corner with a 5 % derate
      - route_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns
    * - ramp
-     - supply ramp with EN high, then the acquire sequence (``make ramps``)
+     - supply ramp with EN high, then the acquisition and the threshold search (``make ramps``)
      - as acquire, supply_ok_rise_v
    * - pulses
-     - 30 ns EN pulses in COARSE and in READY, each through to READY again, then the threshold ramp (``make pulses``)
+     - 30 ns EN pulses in COARSE and in READY, each through to READY again, then the threshold search (``make pulses``)
      - coarse_off_ns, ready_off_ns, ready_after_coarse_pulse_us, ready_after_ready_pulse_us, thr_err_mv
    * - supply_step
-     - acquisition, a 50 mV supply step at 1.6 us, then the threshold ramp (``make supply_step``)
+     - acquisition, a 50 mV supply step at 1.6 us, then the threshold search (``make supply_step``)
      - as acquire
 
 
@@ -671,9 +689,11 @@ The measurement code, the model and the readers of the logic and flow
 results are the ``muscat`` package. Its tests in ``tests/`` use signals and
 reports with known answers.
 
-Four deliberate faults, each a slip that a designer could make, are applied
+Five deliberate faults, each a slip that a designer could make, are applied
 to copies of the project by ``signoff run``, which checks that a row or check
-catches each one. They are listed in the following table.
+catches each one. They are listed in the following table. The figure in the
+last column is the one that each fault gave in a ``signoff sim`` run at tt
+on a patched copy, unless a CI run is named.
 
 .. list-table::
    :header-rows: 1
@@ -683,20 +703,23 @@ catches each one. They are listed in the following table.
      - Caught by
    * - cs_unit_on_vtrip (``signoff/core.toml``)
      - one Cs unit's bottom plate drawn on vtrip in the layout
-     - LVS
+     - LVS (Cs and Ch areas differ)
    * - cs_units_on_vtrip (``signoff/core.toml``)
      - two Cs units on vtrip in schematic and layout
-     - core_threshold_error (about 25 mV)
+     - core_threshold_error (25.2 mV, step ratio 0.249)
    * - replica_one_unit (``signoff/muscat.toml``)
      - the replica's second feedback unit drawn as a wire
-     - replica_match (0.48 at tt)
+     - replica_match
+   * - code_mirrors_half_width (``signoff/muscat.toml``)
+     - the four code mirrors of stepgen drawn with 1 um fingers in place of 2 um
+     - model_threshold_error (27.8 mV at 8 uA)
    * - ready_three_turns (``signoff/muscat.toml``)
      - READY after three reversals in FINE instead of four
      - sequencer_icarus (2 failed checks)
 
-The replica fault moves a figure of the model: with it, the model
-testbench's levels deck gives a code-11 step of 45.6 mV against 94.7 mV at
-tt, so the model's step term rises from +1.6 to about +25.7 mV and puts the
-threshold below the acquire ramp's window. The chain's acquire run then finds
-no threshold in the window either, and the model testbench stops with an
-error (a ``signoff sim`` run at tt, 1 uA, on a patched copy).
+The code-mirror fault moves figures of the model: the levels deck gives a
+code-11 replica step of 40.8 mV against 94.7 mV, so the model's step term
+rises from +1.35 to +27.8 mV and its threshold error from 1.04 to 27.8 mV
+at 8 uA, beyond the 12 mV limit. model_agreement does not move, because the
+chain's acquire run finds the same threshold (28.0 mV at 1 uA), and the
+threshold search reaches it instead of stopping.

@@ -332,3 +332,13 @@ otherwise.
    search's vectors were made in the operating point's plot and could not be
    seen once the transient's plot became current. The testbench returns to
    the constant plot before the search starts.
+
+8.17 vrefp too slow after EN
+   With the pump's sources and timer at 38 pfet units of L = 4 um on vrefp,
+   about 3 pF of gate, the 1 uA of vrefp's diode needed 1.3 to 1.6 us after
+   EN to bring vrefp down from VDD, where the power-down leaves it. COARSE
+   and FINE ran with the up sources and the timer off, and acquire at
+   ss_cold, 1 uA gave READY at 2.33 us after two retries
+   (``make mismatch_corners`` on the merged design, not kept). A 150 kOhm
+   res_high_po strip, switched on while EN is high and bias_ok still low,
+   now pulls vrefp down, and the diode settles the rest before COARSE.
