@@ -52,11 +52,17 @@ Xcore    VDD 0 tia hold vtrip vstep clk preset coarse fine vbn vrefn vrefp dec d
 
 * Hold has no DC path of its own once frozen, so the operating point would
 * put it anywhere. It is held at its frozen level, half the 4 uA swing from tia
-* towards the other level, through 1e12 H, which is open above 1 Hz.
+* towards the other level, through 1e12 H, which is open above 1 Hz. In the
+* preset case's transient the inductor is shrunk and the bench switch opens
+* at 1 ns, once the operating point has set hold, because at the first time
+* steps 1e12 H made the matrix singular at two of the crossed corners.
 .param hold_shift = {ipd < 6u ? 50m : -50m}
 Ehold    hold_dc  0        tia 0 1
 Vhshift  hold_ref hold_dc  {hold_shift}
-Lhold    hold_ref hold     1e12
+Lhold    hold_ref hold_sw  1e12
+Shold    hold_sw  hold     hold_ctl 0 hold_switch
+Vholdctl hold_ctl 0        pwl(0 1 1n 1 1.1n 0)
+.model hold_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e13)
 
 * photodiode
 Ipd      pd       0        DC {ipd} AC 0
@@ -347,6 +353,7 @@ alter Ciref = 2p
 * charged, so this case runs in a transient: preset turns on at 20 ns, step
 * stays low as in SETTLE, and the overshoot of each step gives the margin.
 alter Vstep = 0
+alter Lhold = 1n
 tran 0.1n 960n
 meas tran hold_preset_v find v(hold) at=399n
 meas tran tia_preset_v find v(tia) at=399n

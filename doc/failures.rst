@@ -342,3 +342,15 @@ otherwise.
    (``make mismatch_corners`` on the merged design, not kept). A 150 kOhm
    res_high_po strip, switched on while EN is high and bias_ok still low,
    now pulls vrefp down, and the diode settles the rest before COARSE.
+
+8.18 Bench inductor that stalled a transient
+   tia_loop holds the frozen hold at its level through 1e12 H for the ac
+   cases. In the preset case's transient that inductor made the first time
+   steps singular at ss, 85 C, 1.62 V and at ff, 85 C with high passives
+   (``make crossed``: timestep too small at 0.3 fs), so tia_loop gave no
+   figure there. The preset case now shrinks the inductor to 1 nH and opens
+   a bench switch in series with it 1 ns into the run, after the operating
+   point has set hold. Both crossings then give 65.5 and 68.8 deg, and at
+   ss_cold, 1 uA the data, replica, dump and IREF margins are unchanged.
+   The replica's preset step read 72.3 deg with the inductor and shows no
+   overshoot without it (76.35 deg, the bound at critical damping).
