@@ -350,7 +350,8 @@ otherwise.
    (``make crossed``: timestep too small at 0.3 fs), so tia_loop gave no
    figure there. The preset case now shrinks the inductor to 1 nH and opens
    a bench switch in series with it 1 ns into the run, after the operating
-   point has set hold. Both crossings then give 65.5 and 68.8 deg, and at
-   ss_cold, 1 uA the data, replica, dump and IREF margins are unchanged.
+   point has set hold. At 1 uA the two crossings then give pm_deg of 67.5
+   and 65.5 deg (``signoff sim`` of ``benches/crossed.toml``), and at
+   ss_cold the data, replica, dump and IREF margins are unchanged.
    The replica's preset step read 72.3 deg with the inductor and shows no
    overshoot without it (76.35 deg, the bound at critical damping).
