@@ -140,14 +140,19 @@ class Acquisition:
 
 
 def first_falling_edge(after_ns):
-    return int(np.ceil((after_ns - FALL_NS) / PERIOD_NS))
+    """The falling edge of the first whole clock pulse that rises after EN.
+
+    iobuf's clock gate opens only while CLK is low, so a pulse that is high
+    when EN rises never reaches the core or the sequencer.
+    """
+    return int(np.ceil((after_ns - RISE_NS) / PERIOD_NS))
 
 
 def acquire(loop, step_mv, tia_mv=(), max_cycles=200):
     """Steps the loop from SETTLE to READY; the replica step is step_mv.
 
     SETTLE starts two falling edges after the first one that sees EN, as
-    the two-flop synchroniser lets it. tia_mv[n] is tia at the decision of
+    the clock gate and the two-flop synchroniser let it. tia_mv[n] is tia at the decision of
     cycle n from there, still settling towards its background; later cycles
     take the background. The preset leaves hold preset_mv from tia at the
     first decision after it opens.

@@ -40,8 +40,9 @@ def test_limit_cycle_worked_by_hand():
     assert acquisition.phases.count(model.FINE) == 12
     assert acquisition.hold_mv == pytest.approx(HAND_FINAL, abs=1e-9)
 
-    # SETTLE from falling edge 4, then 8 + 6 + 12 + 4 cycles to READY
-    assert acquisition.ready_ns == pytest.approx(25.5 + 40 * 34)
+    # the first whole pulse after EN falls at edge 3, SETTLE starts at edge
+    # 5, then 8 + 6 + 12 + 4 cycles to READY
+    assert acquisition.ready_ns == pytest.approx(25.5 + 40 * 35)
     assert acquisition.retries == 0 and acquisition.extensions == 0
 
 
