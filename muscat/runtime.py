@@ -9,17 +9,28 @@ from pathlib import Path
 from muscat.waves import MeasureError
 
 
+STEMS = ("run", "post", "command")
+
+
+def is_run(folder):
+    """A run folder holds a simulation's or a project command's command file."""
+    return (folder / "run.log.cmd").exists() or (folder / "command.log.cmd").exists()
+
+
 def run_seconds(folder):
     """Seconds from a run's command file to the last write of its log.
 
-    signoff writes run.log.cmd as it starts a run and run.log until the
-    run ends. A post-processing step (post.log.cmd, post.log) is added.
+    signoff writes run.log.cmd as it starts a simulation and run.log until
+    it ends; a post-processing step (post.log.cmd, post.log) is added. A
+    project command (model, logic, flow) writes command.log.cmd and
+    command.log instead, and its time is the command's whole wall time.
     """
+    stems = [stem for stem in STEMS if (folder / f"{stem}.log.cmd").exists()]
+    if not stems:
+        stems = ["run"]  # reports the missing command file below
     total = 0.0
-    for stem in ("run", "post"):
+    for stem in stems:
         command, log = folder / f"{stem}.log.cmd", folder / f"{stem}.log"
-        if not command.exists() and stem == "post":
-            continue
         try:
             seconds = log.stat().st_mtime - command.stat().st_mtime
         except OSError as error:
@@ -38,7 +49,7 @@ def bench_seconds(spec):
         raise MeasureError(f"{spec} holds no bench folders")
     table = {}
     for bench in benches:
-        runs = sorted(path for path in bench.iterdir() if (path / "run.log.cmd").exists())
+        runs = sorted(path for path in bench.iterdir() if path.is_dir() and is_run(path))
         if not runs:
             raise MeasureError(f"{bench} holds no runs")
         table[bench.name] = (len(runs), sum(run_seconds(run) for run in runs))

@@ -62,3 +62,29 @@ def test_empty_or_missing_spec_fails(tmp_path, capsys):
         runtime.bench_seconds(tmp_path)
     assert runtime.main([str(tmp_path / "absent")]) == 1
     assert "error" in capsys.readouterr().err
+
+
+def make_command(folder, start, end):
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("python3 -m muscat.logic_bench\n")
+    (folder / "command.log").write_text("failures = 0\n")
+    os.utime(folder / "command.log.cmd", (start, start))
+    os.utime(folder / "command.log", (end, end))
+
+
+def test_project_command_timed_from_its_own_log(tmp_path):
+    make_command(tmp_path / "logic" / "tt", 100.0, 122.0)
+    make_command(tmp_path / "model" / "tt", 0.0, 300.0)
+    make_command(tmp_path / "model" / "ss_cold", 0.0, 200.0)
+    make_run(tmp_path / "droop" / "tt", 0.0, 60.0)
+    table = runtime.bench_seconds(tmp_path)
+    assert table["logic"] == (1, pytest.approx(22.0))
+    assert table["model"] == (2, pytest.approx(500.0))
+    assert table["droop"] == (1, pytest.approx(60.0))
+
+
+def test_command_without_its_log_fails(tmp_path):
+    make_command(tmp_path / "logic" / "tt", 0.0, 10.0)
+    (tmp_path / "logic" / "tt" / "command.log").unlink()
+    with pytest.raises(MeasureError, match="command.log"):
+        runtime.bench_seconds(tmp_path)
