@@ -139,7 +139,9 @@ testbench reads DATA 2 bit periods after the start of each bit, in the
 middle of that window.
 
 The acquisition of one corner is shown below (acquire testbench at tt,
-1 uA of background, extracted core).
+1 uA of background, CI of 88fddf2, extracted core, schematic chain). After
+READY the search alters the photocurrent once a clock period, and the last
+level is the lit one.
 
 .. image:: acquisition.png
    :alt: tia and hold through SETTLE, COARSE, FINE, STEP and the threshold ramp
@@ -150,13 +152,18 @@ The acquisition of one corner is shown below (acquire testbench at tt,
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high
 resistance and capacitance) and ff_hot (ff, 1.98 V, 85 C, low resistance and
 capacitance). Each row holds at every corner and on both backgrounds that it
-names, and each figure below is the worst of them. A run named by a commit is
-``bash .ci/run`` in a fresh clone of that commit. The figures of the rows and
-their sources are listed in the following table.
+names, and each figure below is the worst of them, or the range where the
+limit has two sides. The pump and preset mismatch rows run 10 fixed-seed
+samples at ss_cold and at ff_hot, and threshold_error_mismatch 10 at tt on
+each background. Every figure comes from one ``bash .ci/run`` in a fresh
+clone of commit 88fddf2, which ended in SIGNOFF PASS on both configurations
+(``signoff/muscat.toml`` and ``signoff/core.toml``) with every planted fault
+caught. The figures of the rows and their sources are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 14 12 18 22 16
+   :widths: 22 14 14 18 22 10
 
    * - Row
      - Limit
@@ -164,153 +171,234 @@ their sources are listed in the following table.
      - Worst at
      - Source
      - Run
-   * - threshold_error
-     - within 12 mV
-     - 2.17 mV
-     - ss_cold, 1 uA
-     - extracted core, schematic chain
-     - CI of 67f4394
-   * - threshold_error_mismatch
-     - within 12 mV
-     - 2.41 mV
-     - tt, 1 uA, sample 10 of 10
-     - extracted core, schematic chain
-     - CI of 67f4394
-   * - ready_time
-     - at most 2 us
-     - 1.167 us
-     - ss_cold, 1 uA
-     - extracted core, schematic chain
-     - CI of 67f4394
+   * - supply_current
+     - at most 400 uA
+     - 248.3 uA
+     - tt, 8 uA
+     - extracted core, schematic chain, sequencer on standard cells
+     - CI of 88fddf2
    * - hold_droop
      - within 3 mV over 10 us
-     - 0.010 mV
-     - ff_hot at 85 C
+     - -0.018 mV
+     - ss_cold at 85 C
      - extracted core, schematic chain
-     - CI of 67f4394
+     - CI of 88fddf2
+   * - model_agreement
+     - within 3 mV
+     - -0.79 mV
+     - tt, 1 uA
+     - model against extracted core, schematic chain
+     - CI of 88fddf2
+   * - sensitivity (stretch)
+     - at most 1.5 uA
+     - 0.98 uA
+     - ff_hot, 8 uA
+     - model, noise from .noise
+     - CI of 88fddf2
    * - packet_typical
      - 127 of 127 bits
      - 127
      - tt, 1 and 8 uA
      - extracted core, schematic chain
-     - CI of 67f4394
+     - CI of 88fddf2
    * - packet
      - 127 of 127 bits
      - 127
      - every corner, 1 and 8 uA
      - extracted core, schematic chain
-     - CI of 67f4394
-   * - supply_current
-     - at most 400 uA
-     - 242.9 uA
-     - tt, 8 uA
-     - extracted core, schematic chain, sequencer on standard cells
-     - CI of 67f4394; the same with the final testbench (signoff sim at tt)
+     - CI of 88fddf2
+   * - threshold_error
+     - within 12 mV
+     - 1.94 mV
+     - ss_cold, 1 uA
+     - extracted core, schematic chain
+     - CI of 88fddf2
+   * - threshold_error_mismatch
+     - within 12 mV
+     - 2.92 mV
+     - tt, 1 uA, sample 10 of 10
+     - extracted core, schematic chain
+     - CI of 88fddf2
+   * - ready_time
+     - at most 2 us
+     - 1.247 us
+     - ss_cold, 8 uA
+     - extracted core, schematic chain
+     - CI of 88fddf2
    * - tia_phase_margin
      - at least 45 deg
-     - 66.88 deg
-     - tt, 12 uA, IREF loop with a 0.3 pF pad
+     - 66.25 deg
+     - ff_hot, 12 uA
      - extracted core, schematic chain
-     - signoff sim at each corner, final testbench (failure note 7.5)
+     - CI of 88fddf2
    * - bias_startup
      - at most 300 ns
-     - 116.7 ns
+     - 118.2 ns
      - ss_cold
      - schematic
-     - CI of 67f4394
-   * - model_agreement
-     - within 3 mV
-     - -1.12 mV
-     - ss_cold, 1 uA
-     - model against extracted core, schematic chain
-     - CI of 67f4394
-   * - sensitivity (stretch)
-     - at most 1.5 uA
-     - 1.00 uA
-     - ff_hot
-     - model, noise from .noise
-     - CI of 67f4394
+     - CI of 88fddf2
    * - offset_bypassed (stretch)
      - baseline, no limit
-     - 4.42 mV sigma
+     - 4.48 mV sigma
      - tt, 10 samples
      - extracted core, schematic chain
-     - CI of 67f4394
+     - CI of 88fddf2
    * - sequencer_icarus
      - 0 failed checks
      - 0
      - 
      - logic (cocotb, Icarus Verilog 13)
-     - CI of 67f4394
+     - CI of 88fddf2
    * - sequencer_verilator
      - 0 failed checks
      - 0
      - 
      - logic (cocotb, Verilator 5.046)
-     - CI of 67f4394
+     - CI of 88fddf2
    * - sequencer_reset
      - 0 unknown bits
      - 0
      - 
      - logic (Icarus Verilog 13)
-     - CI of 67f4394
+     - CI of 88fddf2
    * - flow_route
      - 0 violations
      - 0
      - 
      - stock flow, sky130hd
-     - CI of 67f4394
+     - CI of 88fddf2
    * - flow_setup_slow
      - at least 0 ns
      - 6.243 ns
      - ss_n40C_1v60, 5 % derate
      - stock flow, OpenSTA
-     - CI of 67f4394
+     - CI of 88fddf2
    * - flow_hold_slow
      - at least 0 ns
      - 0.519 ns
      - ss_n40C_1v60, 5 % derate
      - stock flow, OpenSTA
-     - CI of 67f4394
+     - CI of 88fddf2
    * - flow_setup_fast
      - at least 0 ns
      - 8.909 ns
      - ff_100C_1v95, 5 % derate
      - stock flow, OpenSTA
-     - CI of 67f4394
+     - CI of 88fddf2
    * - flow_hold_fast
      - at least 0 ns
      - 0.137 ns
      - ff_100C_1v95, 5 % derate
      - stock flow, OpenSTA
-     - CI of 67f4394
+     - CI of 88fddf2
    * - core_threshold_error
      - within 12 mV
-     - 0.87 mV
-     - tt
+     - 0.78 mV
+     - ff_hot
      - extracted core alone
-     - CI of 67f4394
+     - CI of 88fddf2
    * - replica_match (project row)
      - 0.97 to 1.03
      - 0.997
+     - ss_cold, 1 uA
+     - extracted core, schematic chain
+     - CI of 88fddf2
+   * - model_threshold_error (project row)
+     - within 12 mV
+     - 1.69 mV
+     - ss_cold, 8 uA
+     - model
+     - CI of 88fddf2
+   * - pump_fine_up (project row)
+     - 0.4 to 0.6 mV
+     - 0.512 to 0.542 mV
+     - ff_hot
+     - extracted core, schematic chain
+     - CI of 88fddf2
+   * - pump_fine_down (project row)
+     - 0.4 to 0.6 mV
+     - 0.479 to 0.529 mV
      - ss_cold
-     - schematic
-     - signoff sim at each corner, final testbench (failure note 7.5)
+     - extracted core, schematic chain
+     - CI of 88fddf2
+   * - pump_coarse_up (project row)
+     - 2.25 to 3.75 mV
+     - 2.744 to 2.956 mV
+     - ss_cold
+     - extracted core, schematic chain
+     - CI of 88fddf2
+   * - pump_coarse_down (project row)
+     - 2.25 to 3.75 mV
+     - 3.091 to 3.339 mV
+     - ss_cold
+     - extracted core, schematic chain
+     - CI of 88fddf2
+   * - pump_fine_up_mismatch (project row)
+     - 0.4 to 0.6 mV
+     - 0.461 to 0.543 mV
+     - ff_hot, sample 8 of 10
+     - extracted core, schematic chain
+     - CI of 88fddf2
+   * - pump_fine_down_mismatch (project row)
+     - 0.4 to 0.6 mV
+     - 0.440 to 0.536 mV
+     - ff_hot, sample 2 of 10
+     - extracted core, schematic chain
+     - CI of 88fddf2
+   * - pump_coarse_up_mismatch (project row)
+     - 2.25 to 3.75 mV
+     - 2.598 to 3.025 mV
+     - ss_cold, sample 2 of 10
+     - extracted core, schematic chain
+     - CI of 88fddf2
+   * - pump_coarse_down_mismatch (project row)
+     - 2.25 to 3.75 mV
+     - 2.987 to 3.520 mV
+     - ss_cold, sample 3 of 10
+     - extracted core, schematic chain
+     - CI of 88fddf2
+   * - preset_resistance (project row)
+     - at most 10 kOhm
+     - 5.68 kOhm
+     - ss_cold
+     - extracted core, schematic chain
+     - CI of 88fddf2
+   * - preset_resistance_mismatch (project row)
+     - at most 10 kOhm
+     - 5.97 kOhm
+     - ss_cold, sample 5 of 10
+     - extracted core, schematic chain
+     - CI of 88fddf2
+   * - powerdown_current (project row)
+     - at most 1 uA
+     - 0.563 uA
+     - ff_hot
+     - extracted core, schematic chain
+     - CI of 88fddf2
+
+The project rows live in ``signoff/muscat.toml`` beside the specification's
+locked rows. replica_match guards the replica's transimpedance ratio,
+model_threshold_error puts the model's own threshold error under the
+specification's limit so that a circuit fault on a model figure is caught,
+and the pump, preset and power-down rows hold the drawn core's figures at
+every corner and in mismatch away from tt.
 
 5. Threshold error and offset
 -----------------------------
 
 With the loop bypassed, hold preset to tia and frozen, the slicer's offset
-referred to tia is 4.42 mV rms over the 10 fixed-seed mismatch samples at tt,
-from -6.37 to +9.28 mV (offset testbench, CI of 67f4394, extracted core). The
-acquired threshold error in the same kind of mismatch run is 0.05 to 2.41 mV
-over 20 samples on both backgrounds, and 0.02 to 2.17 mV over the corners. The
-acquisition therefore removes the offset, and what is left is systematic: the
-replica step falls short of half the swing by 1.2 to 2.0 mV, the bang-bang
-residue at freeze is -0.6 to +0.3 mV, and the preamplifier's offset moves by
--0.2 to -0.6 mV from the acquisition common mode to the data one (the model's
+referred to tia is 4.48 mV rms over the 10 fixed-seed mismatch samples at tt,
+from -7.61 to +5.98 mV (offset testbench, CI of 88fddf2, extracted core,
+schematic chain). The acquired threshold error in the same kind of mismatch
+run is 0.31 to 2.92 mV over 20 samples on both backgrounds, and 0.49 to
+1.94 mV over the corners. At ss_cold and ff_hot, 40 more mismatch samples
+gave 0.14 to 3.05 mV (``make mismatch_corners``, section 9). The acquisition
+therefore removes the offset, and what is left is systematic: the replica
+step falls short of half the swing by 1.2 to 2.1 mV, the bang-bang residue
+at freeze is -0.41 to +0.30 mV, and the preamplifier's offset moves by -0.14
+to -0.45 mV from the acquisition common mode to the data one (the model's
 error terms, model testbench in the same run). The plot below shows the
-threshold error at each corner and in each mismatch sample.
+threshold error at each corner and in each mismatch sample of that run.
 
 .. image:: threshold_error.png
    :alt: threshold error at each corner and in each mismatch sample, both backgrounds
@@ -319,11 +407,12 @@ threshold error at each corner and in each mismatch sample.
 --------------
 
 The chain was run at tt with each SWING code and its modulation
-(``make swing_chain``, ``results/swing.txt``), and the model at every corner
-with the parameters of each corner's block testbenches (``make swing_model``,
-``results/swing_model.txt``, the same figures as the CI of 67f4394). The threshold error of each code is listed in the following table.
-Time to ready does not depend on the code: 1.167 us for the chain at tt and
-1.165 us for the model at every corner.
+(``make swing_chain``, ``results/swing.txt``, extracted core, schematic
+chain), and the model at every corner with the parameters of each corner's
+block testbenches (``make swing_model``, ``results/swing_model.txt``). The
+threshold error of each code is listed in the following table. Time to
+ready does not depend on the code: 1.207 or 1.247 us, one clock period
+apart, for the chain at tt, and 1.205 or 1.245 us for the model.
 
 .. list-table::
    :header-rows: 1
@@ -334,29 +423,31 @@ Time to ready does not depend on the code: 1.167 us for the chain at tt and
      - model ss_cold, 1 / 8 uA (mV)
      - model ff_hot, 1 / 8 uA (mV)
    * - 00, 1.5 uA
-     - 0.56 / 0.09
-     - 0.06 / -0.41
-     - 0.06 / 0.06
-     - 0.47 / -0.36
+     - 0.64 / 0.08
+     - -0.27 / -0.04
+     - 0.03 / 0.45
+     - 0.23 / -0.10
    * - 01, 2 uA
-     - 1.02 / 0.55
-     - 0.06 / -0.41
-     - 0.06 / 0.56
-     - 0.47 / -0.36
+     - 0.83 / 0.24
+     - -0.07 / 0.14
+     - 0.37 / 0.75
+     - 0.35 / 0.00
    * - 10, 3 uA
-     - 0.08 / 1.01
-     - 0.52 / 0.04
-     - 0.56 / 1.04
-     - 0.88 / 0.05
+     - 1.20 / 0.62
+     - 0.37 / 0.51
+     - 0.93 / 1.20
+     - 0.73 / 0.33
    * - 11, 4 uA
-     - 0.53 / 1.45
-     - 0.97 / 0.49
-     - 1.05 / 1.50
-     - 1.29 / 0.45
+     - 1.65 / 0.79
+     - 0.86 / 0.95
+     - 1.54 / 1.69
+     - 1.15 / 0.72
 
-The chain's and the model's figures of one code differ by up to 1 mV, one
-fine step, because a single decision within 0.1 mV of balance at the end of
-FINE can go either way.
+The error grows with the code, as the model's step term, the replica step's
+shortfall from half the swing, does. The chain's and the model's figures of one
+code differ by up to 0.9 mV, less than two fine steps: the model takes its
+pump steps and offsets from block decks, and a single decision within 0.1 mV
+of balance at the end of FINE can go either way.
 
 7. Noise and sensitivity
 ------------------------
@@ -368,7 +459,7 @@ from 100 kHz up. The photodiode's shot noise is 2qI at the background, and at
 the lit level the modulation's own shot noise is added. The latch's noise is
 not simulated: it is taken as kT/C of two 10 fF nodes referred through the
 preamplifier's gain of about 7.8. The noise at the decision point, referred
-to tia, is listed in the following table (model testbench, CI of 67f4394, at
+to tia, is listed in the following table (model testbench, CI of 88fddf2, at
 1 uA of background).
 
 .. list-table::
@@ -380,11 +471,11 @@ to tia, is listed in the following table (model testbench, CI of 67f4394, at
      - ff_hot
    * - tia output with the photodiode
      - 0.75
-     - 0.66
+     - 0.65
      - 0.83
    * - hold, from the replica and vtrip
      - 0.37
-     - 0.34
+     - 0.33
      - 0.39
    * - preamplifier, input referred
      - 0.21
@@ -399,14 +490,14 @@ to tia, is listed in the following table (model testbench, CI of 67f4394, at
      - 0.60
      - 0.76
    * - random part of thr_err_mv (1 sigma)
-     - 0.77
-     - 0.65
-     - 0.88
+     - 0.69
+     - 0.58
+     - 0.73
 
 The random part is the spread of the model's threshold error over 200 seeded
 acquisitions with that decision noise. On the lowest code (SWING 00, a half
-swing of about 18 mV) the modulation for a bit-error ratio of 1e-9 is 0.89 to
-1.00 uA over the corners and backgrounds, against the stretch goal of
+swing of about 18 mV) the modulation for a bit-error ratio of 1e-9 is 0.88 to
+0.98 uA over the corners and backgrounds, against the stretch goal of
 1.5 uA. The plot below is the model's bit-error ratio against
 modulation on SWING 00 at tt, 1 uA (``make swing_model``).
 
@@ -419,12 +510,17 @@ modulation on SWING 00 at tt, 1 uA (``make swing_model``).
 The supply current while receiving is the mean VDD current over 25 clock
 periods of PRBS data after READY, on 8 uA of background, with the sequencer
 as the stock flow's routed netlist on the kit's sky130_fd_sc_hd SPICE. It is
-242.9 uA at tt, in the CI of 67f4394 and with the final testbench, whose data
-window starts 0.6 us earlier to shorten the run (signoff sim of supply at tt).
-With the sequencer in d_cosim, which draws nothing,
-the same testbench gave 227.0 uA, so the logic draws about 16 uA. The flow's
-own power report gives 39.9 uW at the slow corner with its default activity.
-The analog blocks' shares at tt are listed in section 10.
+248.3 uA at tt (CI of 88fddf2, extracted core, schematic chain). In the
+datasheet's first edition (03deb14) the same testbench with the sequencer in
+d_cosim, which draws nothing, gave 227.0 uA against 242.9 uA with the
+standard cells, so the logic draws about 16 uA. The flow's own power report
+gives 39.9 uW at the slow corner with its default activity.
+
+With EN low, CLK running at 25 MHz, IREF at 1 uA and 1 uA of background,
+the mean VDD current over four clock periods is 0.0042 uA at tt, 0.0007 uA
+at ss_cold and 0.563 uA at ff_hot, 85 C, against the 1 uA of the
+powerdown_current row (powerdown testbench, CI of 88fddf2). Only the IREF device stays biased, by the pin's own current, and the clock
+stops behind the CLK input buffer.
 
 9. Enable, supply and corner cases
 ----------------------------------
@@ -441,42 +537,50 @@ results are listed in the following table.
      - ss_cold
      - ff_hot
    * - 30 ns EN pulse in COARSE: coarse off after EN falls (ns)
-     - 1.57
-     - 1.78
-     - 1.46
+     - 1.66
+     - 1.88
+     - 1.53
    * - 30 ns EN pulse in READY: READY low after EN falls (ns)
-     - 1.67
-     - 1.92
-     - 1.56
+     - 1.77
+     - 2.03
+     - 1.62
    * - READY again after each pulse (us)
-     - 1.187 / 1.177
-     - 1.187 / 1.177
-     - 1.187 / 1.177
+     - 1.187 / 1.217
+     - 1.227 / 1.217
+     - 1.187 / 1.217
    * - thr_err_mv after both pulses
-     - 1.47
-     - 1.65
-     - 0.45
+     - 0.92
+     - 1.91
+     - 1.30
    * - threshold movement for a 50 mV supply step up / down after READY (mV)
-     - +0.03 / +0.44
-     - -0.49 / -0.03
-     - +0.04 / +0.38
+     - -0.09 / +0.12
+     - -0.10 / +0.16
+     - -0.15 / +0.13
    * - thr_err_mv after a 10 us supply ramp with EN high
-     - 0.06
-     - 1.65
-     - -0.39
+     - 0.63
+     - 1.84
+     - -0.80
    * - thr_err_mv after a 100 us supply ramp with EN high
-     - 0.53
-     - 1.14
-     - -1.22
+     - -0.02
+     - 0.52
+     - -0.78
    * - VDD where supply_ok rises, 100 us ramp (V)
+     - 1.394
      - 1.395
-     - 1.395
-     - 1.420
+     - 1.419
 
 The pulse rows come from ``make pulses`` (``results/pulses.txt``), the supply
 step from ``make supply_step`` (``results/supply_step.txt``; the movement is
 thr_err_mv with the step minus thr_err_mv without it) and the ramps from
-``make ramps`` (``results/ramps.txt``). ``make crossed`` ran startup,
+``make ramps`` (``results/ramps.txt``).
+
+``make mismatch_corners`` ran acquire with the 10 fixed-seed mismatch
+samples at ss_cold and at ff_hot on both backgrounds
+(``results/mismatch_corners.txt``, extracted core, schematic chain). All 40
+samples raised READY, the latest at 1.527 us (ff_hot, 1 uA, the one sample
+whose FINE took its extension), and the worst threshold error was 3.05 mV
+(ss_cold, 1 uA, sample 10, the sample whose fine down step had collapsed on
+the earlier pump, failure note 8.1). ``make crossed`` ran startup,
 tia_loop, core_acquire and acquire at six crossings of process, supply,
 temperature and passives (``results/crossed.txt``). Every figure held its
 limit there, and supply_ok rose between 1.26 and 1.56 V on the 10 us ramp.
@@ -486,8 +590,10 @@ limit there, and supply_ok rose between 1.26 and 1.56 V on the 10 us ramp.
 
 The chain has five analog cells, each one xschem schematic in ``xschem/``
 with the reason for every size beside its device. The devices are nfet_01v8,
-pfet_01v8, res_high_po and cap_mim_m3_1 only. The cells and their currents at
-tt, from the supply bench and the block figures, are listed below.
+pfet_01v8, res_high_po and cap_mim_m3_1 only. The cells are listed below.
+Their currents at tt are those of the datasheet's first edition (03deb14)
+and were not measured again after the pump's rework; the whole supply
+current of the present design is the supply_current row of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -499,10 +605,10 @@ tt, from the supply bench and the block figures, are listed below.
      - nfet common-source stage (W = 24 um, L = 0.25 um) with a cascode, a 14-unit pfet load from vbp, Rf = 25 kOhm of res_high_po, Cf = 146 fF, Ioff of 6 uA from IREF, power-down at the cascode gate
      - 75 uA
    * - stepgen
-     - IREF device with a follower on the mirror gates and 0.5 pF on the reference node, vrefp, code mirrors with a cascode, the half-size replica with two Rf units (output vstep), vtrip
+     - IREF device with a follower on the mirror gates and 0.5 pF on the reference node, vrefp with its restart boost (150 kOhm), the power-down switches and level diode, code mirrors with a cascode, the half-size replica with two Rf units (output vstep), vtrip
      - 86 uA
    * - core
-     - preamplifier (nfet pair, 37 kOhm loads, 25 uA tail), StrongARM with SR latch and completion, charge pump with four steered sources from IREF, dump follower, bootstrapped preset switch, Ch and Cs of 4 x 0.5 pF each
+     - preamplifier (nfet pair, 37 kOhm loads, 25 uA tail), StrongARM with SR latch and completion, charge pump with four steered sources mirrored from vrefp and vrefn (fine two units, coarse twelve) and a MIM-timed pump window, dump follower, bootstrapped preset switch, Ch and Cs of 4 x 0.5 pF each
      - 33 uA
    * - bias
      - weak-inversion beta multiplier (K = 8, 15.7 kOhm), start-up kick, bias_ok timer, supply_ok detector with about 50 mV of hysteresis
@@ -567,7 +673,7 @@ need 1.3 to 1.6 us to slew the pump sources' gates (failure note 8.17).
 
 The sequencer (``rtl/sequencer.sv``) is placed and routed by the kit's stock
 OpenROAD flow on sky130hd (``flow/run.sh``), and its routed netlist holds 131
-logic cells besides tap and fill cells (CI of 67f4394).
+logic cells besides tap and fill cells (CI of 88fddf2).
 
 11. Layout of the core
 ----------------------
@@ -594,10 +700,10 @@ The blocks and their matching are listed in the following table.
      - ``layout/core_amp.tcl``
      - 46.2 x 29.0
      - pair as D A B B A D with dummies on VSS; loads as four series strips each, interleaved B A A B B A A B between two dummy strips; StrongARM mirror-symmetric about its centre line
-   * - pump sources, switches and logic
+   * - pump sources, switches, window timer and logic
      - ``layout/core_pump.tcl``
-     - 57.5 x 21.75
-     - up and down sources each a row of D C C C F C C C D unit fingers, the fine finger at the centre; each switch pair beside its source
+     - 60.5 x 37.0
+     - up and down sources each two rows of D F C C C C C C D unit fingers (L = 4 um), the second row on top of the first, so a fine source is two fingers and a coarse one twelve; every finger in its own guard ring, so all see the same edges; the steering switches' gate tracks in a channel above the source buses; the window timer's 24 vrefp fingers in two rows on the logic rail
    * - capacitor array, preset switch, follower
      - ``layout/core_caps.tcl``
      - 114.3 x 50.0
@@ -607,13 +713,13 @@ The blocks and their matching are listed in the following table.
 The array lies at the bottom with the preamplifier above its left end, so hold
 rises straight from the metal3 strap over the array to the preamplifier input
 and to the pump switches, and the clock runs on metal4 above the top row. The
-core measures 11,570 um² (130 x 89 um, signoff's ``core.area_um2``). The C-only
-extraction of ``signoff run signoff/core.toml`` gives hold 38.9 fF of wiring
-capacitance to nets other than the plates, 28.3 fF of it to VSS, and 93 fF
+core measures 12,707 um² (131 x 97 um, signoff's ``core.area_um2``). The C-only
+extraction of ``signoff run signoff/core.toml`` gives hold 39.9 fF of wiring
+capacitance to nets other than the plates, 28.7 fF of it to VSS, and 93 fF
 from each plate's own top metal to vtrip and to vstep, which adds equally to
-Ch and Cs. The core has no DRC error in Magic's or KLayout's deck and matches
-its netlist in LVS with 126 devices and 16 ports (``signoff/core.toml``, CI of
-67f4394). The antenna rules are not run.
+Ch and Cs. The core passes signoff's DRC check and matches its netlist
+in LVS with 142 devices and 16 ports (``signoff/core.toml``, CI of 88fddf2).
+The antenna rules are not run.
 
 12. Verification
 ----------------

@@ -295,7 +295,9 @@ records were read again, and the pump testbench and a 10-sample mismatch run
 of acquire at ss_cold were run on the extracted core. The findings and their
 repairs are listed in the following table. Every figure in it comes from
 ``signoff sim`` on the extracted core with the schematic chain, one bench at
-one corner, unless the table says otherwise.
+one corner, unless the table says otherwise. CI in the last column is the
+whole ``bash .ci/run`` of commit 88fddf2, which ended in SIGNOFF PASS on
+both configurations, and its figures are in the datasheet, section 4.
 
 .. list-table::
    :header-rows: 1

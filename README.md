@@ -19,38 +19,47 @@ of the decision.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row of the
 specification with its limit, figure, corner, source and the run that made it,
-with the design, the layout, the SWING codes, noise and sensitivity, and the
-recorded sweeps. The core (preamplifier, latch, charge pump, hold and step
-capacitors, preset switch and dump follower) is drawn, and every row simulates
-its C-only extraction. The other blocks are schematics with junction areas and
-estimated wire loads. The sequencer runs in d_cosim, except in the supply
-testbench, where its routed netlist runs on the kit's standard cells.
+with the design, the layout, the SWING codes, noise and sensitivity, the
+power-down and the recorded sweeps. The core (preamplifier, latch, charge pump,
+hold and step capacitors, preset switch and dump follower) is drawn, and every
+row simulates its C-only extraction. The other blocks are schematics with
+junction areas and estimated wire loads. The sequencer runs in d_cosim, except
+in the supply testbench, where its routed netlist runs on the kit's standard
+cells.
 
-The rows of the specification and their worst figures over the corners and
-backgrounds are listed below, from the CI run of commit 67f4394
-(`bash .ci/run` in a fresh clone) unless marked. Section 4 of the datasheet
-gives where each was worst and its source.
+![Layout of the core](doc/core_layout.png)
+
+The rows and their worst figures over the corners, backgrounds and mismatch
+samples are listed below, from one `bash .ci/run` in a fresh clone of commit
+88fddf2, which ended in SIGNOFF PASS on both configurations with all five
+planted faults caught. Section 4 of the datasheet gives where each was worst.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| threshold_error | within 12 mV | 2.17 mV | extracted core, schematic chain |
-| threshold_error_mismatch | within 12 mV | 2.41 mV | extracted core, schematic chain |
-| ready_time | at most 2 us | 1.167 us | extracted core, schematic chain |
-| hold_droop | within 3 mV over 10 us at 85 C | 0.010 mV | extracted core, schematic chain |
-| packet_typical, packet | 127 of 127 bits | 127 at every corner | extracted core, schematic chain |
-| supply_current | at most 400 uA | 242.9 uA | extracted core, schematic chain, sequencer on standard cells |
-| tia_phase_margin | at least 45 deg | 66.88 deg (`signoff sim` at each corner, after failure note 7.5) | extracted core, schematic chain |
-| bias_startup | at most 300 ns | 116.7 ns | schematic |
-| model_agreement | within 3 mV | -1.12 mV | model against the chain |
-| sensitivity (stretch) | at most 1.5 uA | 1.00 uA | model, noise estimated from .noise |
-| offset_bypassed (stretch) | baseline | 4.42 mV sigma | extracted core, schematic chain |
-| sequencer_icarus, sequencer_verilator, sequencer_reset | 0 | 0, 0, 0 | cocotb testbench, reset test |
-| flow_route | 0 violations | 0 | stock OpenROAD flow, sky130hd |
-| flow setup and hold slack, slow and fast | at least 0 ns | 6.243, 0.519, 8.909, 0.137 ns | stock OpenROAD flow, OpenSTA |
-| core_threshold_error | within 12 mV | 0.87 mV | extracted core alone (`signoff/core.toml`) |
+| threshold_error | within 12 mV | 1.94 mV | extracted core, schematic chain |
+| threshold_error_mismatch | within 12 mV | 2.92 mV (tt, 20 samples) | extracted core, schematic chain |
+| ready_time | at most 2 us | 1.247 us | extracted core, schematic chain |
+| hold_droop | within 3 mV over 10 us | -0.018 mV | extracted core, schematic chain |
+| packet, packet_typical | 127 of 127 bits | 127 | extracted core, schematic chain |
+| supply_current | at most 400 uA | 248.3 uA | extracted core, schematic chain, sequencer on standard cells |
+| tia_phase_margin | at least 45 deg | 66.25 deg | extracted core, schematic chain |
+| bias_startup | at most 300 ns | 118.2 ns | schematic |
+| model_agreement | within 3 mV | -0.79 mV | model against the chain |
+| sensitivity (stretch) | at most 1.5 uA | 0.98 uA | model |
+| offset_bypassed (stretch) | baseline | 4.48 mV sigma | extracted core, schematic chain |
+| sequencer_icarus, sequencer_verilator, sequencer_reset | 0 | 0 | logic |
+| flow_route, flow setup and hold slack | 0 violations, slack at least 0 | 0; 0.137 ns least | stock flow |
+| core_threshold_error | within 12 mV | 0.78 mV | extracted core alone |
+| replica_match (project) | 0.97 to 1.03 | 0.997 | extracted core, schematic chain |
+| model_threshold_error (project) | within 12 mV | 1.69 mV | model |
+| pump fine steps (project, corners and mismatch) | 0.4 to 0.6 mV | 0.440 to 0.543 mV | extracted core, schematic chain |
+| pump coarse steps (project, corners and mismatch) | 2.25 to 3.75 mV | 2.598 to 3.520 mV | extracted core, schematic chain |
+| preset_resistance (project, corners and mismatch) | at most 10 kOhm | 5.97 kOhm | extracted core, schematic chain |
+| powerdown_current (project) | at most 1 uA | 0.563 uA (ff_hot) | extracted core, schematic chain |
 
-Items that are not met or not built stand in `signoff/pending`, which CI
-prints.
+Items that are not built yet stand in `signoff/pending`, which CI prints: the
+blocks still to be drawn (tia, stepgen, bias, iobuf and the macro with its
+LEF) and one crossed corner that only `make crossed` can hold.
 
 ## 2. Getting started
 
@@ -62,24 +71,58 @@ make          # build, then the packet and acquire testbenches at tt
 make test     # the checks that CI runs: pytest, then signoff run on signoff/*.toml
 ```
 
-Both build the netlists, the sequencer for d_cosim, the core's layout
-(`build/layout/core.gds`) and the sequencer's routed netlist
-(`build/flow/sequencer.spice`) first. `make` prints the decoded packet bits
-and the threshold error at tt. `make test` ends with the verdict of
-`signoff run` for each configuration and the pending list. `bash .ci/run`
-installs the Python packages into `build/venv` and runs `make test` with a
-scratch HOME.
+`make` builds the netlists, the sequencer for d_cosim and the core's layout
+(`build/layout/core.gds`), then prints the decoded packet bits and the
+threshold error at tt. `make test` also runs the sequencer through the stock
+flow (`build/flow/sequencer.spice`), which the supply testbench and the flow
+bench need, and ends with the verdict of `signoff run` for each
+configuration, the simulation time of each bench and the pending list.
+`bash .ci/run` installs the Python packages into `build/venv` and runs
+`make test` with a scratch HOME.
+
+CI ran `bash .ci/run` in a fresh clone of 88fddf2 on 8 cores in 27.6
+minutes, with the two configurations side by side. The simulations took
+165 CPU minutes, listed by bench below as `make test` prints them. Each
+figure is the sum of the runs' wall times, and each run is one
+single-threaded process, so the sum stands for its CPU time.
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| acquire | 26 | 43.2 |
+| model | 9 | 33.3 |
+| droop | 3 | 19.7 |
+| packet | 6 | 19.1 |
+| supply | 1 | 14.2 |
+| cpump | 23 | 8.9 |
+| tia_loop | 6 | 8.4 |
+| offset | 10 | 6.9 |
+| startup | 3 | 4.5 |
+| core_acquire | 3 | 3.6 |
+| flow | 1 | 2.3 |
+| logic | 1 | 0.4 |
+| powerdown | 3 | 0.4 |
+
+The flow's figure is the wall time of its command, whose OpenROAD steps
+may use more than one thread. The planted faults
+(4.1 and 3.0 minutes of wall time for the two configurations) and the
+sequencer's flow in the build come on top.
+
+The worst threshold error and time to ready away from tt come from
+`make mismatch_corners`: 10 fixed-seed samples at ss_cold and at ff_hot on
+both backgrounds, 40 in all, all raised READY, the latest at 1.527 us, and
+the worst threshold error was 3.05 mV (ss_cold, 1 uA, sample 10).
 
 Longer sweeps are make targets whose results are kept in `results/`, failures
 included.
 
 | Target | Content |
 |---|---|
+| `make mismatch_corners` | acquire with 10 fixed-seed mismatch samples at ss_cold and ff_hot on both backgrounds, beside the nominal runs |
 | `make ramps` | supply ramps of 10 and 100 us with EN high, through READY and the threshold error, at the three corners |
 | `make pulses` | 30 ns EN pulses in COARSE and in READY, each through to READY again, at the three corners |
 | `make supply_step` | a 50 mV supply step either way after READY, against none, at the three corners |
 | `make swing` | the four SWING codes on the chain at tt (`swing_chain`) and on the model at the three corners (`swing_model`) |
-| `make blocks` | the preamplifier and charge-pump block testbenches at the three corners, on the schematic |
+| `make blocks` | the preamplifier's block testbench at the three corners, on the schematic |
 | `make crossed` | startup, tia_loop, core_acquire and acquire at the six crossed corners of `benches/crossed.toml` |
 | `make plots` | the datasheet's plots from the last `signoff run` and `make swing_model` |
 | `make doc/core_layout.png` | the layout picture from the built GDS |
