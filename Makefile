@@ -6,6 +6,7 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 PYTHON_EXE ?= python3
 CELLS   := tia stepgen core bias iobuf
+DRAWN   := core
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIMDIR  := build/signoff/muscat.sim
 BUILD   := build
@@ -79,17 +80,17 @@ $(NETDIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	$(RESTORE) $(NETDIR)/$*.raw.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ holds no subcircuit $*" >&2; exit 1; }
 
-# The drawn core is compared with a netlist that leaves out the schematic's
+# A drawn cell is compared with a netlist that leaves out the schematic's
 # wire-load estimates (lvs_ignore).
-$(NETDIR)/core.lvs.spice: xschem/core.sch $(wildcard xschem/*.sym) xschem/xschemrc $(NETDIR)/core.spice
+$(NETDIR)/%.lvs.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc $(NETDIR)/%.spice
 	@mkdir -p $(NETDIR) $(XHOME)/.xschem
-	$(XSCHEM) --tcl 'set lvs_ignore 1' -o $(abspath $(NETDIR)) -N core.lvs.raw.spice $<
-	@test -s $(NETDIR)/core.lvs.raw.spice || { echo "error: xschem wrote no LVS netlist for core" >&2; exit 1; }
-	$(RESTORE) $(NETDIR)/core.lvs.raw.spice > $@
-	@grep -q '^\.subckt core ' $@ || { echo "error: $@ holds no subcircuit core" >&2; exit 1; }
+	$(XSCHEM) --tcl 'set lvs_ignore 1' -o $(abspath $(NETDIR)) -N $*.lvs.raw.spice $<
+	@test -s $(NETDIR)/$*.lvs.raw.spice || { echo "error: xschem wrote no LVS netlist for $*" >&2; exit 1; }
+	$(RESTORE) $(NETDIR)/$*.lvs.raw.spice > $@
+	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ holds no subcircuit $*" >&2; exit 1; }
 	@! grep -q '^Cw' $@ || { echo "error: $@ still holds wire loads" >&2; exit 1; }
 
-netlist: $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS))) $(NETDIR)/core.lvs.spice
+netlist: $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)) $(addsuffix .lvs.spice,$(DRAWN)))
 
 .PHONY: all build test netlist
 
@@ -115,7 +116,7 @@ $(LAYDIR)/%.gds: layout/%.tcl layout/common.tcl
 
 $(LAYDIR)/core.gds: $(addprefix $(LAYDIR)/,$(addsuffix .gds,$(BLOCKS)))
 
-layout: $(LAYDIR)/core.gds
+layout: $(addprefix $(LAYDIR)/,$(addsuffix .gds,$(DRAWN)))
 
 # The committed picture of the layout, made from the built GDS
 doc/core_layout.png: $(LAYDIR)/core.gds layout/picture.py
