@@ -55,9 +55,13 @@ T {Half of the tia gain device, same current
 density} 2920 725 0 0 0.15 0.15 {}
 T {Half of the tia cascode} 2920 625 0 0 0.15 0.15 {}
 T {Half of the tia load, 7 vbp units} 2920 505 0 0 0.15 0.15 {}
-T {First unit of Rf, identical to the one in
-tia} 3320 605 0 0 0.15 0.15 {}
-T {Second unit of Rf} 3320 755 0 0 0.15 0.15 {}
+T {First Rf, four series units of W = 1.41 um and
+L = 25.91 um, the unit of the tia's own Rf, so
+the transimpedance ratio rests on one drawn unit.
+Each unit has its own heads, so four give
+24.417 kOhm at tt against 24.421 kOhm for a
+single 107.35 um strip.} 3320 605 0 0 0.15 0.15 {}
+T {Second Rf, four more units} 3320 1030 0 0 0.15 0.15 {}
 T {Half of Cf, so the feedback zero stays where
 it is in tia} 3650 690 0 0 0.15 0.15 {}
 T {Wire to Cs, estimate} 3970 660 0 0 0.15 0.15 {}
@@ -259,14 +263,26 @@ N 2770 580 3210 580 {lab=vstep}
 N 3210 580 3210 610 {lab=vstep}
 N 3210 580 3540 580 {lab=vstep}
 N 3540 580 3540 670 {lab=vstep}
-N 3210 670 3210 690 {lab=rtap}
-N 3210 690 3210 710 {lab=rtap}
-N 3210 770 3210 820 {lab=rfb}
-N 3210 820 3540 820 {lab=rfb}
-N 3540 820 3540 730 {lab=rfb}
 N 3190 640 3150 640 {lab=VSS}
-N 3190 740 3150 740 {lab=VSS}
-N 3540 820 4050 820 {lab=rfb}
+N 3210 670 3210 690 {lab=rf1_1}
+N 3190 720 3150 720 {lab=VSS}
+N 3210 750 3210 770 {lab=rf1_2}
+N 3190 800 3150 800 {lab=VSS}
+N 3210 830 3210 850 {lab=rf1_3}
+N 3190 880 3150 880 {lab=VSS}
+N 3210 910 3210 920 {lab=rtap}
+N 3210 920 3210 930 {lab=rtap}
+N 3190 960 3150 960 {lab=VSS}
+N 3210 990 3210 1010 {lab=rf2_1}
+N 3190 1040 3150 1040 {lab=VSS}
+N 3210 1070 3210 1090 {lab=rf2_2}
+N 3190 1120 3150 1120 {lab=VSS}
+N 3210 1150 3210 1170 {lab=rf2_3}
+N 3190 1200 3150 1200 {lab=VSS}
+N 3210 1230 3210 1260 {lab=rfb}
+N 3210 1260 3540 1260 {lab=rfb}
+N 3540 1260 3540 730 {lab=rfb}
+N 3540 1260 4050 1260 {lab=rfb}
 N 3540 580 3940 580 {lab=vstep}
 N 3940 580 4050 580 {lab=vstep}
 N 3940 610 3940 580 {lab=vstep}
@@ -364,7 +380,7 @@ C {opin.sym} 4050 35 0 0 {name=p10 lab=vrefp}
 C {opin.sym} 4050 580 0 0 {name=p11 lab=vstep}
 C {opin.sym} 4050 1760 0 0 {name=p12 lab=vtrip}
 C {iopin.sym} 4050 920 0 0 {name=p13 lab=rin}
-C {iopin.sym} 4050 820 0 0 {name=p14 lab=rfb}
+C {iopin.sym} 4050 1260 0 0 {name=p14 lab=rfb}
 C {iopin.sym} -400 -160 0 1 {name=p15 lab=ifb}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -250 -10 0 0 {name=Cpin model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 1 {name=Mrcas W=0.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -446,12 +462,24 @@ C {lab_wire.sym} 2770 690 0 0 {name=l45 lab=rmid}
 C {lab_pin.sym} 2690 640 0 0 {name=l46 lab=rvcas}
 C {lab_pin.sym} 2870 640 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 2690 520 0 0 {name=l48 lab=vbp}
-C {sky130_fd_pr/res_high_po.sym} 3210 640 0 0 {name=Rr1 W=1.41 L=107.35 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 3210 740 0 0 {name=Rr2 W=1.41 L=107.35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3210 640 0 0 {name=Rr1a W=1.41 L=25.91 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3210 720 0 0 {name=Rr1b W=1.41 L=25.91 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3210 800 0 0 {name=Rr1c W=1.41 L=25.91 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3210 880 0 0 {name=Rr1d W=1.41 L=25.91 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3210 960 0 0 {name=Rr2a W=1.41 L=25.91 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3210 1040 0 0 {name=Rr2b W=1.41 L=25.91 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3210 1120 0 0 {name=Rr2c W=1.41 L=25.91 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3210 1200 0 0 {name=Rr2d W=1.41 L=25.91 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3540 700 2 0 {name=Cfr model=cap_mim_m3_1 W=8.4 L=4.125 MF=1 spiceprefix=X}
-C {lab_wire.sym} 3210 690 0 0 {name=l49 lab=rtap}
+C {lab_wire.sym} 3210 920 0 0 {name=l49 lab=rtap}
 C {lab_pin.sym} 3150 640 0 0 {name=l50 lab=VSS}
-C {lab_pin.sym} 3150 740 0 0 {name=l51 lab=VSS}
+C {lab_pin.sym} 3150 720 0 0 {name=l51 lab=VSS}
+C {lab_pin.sym} 3150 800 0 0 {name=l102 lab=VSS}
+C {lab_pin.sym} 3150 880 0 0 {name=l103 lab=VSS}
+C {lab_pin.sym} 3150 960 0 0 {name=l104 lab=VSS}
+C {lab_pin.sym} 3150 1040 0 0 {name=l105 lab=VSS}
+C {lab_pin.sym} 3150 1120 0 0 {name=l106 lab=VSS}
+C {lab_pin.sym} 3150 1200 0 0 {name=l107 lab=VSS}
 C {capa.sym} 3940 640 0 0 {name=Cwvstep m=1 value=15f lvs_ignore=open}
 C {lab_pin.sym} 3940 700 0 1 {name=l52 lab=VSS}
 C {lab_pin.sym} -10 420 0 0 {name=l53 lab=VDD}
