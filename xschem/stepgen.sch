@@ -55,13 +55,13 @@ T {Half of the tia gain device, same current
 density} 2920 725 0 0 0.15 0.15 {}
 T {Half of the tia cascode} 2920 625 0 0 0.15 0.15 {}
 T {Half of the tia load, 7 vbp units} 2920 505 0 0 0.15 0.15 {}
-T {First Rf, four series units of W = 1.41 um and
-L = 25.91 um, the unit of the tia's own Rf, so
-the transimpedance ratio rests on one drawn unit.
-Each unit has its own heads, so four give
-24.417 kOhm at tt against 24.421 kOhm for a
-single 107.35 um strip.} 3320 605 0 0 0.15 0.15 {}
-T {Second Rf, four more units} 3320 1030 0 0 0.15 0.15 {}
+T {First Rf, four units} 3250 605 0 0 0.15 0.15 {}
+T {Each Rf is four series units of W = 1.41 um and
+L = 25.91 um, the unit of the tia's own Rf, so the
+transimpedance ratio rests on one drawn unit. Each
+unit has its own heads, so four give 24.417 kOhm at
+tt against 24.421 kOhm for a single 107.35 um strip.} 3250 1290 0 0 0.15 0.15 {}
+T {Second Rf, four units} 3250 1030 0 0 0.15 0.15 {}
 T {Half of Cf, so the feedback zero stays where
 it is in tia} 3650 690 0 0 0.15 0.15 {}
 T {Wire to Cs, estimate} 3970 660 0 0 0.15 0.15 {}
