@@ -26,11 +26,14 @@ the transimpedance is 5.2 % low at 8 uA of
 background.} 1040 -70 0 0 0.15 0.15 {}
 T {Ioff, 48 vrefn units (6 uA)} 650 420 0 0 0.15 0.15 {}
 T {Input wire, estimate} 450 420 0 0 0.15 0.15 {}
-T {Rf 25.0 kOhm. The body gives 230 Ohm/um at
-this width and the heads add about 280 Ohm.} 1330 165 0 0 0.15 0.15 {}
+T {Rf, four 25.91 um units in series, 24.4
+kOhm at tt like one 107.35 um strip. The
+heads add to each unit, so a unit is
+shorter than a quarter. Drawn side by
+side between dummy units.} 1380 165 0 0 0.15 0.15 {}
 T {Cf 146 fF puts the bandwidth near 42 MHz at
 tt with 85 deg of margin. Bottom plate on
-out.} 1630 165 0 0 0.15 0.15 {}
+out.} 1690 150 0 0 0.15 0.15 {}
 T {Wire to the preamplifier, estimate} 1940 100 0 0 0.15 0.15 {}
 N -220 -180 -220 -120 {lab=en}
 N -220 -120 -220 -60 {lab=en}
@@ -90,11 +93,13 @@ N 1650 15 1910 15 {lab=out}
 N 1910 15 2150 15 {lab=out}
 N 1910 45 1910 15 {lab=out}
 N 1910 105 1910 135 {lab=VSS}
-N 1350 110 1350 150 {lab=fb}
-N 1350 150 1650 150 {lab=fb}
-N 1650 150 1650 110 {lab=fb}
-N 1650 150 2150 150 {lab=fb}
+N 1350 290 1650 290 {lab=fb}
+N 1650 290 1650 110 {lab=fb}
+N 1650 290 2150 290 {lab=fb}
 N 1330 80 1290 80 {lab=VSS}
+N 1330 140 1290 140 {lab=VSS}
+N 1330 200 1290 200 {lab=VSS}
+N 1330 260 1290 260 {lab=VSS}
 N -400 -300 -180 -300 {lab=VDD}
 N -180 -300 170 -300 {lab=VDD}
 N 170 -300 870 -300 {lab=VDD}
@@ -104,7 +109,7 @@ N 730 400 870 400 {lab=VSS}
 C {iopin.sym} -400 -300 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -400 400 0 1 {name=p2 lab=VSS}
 C {iopin.sym} -400 260 0 1 {name=p3 lab=pd}
-C {iopin.sym} 2150 150 0 0 {name=p4 lab=fb}
+C {iopin.sym} 2150 290 0 0 {name=p4 lab=fb}
 C {opin.sym} 2150 15 0 0 {name=p5 lab=out}
 C {ipin.sym} -400 -120 0 0 {name=p6 lab=en}
 C {ipin.sym} -400 -200 0 0 {name=p7 lab=vbp}
@@ -134,8 +139,14 @@ C {lab_pin.sym} 790 -50 0 0 {name=l13 lab=vbp}
 C {sky130_fd_pr/nfet_01v8.sym} 710 340 0 0 {name=Moff W=96 L=4 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {capa.sym} 510 330 0 0 {name=Cwpd m=1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 650 340 0 0 {name=l14 lab=vrefn}
-C {sky130_fd_pr/res_high_po.sym} 1350 80 0 0 {name=Rf W=1.41 L=107.35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1350 80 0 0 {name=Rf4 W=1.41 L=25.91 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1350 140 0 0 {name=Rf3 W=1.41 L=25.91 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1350 200 0 0 {name=Rf2 W=1.41 L=25.91 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1350 260 0 0 {name=Rf1 W=1.41 L=25.91 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 80 2 0 {name=Cf model=cap_mim_m3_1 W=8.4 L=8.4 MF=1 spiceprefix=X}
 C {capa.sym} 1910 75 0 0 {name=Cwout m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 1910 135 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1290 80 0 0 {name=l16 lab=VSS}
+C {lab_pin.sym} 1290 140 0 0 {name=l17 lab=VSS}
+C {lab_pin.sym} 1290 200 0 0 {name=l18 lab=VSS}
+C {lab_pin.sym} 1290 260 0 0 {name=l19 lab=VSS}
