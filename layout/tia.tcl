@@ -60,6 +60,7 @@ set height 34.0
 
 rect metal1 0 0 $width 1.0
 rect metal1 0 [expr {$height - 1.0}] $width $height
+set top [expr {$height - 0.15}]
 
 # ==============================================================================
 # Ioff sink XMoff
@@ -114,7 +115,7 @@ via via1 $xvss 0.5
 vwire metal2 $xpd $ypd0 $ypd7
 
 # vrefn to the top edge
-vwire metal3 $xref $yref0 $height
+vwire metal3 $xref $yref0 $top
 pin vrefn metal3 [expr {$xref - 0.15}] [expr {$height - 0.3}] [expr {$xref + 0.15}] $height
 
 # ==============================================================================
@@ -162,7 +163,7 @@ vwire metal3 $xpt $ypt $ypb
 rect metal3 [expr {$xpt - 0.15}] [expr {$ypb - 0.25}] [expr {$xpb + 0.25}] [expr {$ypb + 0.25}]
 via via2 $xpd $ypt
 hwire metal3 $ypt $xpd $xpt
-vwire metal3 $xpb 0 $ypb
+vwire metal3 $xpb 0.15 $ypb
 pin pd metal3 [expr {$xpb - 0.15}] 0 [expr {$xpb + 0.15}] 0.3
 
 # ------------------------------------------------------------------------------
@@ -230,7 +231,7 @@ set xfb 45.2
 vwire metal4 $fx [expr {$fy - 3.8}] 0.6 0.6
 hwire metal4 0.6 $xfb $fx 0.6
 via via3 $xfb 0.6
-vwire metal3 $xfb 0 0.6
+vwire metal3 $xfb 0.15 0.6
 pin fb metal3 [expr {$xfb - 0.15}] 0 [expr {$xfb + 0.15}] 0.3
 
 # out from the last unit onto the bottom plate
@@ -285,7 +286,7 @@ via via1 $lg1 $yvbp
 via via1 $xc $yvbp
 hwire metal2 $yvbp $xc $lg1
 via via2 $xc $yvbp
-vwire metal3 $xc $yvbp $height
+vwire metal3 $xc $yvbp $top
 pin vbp metal3 [expr {$xc - 0.15}] [expr {$height - 0.3}] [expr {$xc + 0.15}] $height
 
 # XMcbias source to VDD, cbias on metal2 to XMcsw
@@ -327,7 +328,7 @@ set yen 28.0
 rect metal1 [expr {$xa - 0.145}] [expr {$ypad - 0.115}] [expr {$xa + 0.145}] [expr {$yp1 - 0.525}]
 hwire metal1 $yen [expr {$xa - 0.8}] $xa 0.23
 stack 1 3 [expr {$xa - 0.8}] $yen
-vwire metal3 [expr {$xa - 0.8}] $yen $height
+vwire metal3 [expr {$xa - 0.8}] $yen $top
 pin en metal3 [expr {$xa - 0.95}] [expr {$height - 0.3}] [expr {$xa - 0.65}] $height
 
 # en_b: inverter drains to the gate line of XMcsw and XMcoff
@@ -362,7 +363,7 @@ via via1 $xvc $yvcas
 set ycd [expr {$cy + 1.0}]
 hwire metal2 $ycd [expr {$cx(0) + 0.22}] $xout
 via via2 $xout $ycd
-vwire metal3 $xout [expr {$fy + 3.8}] $height
+vwire metal3 $xout [expr {$fy + 3.8}] $top
 pin out metal3 [expr {$xout - 0.15}] [expr {$height - 0.3}] [expr {$xout + 0.15}] $height
 
 # ------------------------------------------------------------------------------
