@@ -89,8 +89,8 @@ alter @Ipd[acmag] = 0
 * Loop gain by double injection
 * ------------------------------------------------------------------------------
 
-* The voltage run gives tv = -v(fb)/v(pd), the current run the share of the
-* injected current that enters pd; muscat.tia_block combines the two.
+* The voltage run gives tv = -v(fb)/v(pd) and the current run the share of the
+* injected current that enters pd. muscat.tia_block combines the two.
 alter @Vbt[acmag] = 1
 ac dec 40 10 10g
 let tv = -v(fb) / v(pd)

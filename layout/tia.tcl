@@ -1,5 +1,5 @@
 # ==============================================================================
-# tia.tcl     Transimpedance stage: gain device, loads, Ioff and Rf array
+# tia.tcl     Layout of the transimpedance stage
 # ==============================================================================
 
 source layout/common.tcl
@@ -21,7 +21,7 @@ proc vwire {layer x y1 y2 {width 0.3}} {
         [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
 }
 
-# Device placed by the lower-left corner of its box; returns its centre
+# Device placed by the lower-left corner of its box, returning its centre
 proc put {generator name x y overrides} {
     lassign [device $generator $name $x $y $overrides] x1 y1 x2 y2
     list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
@@ -126,7 +126,8 @@ pin vrefn metal3 [expr {$xref - 0.15}] [expr {$height - 0.3}] [expr {$xref + 0.1
 # XMgain, six fingers between two dummies
 # ------------------------------------------------------------------------------
 
-# Gate contacts alternate at this length: odd fingers on top, even below.
+# The generator alternates the gate contacts at this length, odd fingers on
+# top and even ones below.
 lassign [put sky130_fd_pr__nfet_01v8 xmgain 39.0 1.0 {w 4 l 0.25 nf 8 viagr 100}] mx my
 for {set k 0} {$k <= 8} {incr k} {
     set mstrip($k) [expr {$mx + ($k - 4) * 0.54}]
@@ -153,8 +154,8 @@ rect metal1 [expr {$mstrip(0) - 0.115}] [expr {$ybot - 0.115}] [expr {$mx - 1.74
 tie $mstrip(8) [expr {$ytop + 0.115}] [expr {$my + 1.9}]
 rect metal1 [expr {$mx + 1.745}] [expr {$ytop - 0.115}] [expr {$mstrip(8) + 0.115}] [expr {$ytop + 0.115}]
 
-# pd: both bars on one metal3 strap, which the comb joins above and the pin
-# leaves below
+# pd joins both gate bars on one metal3 strap, which the comb reaches from
+# above and the pin leaves below
 set xpt [expr {$mx - 0.27}]
 set xpb [expr {$mx + 0.27}]
 set ypt [padstack $xpt [expr {$ytop + 0.115}] 1]
@@ -244,7 +245,7 @@ hwire metal3 $yout [expr {$fx + 4.5}] $rs(4)
 # ==============================================================================
 
 # ------------------------------------------------------------------------------
-# Top row of pfets: XMinvp, XMcsw, XMcbias, XMload
+# Top row of pfets in one well
 # ------------------------------------------------------------------------------
 
 set xa 15.055
@@ -259,7 +260,7 @@ lassign [put sky130_fd_pr__pfet_01v8 xmload 21.18 29.56 \
     {w 2 l 1 nf 16 topc 0 botc 1 viagt 100}] lx ly
 rect nwell 14.0 29.56 [expr {$lx + 11.155}] [expr {$height - 0.6}]
 
-# XMload: sources up to the ring, drains on metal2 to the out trunk
+# XMload sources up to the ring, drains on metal2 to the out trunk
 for {set k 0} {$k <= 16} {incr k} {
     set ls($k) [expr {$lx + ($k - 8) * 1.29}]
 }
@@ -300,7 +301,7 @@ hwire metal2 $ycb [expr {$xb - 0.22}] [expr {$xc - 0.645}]
 tie [expr {$xa - 0.22}] [expr {$yp1 + 0.6}] [expr {$yp1 + 1.1}]
 
 # ------------------------------------------------------------------------------
-# Band of nfets: XMinvn, XMcoff, XMcdiode
+# nfets under the top row
 # ------------------------------------------------------------------------------
 
 set yn 25.445
@@ -323,7 +324,7 @@ set ypad [expr {$yn + 0.37}]
 tie [expr {$xd - 2.145}] [expr {$yn}] [expr {$ypad + 0.115}]
 rect metal1 [expr {$xd - 2.26}] [expr {$ypad - 0.115}] [expr {$xd - 1.9}] [expr {$ypad + 0.115}]
 
-# en: gate line of the inverter, fed from the top edge on metal3
+# en on the inverter's gate line, fed from the top edge on metal3
 set yen 28.0
 rect metal1 [expr {$xa - 0.145}] [expr {$ypad - 0.115}] [expr {$xa + 0.145}] [expr {$yp1 - 0.525}]
 hwire metal1 $yen [expr {$xa - 0.8}] $xa 0.23
@@ -331,7 +332,7 @@ stack 1 3 [expr {$xa - 0.8}] $yen
 vwire metal3 [expr {$xa - 0.8}] $yen $top
 pin en metal3 [expr {$xa - 0.95}] [expr {$height - 0.3}] [expr {$xa - 0.65}] $height
 
-# en_b: inverter drains to the gate line of XMcsw and XMcoff
+# en_b from the inverter's drains to the gates of XMcsw and XMcoff
 set yenb 28.6
 set ylo [expr {$yn - 0.155}]
 set yhi [expr {$yp1 + 0.12}]
@@ -343,7 +344,7 @@ hwire metal2 $yenb [expr {$xa + 0.22}] [expr {$xb - 0.8}]
 via via1 [expr {$xb - 0.8}] $yenb
 hwire metal1 $yenb [expr {$xb - 0.8}] $xb 0.23
 
-# vcas: switch and diode drains, then over to the cascode gates
+# vcas from the switch and diode drains over to the cascode gates
 set yvc [expr {$yn - 0.155}]
 set yvc_top [expr {$yp1 - 0.1}]
 sd [expr {$xb + 0.22}] $yvc
