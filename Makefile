@@ -177,6 +177,19 @@ define record
 	cat results/$(1).txt
 endef
 
+# The sign-off runs of the drawn blocks alone, each with its row table
+BLOCKCONFIGS := $(filter-out signoff/muscat.toml signoff/core.toml,$(CONFIGS))
+
+drawn: netlist layout
+	@mkdir -p results
+	{ echo "# drawn.txt: written by 'make drawn' from signoff run, not by hand"; \
+	  for config in $(BLOCKCONFIGS); do \
+	      name=$$(basename $$config .toml); \
+	      signoff run -j 2 $$config 2>&1; echo "# $$config: exit status $$?"; \
+	      cat $(BUILD)/signoff/$$name/spec/table.md 2>&1; \
+	  done; } > results/drawn.txt
+	cat results/drawn.txt
+
 # Supply ramps of 10 and 100 us with EN high, through READY and the threshold
 # error, at the three corners.
 ramps: build
@@ -224,4 +237,4 @@ mismatch_corners: build
 
 comma := ,
 
-.PHONY: ramps blocks crossed pulses supply_step swing swing_chain swing_model mismatch_corners
+.PHONY: ramps blocks crossed pulses supply_step swing swing_chain swing_model mismatch_corners drawn
