@@ -15,6 +15,8 @@ T {unit copy into MN1} 650 -275 0 0 0.2 0.2 {}
 T {K = 8 fingers of MN1} 60 -105 0 0 0.2 0.2 {}
 T {gm/Id about 19/V at 5 uA, near weak inversion} 620 145 0 0 0.2 0.2 {}
 T {15.7 kOhm for Iu = 5 uA at tt, gm R of MN1 about 1.5} 300 120 0 0 0.2 0.2 {}
+T {drawn as two strips in series: 2 x 22.92 um gives the 15.65 kOhm
+of one 47 um strip at tt within 0.02 %, heads included} 300 145 0 0 0.2 0.2 {}
 T {vbp to VDD while off} 70 -280 0 0 0.2 0.2 {}
 T {holds the core at zero current while off} 910 -50 0 0 0.2 0.2 {}
 T {vbn diode} 1240 -420 0 0 0.4 0.4 {}
@@ -77,7 +79,7 @@ N 620 -200 620 -140 {lab=core_gate}
 N 620 -140 620 -120 {lab=core_gate}
 N 380 -60 380 -40 {lab=core_source}
 N 380 -40 380 -20 {lab=core_source}
-N 380 40 380 100 {lab=VSS}
+N 360 70 320 70 {lab=VSS}
 N 360 10 320 10 {lab=VSS}
 N 380 -90 280 -90 {lab=VSS}
 N 620 -90 620 -60 {lab=VSS}
@@ -350,7 +352,9 @@ C {sky130_fd_pr/pfet_01v8.sym} 400 -230 0 1 {name=MP1 W=2 L=1 nf=1 mult=1 ad="'i
 C {sky130_fd_pr/pfet_01v8.sym} 600 -230 0 0 {name=MP2 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -90 0 1 {name=MN2 W=40 L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -90 0 0 {name=MN1 W=5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 380 10 0 0 {name=R1 W=1 L=47 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 380 10 0 0 {name=R1a W=1 L=22.92 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 380 70 0 0 {name=R1b W=1 L=22.92 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 320 70 0 0 {name=l60 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -90 0 1 {name=MN4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 700 -140 0 1 {name=l2 lab=core_gate}
 C {lab_wire.sym} 340 -180 0 0 {name=l3 lab=vbp}
