@@ -22,15 +22,18 @@ set xarray  0.5
 set xtier   30.5
 set xstrap  29.0        ;# VDD strap from the lower tier's rail to the top
 
+# No net lies on the track or column beside the input of the stage that
+# drives it, because the coupling slows the supply monitor and the timer by
+# Miller feedback. kick keeps away from en_b, whose fall would hold it down.
 set channels {
-    L1  {vbp core_source core_gate kick vbn en_b}
-    M1N {core_gate en_b kick vbn en}
-    M1P {vbp en en_b}
-    U1  {vbp core_gate vbn kick en_b}
-    L2  {monitor_out monitor_ok monitor_ok_b supply_ok timer timer_b bias_ok}
-    M2N {monitor_tap monitor_out monitor_ok monitor_ok_b kick en_b timer timer_b}
-    M2P {en_b monitor_ok_b monitor_out monitor_ok vbp timer timer_b}
-    U2  {monitor_supply monitor_ok monitor_ok_b supply_ok monitor_top timer timer_b bias_ok}
+    L1  {en_b core_source vbp core_gate vbn kick}
+    M1N {en_b core_gate vbn kick en}
+    M1P {en vbp en_b}
+    U1  {en_b vbp core_gate vbn kick}
+    L2  {bias_ok monitor_out monitor_ok_b timer monitor_ok supply_ok timer_b}
+    M2N {monitor_tap monitor_ok kick monitor_out timer monitor_ok_b en_b timer_b}
+    M2P {vbp timer en_b monitor_ok_b monitor_out timer_b monitor_ok}
+    U2  {monitor_ok_b timer monitor_ok bias_ok monitor_top supply_ok monitor_supply timer_b}
 }
 
 # Rows: device, kind, w, l, fingers, nets of the source and drain strips from
@@ -85,20 +88,22 @@ set rows(P2) {
 
 # Columns at the right, each a net joining its channels, bottom to top. The
 # lower tier's columns end where the upper tier's start, so they share x.
+# Columns are as wide as their via pads, which close stops would otherwise
+# notch.
 set columns {
     0 vbp          {bottom L1 M1P U1 M2P}
     1 en_b         {L1 M1N M1P U1 M2N M2P}
-    2 kick         {L1 M1N U1 M2N}
-    3 core_gate    {L1 M1N U1}
-    3 monitor_out  {L2 M2N M2P}
+    2 core_gate    {L1 M1N U1}
+    2 monitor_out  {L2 M2N M2P}
+    3 kick         {L1 M1N U1 M2N}
     4 vbn          {bottom L1 M1N U1}
     4 monitor_ok   {L2 M2N M2P U2}
     5 en           {bottom M1N M1P}
-    5 monitor_ok_b {L2 M2N M2P U2}
-    6 timer        {L2 M2N M2P U2}
+    5 timer        {L2 M2N M2P U2}
+    6 monitor_ok_b {L2 M2N M2P U2}
     7 timer_b      {L2 M2N M2P U2}
-    8 bias_ok      {L2 U2 top}
-    9 supply_ok    {L2 U2 top}
+    8 supply_ok    {L2 U2 top}
+    9 bias_ok      {L2 U2 top}
 }
 
 # ------------------------------------------------------------------------------
@@ -343,7 +348,7 @@ foreach {k net stops} $columns {
         }
     }
     set ys [lsort -real $ys]
-    vwire metal3 $x [lindex $ys 0] [lindex $ys end]
+    vwire metal3 $x [lindex $ys 0] [lindex $ys end] 0.5
     if {"bottom" in $stops} {
         pin $net metal3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.3
     }
@@ -362,8 +367,8 @@ set xcap [expr {[column_x 9] + 1.8}]
 set ycap [expr {$rail(VSS2) + 0.6}]
 device sky130_fd_pr__cap_mim_m3_1 xc1 $xcap $ycap {w 16 l 16}
 set y [expr {$ycap + 8.2}]
-rect metal4 [column_x 6] [expr {$y - 0.4}] [expr {$xcap + 1.0}] [expr {$y + 0.4}]
-stack 3 4 [column_x 6] $y
+rect metal4 [column_x 5] [expr {$y - 0.4}] [expr {$xcap + 1.0}] [expr {$y + 0.4}]
+stack 3 4 [column_x 5] $y
 set x [expr {$xcap + 16.9}]
 stack 1 3 $x [expr {$ycap + 1.0}]
 vwire metal1 $x [expr {$ycap + 1.0}] [expr {$rail(VSS2) - 0.5}] 0.29
