@@ -26,12 +26,12 @@ set xstrap  29.0        ;# VDD strap from the lower tier's rail to the top
 # drives it, because the coupling slows the supply monitor and the timer by
 # Miller feedback. kick keeps away from en_b, whose fall would hold it down.
 set channels {
-    L1  {en_b core_source vbp core_gate vbn kick}
+    L1  {en_b core_source vbp timer core_gate vbn kick}
     M1N {en_b core_gate vbn kick en}
     M1P {en vbp en_b}
     U1  {en_b vbp core_gate vbn kick}
     L2  {bias_ok monitor_out monitor_ok_b timer monitor_ok supply_ok timer_b}
-    M2N {monitor_tap monitor_ok kick monitor_out timer monitor_ok_b en_b timer_b}
+    M2N {monitor_tap monitor_ok en_b monitor_out timer monitor_ok_b timer_b}
     M2P {vbp timer en_b monitor_ok_b monitor_out timer_b monitor_ok}
     U2  {monitor_ok_b timer monitor_ok bias_ok monitor_top supply_ok monitor_supply timer_b}
 }
@@ -44,28 +44,28 @@ set rows(N1) {
     mn1         n 5    0.5  1 {VSS core_gate}                                 core_gate
     mn2_right   n 5    0.5  4 {core_source vbp core_source vbp core_source}   core_gate
     dummy_right n 5    0.5  1 {VSS VSS}                                       dummy
-    mn6         n 5    0.5  1 {VSS kick}                                      core_gate
     mn4         n 0.42 0.15 1 {VSS core_gate}                                 en_b
-    mn7         n 0.42 0.15 1 {VSS kick}                                      en_b
-    mn8         n 0.42 2    1 {VSS vbp}                                       kick
     mn3         n 1    1    1 {VSS vbn}                                       vbn
     mn5         n 0.42 0.15 1 {VSS vbn}                                       en_b
     mi0n        n 0.42 0.15 1 {VSS en_b}                                      en
+    mn6         n 5    0.5  1 {VSS kick}                                      core_gate
+    mn7         n 0.42 0.15 1 {VSS kick}                                      en_b
+    mn9         n 0.42 0.15 1 {VSS timer}                                     kick
+    mn8         n 0.42 2    1 {VSS vbp}                                       kick
 }
 set rows(P1) {
     mp2         p 2    1    1 {VDD core_gate}                                 vbp
     mp1         p 2    1    1 {VDD vbp}                                       vbp
     mp3         p 2    1    1 {VDD vbn}                                       vbp
     mp4         p 0.42 0.15 1 {VDD vbp}                                       en
-    mp5         p 0.42 10   1 {VDD kick}                                      en_b
     mi0p        p 0.84 0.15 1 {VDD en_b}                                      en
+    mp5         p 0.42 10   1 {VDD kick}                                      en_b
 }
 set rows(N2) {
     mn11        n 0.42 8    1 {VSS monitor_out}                               monitor_tap
     mi3n        n 1    1    1 {VSS monitor_ok}                                monitor_out
     mi4n        n 0.42 1    1 {VSS monitor_ok_b}                              monitor_ok
     mi5n        n 2    0.15 1 {VSS supply_ok}                                 monitor_ok_b
-    mn9         n 0.42 0.15 1 {VSS timer}                                     kick
     mn10        n 0.42 0.15 1 {VSS timer}                                     en_b
     mi1n        n 0.42 0.15 1 {VSS timer_b}                                   timer
     mi2n        n 0.42 0.15 1 {VSS bias_ok}                                   timer_b
@@ -88,22 +88,24 @@ set rows(P2) {
 
 # Columns at the right, each a net joining its channels, bottom to top. The
 # lower tier's columns end where the upper tier's start, so they share x.
-# Columns are as wide as their via pads, which close stops would otherwise
-# notch.
+# A column with stops on neighbouring tracks is as wide as its via pads,
+# which would otherwise notch it. kick's column has no neighbour in the lower
+# tier, and the timer reset that kick drives sits there too, because kick's
+# wiring adds to the start-up time.
 set columns {
     0 vbp          {bottom L1 M1P U1 M2P}
     1 en_b         {L1 M1N M1P U1 M2N M2P}
-    2 core_gate    {L1 M1N U1}
-    2 monitor_out  {L2 M2N M2P}
-    3 kick         {L1 M1N U1 M2N}
+    2 timer        {L1 L2 M2N M2P U2}
+    3 core_gate    {L1 M1N U1}
+    3 monitor_out  {L2 M2N M2P}
     4 vbn          {bottom L1 M1N U1}
-    4 monitor_ok   {L2 M2N M2P U2}
+    4 monitor_ok_b {L2 M2N M2P U2}
     5 en           {bottom M1N M1P}
-    5 timer        {L2 M2N M2P U2}
-    6 monitor_ok_b {L2 M2N M2P U2}
-    7 timer_b      {L2 M2N M2P U2}
+    5 timer_b      {L2 M2N M2P U2}
+    6 kick         {L1 M1N U1}
+    6 monitor_ok   {L2 M2N M2P U2}
+    7 bias_ok      {L2 U2 top}
     8 supply_ok    {L2 U2 top}
-    9 bias_ok      {L2 U2 top}
 }
 
 # ------------------------------------------------------------------------------
@@ -338,8 +340,8 @@ foreach {k net stops} $columns {
     set ys {}
     foreach stop $stops {
         switch $stop {
-            bottom  {lappend ys 0.0}
-            top     {lappend ys $height}
+            bottom  {lappend ys 0.25}
+            top     {lappend ys [expr {$height - 0.25}]}
             default {
                 set y [reach $stop $net $x]
                 via via2 $x $y
@@ -348,7 +350,11 @@ foreach {k net stops} $columns {
         }
     }
     set ys [lsort -real $ys]
-    vwire metal3 $x [lindex $ys 0] [lindex $ys end] 0.5
+    set width 0.3
+    foreach a [lrange $ys 0 end-1] b [lrange $ys 1 end] {
+        if {$b - $a < 1.0} {set width 0.5}
+    }
+    vwire metal3 $x [lindex $ys 0] [lindex $ys end] $width
     if {"bottom" in $stops} {
         pin $net metal3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.3
     }
@@ -363,12 +369,12 @@ foreach {k net stops} $columns {
 
 # Top plate (timer) on metal4 over to the timer column, bottom plate (VSS)
 # down to the upper tier's VSS rail beside its own plate contacts.
-set xcap [expr {[column_x 9] + 1.8}]
+set xcap [expr {[column_x 8] + 1.8}]
 set ycap [expr {$rail(VSS2) + 0.6}]
 device sky130_fd_pr__cap_mim_m3_1 xc1 $xcap $ycap {w 16 l 16}
 set y [expr {$ycap + 8.2}]
-rect metal4 [column_x 5] [expr {$y - 0.4}] [expr {$xcap + 1.0}] [expr {$y + 0.4}]
-stack 3 4 [column_x 5] $y
+rect metal4 [column_x 2] [expr {$y - 0.4}] [expr {$xcap + 1.0}] [expr {$y + 0.4}]
+stack 3 4 [column_x 2] $y
 set x [expr {$xcap + 16.9}]
 stack 1 3 $x [expr {$ycap + 1.0}]
 vwire metal1 $x [expr {$ycap + 1.0}] [expr {$rail(VSS2) - 0.5}] 0.29
