@@ -22,9 +22,9 @@ set xarray  0.5
 set xtier   30.5
 set xstrap  29.0        ;# VDD strap from the lower tier's rail to the top
 
-# No net lies on the track or column beside the input of the stage that
-# drives it, because the coupling slows the supply monitor and the timer by
-# Miller feedback. kick keeps away from en_b, whose fall would hold it down.
+# A stage's input and output never run on neighbouring tracks or columns,
+# because their coupling slows the supply monitor and the timer by Miller
+# feedback. kick keeps away from en_b, whose fall would hold it down.
 set channels {
     L1  {en_b core_source vbp timer core_gate vbn kick}
     M1N {en_b core_gate vbn kick en}
