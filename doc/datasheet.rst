@@ -675,8 +675,8 @@ The sequencer (``rtl/sequencer.sv``) is placed and routed by the kit's stock
 OpenROAD flow on sky130hd (``flow/run.sh``), and its routed netlist holds 131
 logic cells besides tap and fill cells (CI of 88fddf2).
 
-11. Layout of the core
-----------------------
+11. Layout
+----------
 
 The core (preamplifier, latch, charge pump, hold and step capacitors, preset
 switch and dump follower) is drawn in Magic by ``layout/core.tcl``, which places
@@ -721,11 +721,81 @@ Ch and Cs. The core passes signoff's DRC check and matches its netlist
 in LVS with 142 devices and 16 ports (``signoff/core.toml``, CI of 88fddf2).
 The antenna rules are not run.
 
+The transimpedance stage, the step generator and the bias block are drawn
+as well, each by its own script in ``layout/`` from the kit's device
+generators, and each is signed off alone by its configuration of kind analog
+(``signoff/tia.toml``, ``stepgen.toml`` and ``bias.toml``) with DRC, LVS
+against its netlist without wire loads, a C-only extraction and the row of
+its locked limits, on a bench that loads the extraction with its neighbours
+as schematics. The chain's rows still simulate these three blocks from their
+schematics, and iobuf and the top cell are not drawn yet, so all of them
+stand in the pending list. The drawn blocks and their matching are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 14 58
+
+   * - Block
+     - Script
+     - Size (um)
+     - Matching
+   * - tia
+     - ``layout/tia.tcl``
+     - 70.0 x 34.0
+     - Rf as four vertical res_high_po units (W = 1.41 um, L = 25.91 um) in series, in one array with a dummy unit at each end, at the block's right edge; the gain device as one eight-finger device with its drains symmetric about the centre and a dummy at each end; the 14 load fingers in one row with end dummies; Ioff's 48 fingers as an 8 x 6 array with a dummy at each row end; Cf beside Rf's heads
+   * - stepgen
+     - ``layout/stepgen.tcl``
+     - 127.0 x 66.2
+     - the replica's two Rf as eight units of the tia's geometry and orientation in one array with a dummy at each end, at the block's left edge, so that it can stand beside the tia's array; the IREF device and the code mirrors as 24 single fingers (W = 2 um, L = 4 um) in two rows of 12 reading B R S A R T S R A S R B and its reverse, with a dummy at each row end, so that every device's centroid is the array's centre
+   * - bias
+     - ``layout/bias.tcl``
+     - 96.6 x 62.1
+     - the beta multiplier's K = 8 pair as one row of W = 5 um, L = 0.5 um units, four of the eight-fold device on each side of the unit device, with a dummy at each end; its resistor as two series strips beside it; the supply monitor's divider and load chain as one array of 21 identical 0.35 x 50 um strips with a dummy at each end
+
+Each block's rows were met on its extraction at the three corners in the
+run recorded by ``make drawn`` (``results/drawn.txt``), which ended in
+SIGNOFF PASS for each configuration. The figures are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Worst at
+     - Area (um²)
+   * - tia_block_phase_margin
+     - at least 45 deg
+     - 83.56 deg (83.56 to 85.96)
+     - ff_hot, 12 uA
+     - 2,380
+   * - stepgen_block_phase_margin
+     - at least 45 deg
+     - 63.98 deg (63.98 to 65.88)
+     - tt, the reference follower with a 0.3 pF pin
+     - 8,412.5
+   * - bias_block_startup
+     - at most 300 ns
+     - 159.0 ns (93.3 to 159.0)
+     - ss_cold, from EN
+     - 5,996.9
+
+The replica's loop margin on the extraction is 80 to 84 deg, against about
+100 deg on the schematic, because rin carries about 74 fF of wiring (mostly
+the Ioff/2 mirror's drain bus) against the schematic's 5 fF estimate. The
+bias block starts 28 ns later on its extraction than on its schematic at tt
+(118 against 90 ns), from the wiring on its start-up node. These comparisons
+come from the block benches run on each view while drawing, not from a
+recorded target.
+
 12. Verification
 ----------------
 
 Every row of section 4 is judged by ``signoff run`` on ``signoff/muscat.toml``
-and ``signoff/core.toml`` at every landing. Most testbenches are plain ngspice
+and ``signoff/core.toml`` at every landing, and the drawn blocks' rows of
+section 11 by ``signoff/tia.toml``, ``stepgen.toml`` and ``bias.toml``. Most testbenches are plain ngspice
 decks in ``benches/``. The full chain is ``spice/muscat.sp``, which adds the
 sequencer in d_cosim to the analog chain of ``spice/muscat_analog.sp``. The
 supply testbench uses ``spice/muscat_gates.sp`` instead, with the sequencer's
@@ -789,13 +859,22 @@ the following table.
    * - supply_step
      - acquisition, a 50 mV supply step at 1.6 us, then the threshold search (``make supply_step``)
      - as acquire
+   * - tia_block
+     - the extracted tia alone (``signoff/tia.toml``) with the core, bias and stepgen schematics, the 1 pF photodiode and data-mode levels; loop gain by double injection at the pd and fb break
+     - pm_deg, zt and the levels
+   * - stepgen_block
+     - the extracted stepgen alone (``signoff/stepgen.toml``) with the bias, tia and core schematics in data mode on code 11; the replica loop and the reference follower loop with the bench's IREF source and with a 0.3 pF pin, each by double injection
+     - pm_deg and each loop's margin
+   * - bias_block
+     - the extracted bias alone (``signoff/bias.toml``) with the tia, stepgen and core schematics on its outputs; EN rising, and a 10 us supply ramp with EN high
+     - t_start_ns, supply_ok's rising level, bias_ok's time
 
 
 The measurement code, the model and the readers of the logic and flow
 results are the ``muscat`` package. Its tests in ``tests/`` use signals and
 reports with known answers.
 
-Five deliberate faults, each a slip that a designer could make, are applied
+Six deliberate faults, each a slip that a designer could make, are applied
 to copies of the project by ``signoff run``, which checks that a row or check
 catches each one. They are listed in the following table. The figure in the
 last column is the one that each fault gave in a ``signoff sim`` run at tt
@@ -814,8 +893,11 @@ on a patched copy, unless a CI run is named.
      - two Cs units on vtrip in schematic and layout
      - core_threshold_error (25.2 mV, step ratio 0.249)
    * - replica_one_unit (``signoff/muscat.toml``)
-     - the replica's second feedback unit drawn as a wire
-     - replica_match
+     - the replica's second feedback resistor (four units) drawn as a wire
+     - replica_match (0.480)
+   * - replica_unit_shorted (``signoff/stepgen.toml``)
+     - one unit of the replica's second feedback resistor strapped from head to head in the layout
+     - LVS (seven units in series where the netlist has eight)
    * - code_mirrors_half_width (``signoff/muscat.toml``)
      - the four code mirrors of stepgen drawn with 1 um fingers in place of 2 um
      - model_threshold_error (27.8 mV at 8 uA)

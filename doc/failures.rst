@@ -355,3 +355,25 @@ otherwise.
    ss_cold the data, replica, dump and IREF margins are unchanged.
    The replica's preset step read 72.3 deg with the inductor and shows no
    overshoot without it (76.35 deg, the bound at critical damping).
+
+9. Drawn tia, stepgen and bias
+------------------------------
+
+The figures of this section come from each block's bench on its own
+extraction at tt, run while the block was drawn.
+
+9.1 Start-up slowed by the bias block's tracks
+   The first track order of the drawn bias block ran each stage's input
+   beside its output and the start-up kick beside en_b, and the block
+   started 137 ns after EN at tt against 90 ns on the schematic, because
+   the kick node charges from about 1 uA. The tracks were reordered and the
+   timer's reset device moved beside the kick devices, which gave 118 ns.
+   The rest is the kick node's own wiring, and every corner meets 300 ns
+   (159 ns at ss_cold, ``make drawn``).
+
+9.2 Replica margin lost to the Ioff/2 drain bus
+   On the extraction, rin carries about 74 fF, mostly the 104 um drain bus
+   of the replica's Ioff/2 mirror, against the schematic's 5 fF estimate,
+   and the replica loop's margin fell from about 100 to 80 to 84 deg. The
+   row holds with margin, so the bus was left as drawn. The chain still uses
+   the schematic's estimate until it simulates the drawn blocks.

@@ -22,10 +22,13 @@ specification with its limit, figure, corner, source and the run that made it,
 with the design, the layout, the SWING codes, noise and sensitivity, the
 power-down and the recorded sweeps. The core (preamplifier, latch, charge pump,
 hold and step capacitors, preset switch and dump follower) is drawn, and every
-row simulates its C-only extraction. The other blocks are schematics with
-junction areas and estimated wire loads. The sequencer runs in d_cosim, except
-in the supply testbench, where its routed netlist runs on the kit's standard
-cells.
+row of the chain simulates its C-only extraction. The transimpedance stage,
+the step generator and the bias block are drawn too, and each is signed off
+alone on its extraction (`signoff/tia.toml`, `stepgen.toml`, `bias.toml`),
+while the chain still runs them, and iobuf, from their schematics with
+junction areas and estimated wire loads. The sequencer runs in d_cosim,
+except in the supply testbench, where its routed netlist runs on the kit's
+standard cells.
 
 ![Layout of the core](doc/core_layout.png)
 
@@ -57,9 +60,18 @@ planted faults caught. Section 4 of the datasheet gives where each was worst.
 | preset_resistance (project, corners and mismatch) | at most 10 kOhm | 5.97 kOhm | extracted core, schematic chain |
 | powerdown_current (project) | at most 1 uA | 0.563 uA (ff_hot) | extracted core, schematic chain |
 
-Items that are not built yet stand in `signoff/pending`, which CI prints: the
-blocks still to be drawn (tia, stepgen, bias, iobuf and the macro with its
-LEF) and one crossed corner that only `make crossed` can hold.
+The drawn blocks' own rows, from `make drawn` (`results/drawn.txt`, each
+configuration SIGNOFF PASS), are listed below.
+
+| Block | Row | Limit | Figure | Area |
+|---|---|---|---|---|
+| tia | tia_block_phase_margin | at least 45 deg | 83.56 deg | 2,380 um² |
+| stepgen | stepgen_block_phase_margin | at least 45 deg | 63.98 deg | 8,412.5 um² |
+| bias | bias_block_startup | at most 300 ns | 159.0 ns | 5,996.9 um² |
+
+Items that are not built yet stand in `signoff/pending`, which CI prints:
+iobuf and the macro with its LEF, the chain on the drawn blocks'
+extractions, and one crossed corner that only `make crossed` can hold.
 
 ## 2. Getting started
 
@@ -71,8 +83,8 @@ make          # build, then the packet and acquire testbenches at tt
 make test     # the checks that CI runs: pytest, then signoff run on signoff/*.toml
 ```
 
-`make` builds the netlists, the sequencer for d_cosim and the core's layout
-(`build/layout/core.gds`), then prints the decoded packet bits and the
+`make` builds the netlists, the sequencer for d_cosim and the layouts of the
+drawn blocks (`build/layout/`), then prints the decoded packet bits and the
 threshold error at tt. `make test` also runs the sequencer through the stock
 flow (`build/flow/sequencer.spice`), which the supply testbench and the flow
 bench need, and ends with the verdict of `signoff run` for each
@@ -123,6 +135,7 @@ included.
 | `make supply_step` | a 50 mV supply step either way after READY, against none, at the three corners |
 | `make swing` | the four SWING codes on the chain at tt (`swing_chain`) and on the model at the three corners (`swing_model`) |
 | `make blocks` | the preamplifier's block testbench at the three corners, on the schematic |
+| `make drawn` | `signoff run` of each drawn block's own configuration, with its row table |
 | `make crossed` | startup, tia_loop, core_acquire and acquire at the six crossed corners of `benches/crossed.toml` |
 | `make plots` | the datasheet's plots from the last `signoff run` and `make swing_model` |
 | `make doc/core_layout.png` | the layout picture from the built GDS |
@@ -139,7 +152,7 @@ The project needs the following tools.
 | Icarus Verilog 13 | compiles `rtl/` for d_cosim; the cocotb testbench and the reset test |
 | Verilator 5.046 (5.036 or later) | the cocotb testbench, with g++ and make |
 | OpenROAD flow scripts under `$FLOW_HOME`, with OpenROAD and Yosys | `flow/run.sh`, the stock flow of the sequencer on sky130hd |
-| Magic 8.3 | draws the core from `layout/*.tcl`; `signoff` extracts it |
+| Magic 8.3 | draws the blocks from `layout/*.tcl`; `signoff` extracts them |
 | netgen | LVS inside `signoff` |
 | KLayout's Python module | `layout/picture.py`, the layout picture (not used by CI) |
 | Python 3.11 with numpy, scipy, cocotb 2.1, pytest and matplotlib | `muscat/`, the measurement code and the model; `logic/`, the cocotb testbench; the plots (matplotlib, not used by CI) |
@@ -159,7 +172,7 @@ CI accepts while the design is unfinished, and `SIGNOFF FAIL` or
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `logic/` | the cocotb testbench of the sequencer and its reset test |
 | `flow/` | the stock OpenROAD flow of the sequencer: settings, constraints and `run.sh` |
-| `layout/` | Magic scripts of the core and its three blocks, and the picture script |
+| `layout/` | Magic scripts of the core and its three blocks, of tia, stepgen and bias, and the picture script |
 | `benches/` | ngspice decks, the model's block decks, the packet stimulus and the crossed corners |
 | `muscat/` | measurement code, the loop model and the command testbenches |
 | `tests/` | tests of `muscat/`; `tests/cases/faults/` holds the planted faults |
