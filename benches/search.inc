@@ -52,10 +52,21 @@ echo "search $&search_half $&search_modulation $&search_steps" > search.dat
 * A failed analysis or a failed let leaves the old values in place, so each
 * stop is checked to have been reached and each reading to have been taken.
 
-* Wait for READY
-stop when time = $&stop_at
+* With KLU, ngspice reports the first stop of a run as a failed iteration and
+* lowers trtol of the XSPICE devices. A resume from that state during the
+* acquisition stalled in one mismatch sample at tt, so the first stop is
+* taken at 2 ns, before anything switches.
+stop when time = 2n
 run
-let reached = abs(time[length(time) - 1] - stop_at) lt 1p
+let reached = abs(time[length(time) - 1] - 2n) lt 1p
+if reached
+  delete all
+  stop when time = $&stop_at
+  resume
+end
+
+* Wait for READY
+let reached = reached and (abs(time[length(time) - 1] - stop_at) lt 1p)
 let ready_now = v($search_ready)[length(v($search_ready)) - 1]
 while reached and (poll lt polls)
   if ready_now gt level
