@@ -90,7 +90,19 @@ $(NETDIR)/%.lvs.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc $(N
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ holds no subcircuit $*" >&2; exit 1; }
 	@! grep -q '^Cw' $@ || { echo "error: $@ still holds wire loads" >&2; exit 1; }
 
-netlist: $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)) $(addsuffix .lvs.spice,$(DRAWN)))
+# The macro is compared with its own netlist less the wire-load estimates
+# between blocks (cw_*), beside every block's LVS netlist.
+MACRO_LVS := $(addprefix $(NETDIR)/,$(addsuffix .lvs.spice,$(CELLS)))
+
+$(NETDIR)/muscat_analog.lvs.spice: spice/muscat_analog.sp $(MACRO_LVS)
+	@mkdir -p $(NETDIR)
+	{ echo '* muscat_analog.lvs.spice: written by make from spice/muscat_analog.sp'; \
+	  cat $(MACRO_LVS); grep -iv '^cw_' $<; } > $@
+	@grep -q '^\.subckt muscat_analog ' $@ || { echo "error: $@ holds no subcircuit muscat_analog" >&2; exit 1; }
+	@! grep -qi '^cw' $@ || { echo "error: $@ still holds wire loads: $$(grep -i '^cw' $@ | tr '\n' ' ')" >&2; rm -f $@; exit 1; }
+
+netlist: $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)) $(addsuffix .lvs.spice,$(DRAWN))) \
+	$(NETDIR)/muscat_analog.lvs.spice
 
 .PHONY: all build test netlist
 
@@ -116,7 +128,10 @@ $(LAYDIR)/%.gds: layout/%.tcl layout/common.tcl
 
 $(LAYDIR)/core.gds: $(addprefix $(LAYDIR)/,$(addsuffix .gds,$(BLOCKS)))
 
-layout: $(addprefix $(LAYDIR)/,$(addsuffix .gds,$(DRAWN)))
+# The macro places the blocks as built, so it follows every one of them.
+$(LAYDIR)/muscat_analog.gds: $(addprefix $(LAYDIR)/,$(addsuffix .gds,$(DRAWN)))
+
+layout: $(addprefix $(LAYDIR)/,$(addsuffix .gds,$(DRAWN))) $(LAYDIR)/muscat_analog.gds
 
 # The committed picture of the layout, made from the built GDS
 doc/core_layout.png: $(LAYDIR)/core.gds layout/picture.py
