@@ -22,12 +22,16 @@ set tpitch   0.7        ;# channel track pitch
 set clear    0.45       ;# ring edge to the nearest track centre
 set apart    3.2        ;# extra space before the clock path
 
+# The L = 0.15 rings are 0.03 um narrower than the pitch. Their shared sides
+# overlap by that much instead of meeting on one centre line, which keeps
+# every device at its own ring spacing and leaves no gap between the taps.
+
 # Columns from left to right: p device, its w and l, the nets of its left and
 # right strips, the same for the n device, then the gate net. A rail net on
 # the right strip is tied to the ring, any other right strip is bridged to
 # the left strip of the next device in its row, and the left strip goes down
 # or up to the channel unless a bridge reaches it.
-set columns {
+set buffers {
     XM41p  1.1  0.18 {dec_d_b     VDD}        XM41n  0.42 0.15 {dec_d_b     VSS}       dec
     XM42p  1.1  0.18 {dec_d       VDD}        XM42n  0.42 0.15 {dec_d       VSS}       dec_d_b
     XM51p  1.1  0.18 {preset_b    VDD}        XM51n  0.42 0.15 {preset_b    VSS}       preset_d
@@ -48,7 +52,11 @@ set columns {
     XM32p  2.2  0.18 {swing0_core VDD}        XM32n  0.84 0.15 {swing0_core VSS}       swing0_b
     XM11p  1.1  0.18 {en_b        VDD}        XM11n  0.42 0.15 {en_b        VSS}       EN
     XM12p  2.2  0.18 {en_core     VDD}        XM12n  0.84 0.15 {en_core     VSS}       en_b
-    apart
+}
+
+# Latch, NAND and clock driver. The driver is drawn as four p and two n
+# single fingers in parallel, which LVS merges into XM02p and XM02n.
+set clock {
     XML2p  1.1  0.18 {en_sample_b en_stack_1} XML2n  0.42 0.15 {en_sample_b VSS}       en_core
     XML1p  1.1  0.18 {en_stack_1  VDD}        -      -    -    -                     CLK
     XML4p  2.2  0.18 {en_held     en_stack_2} XML4n  0.84 0.15 {en_held     VSS}       en_sample_b
@@ -185,19 +193,18 @@ set x $xfirst
 set nheight 0
 set pheight 0
 set slots {}
-foreach {p pw pl pnets n nw nl nnets g} [string map {apart "apart - - - - - - - -"} $columns] {
-    if {$p eq "apart"} {
-        set x [expr {$x + $apart}]
-        continue
+foreach {table gap} [list $buffers 0 $clock $apart] {
+    set x [expr {$x + $gap}]
+    foreach {p pw pl pnets n nw nl nnets g} $table {
+        lappend slots [list $x $p $pw $pl $pnets $n $nw $nl $nnets $g]
+        foreach name [list $p $n] {
+            set place($name) $x
+            set gatenet($name) $g
+        }
+        if {$p ne "-"} { set pheight [expr {max($pheight, 2 * [half_height p $pw])}] }
+        if {$n ne "-"} { set nheight [expr {max($nheight, 2 * [half_height n $nw])}] }
+        set x [expr {$x + $pitch}]
     }
-    lappend slots [list $x $p $pw $pl $pnets $n $nw $nl $nnets $g]
-    foreach name [list $p $n] {
-        set place($name) $x
-        set gatenet($name) $g
-    }
-    if {$p ne "-"} { set pheight [expr {max($pheight, 2 * [half_height p $pw])}] }
-    if {$n ne "-"} { set nheight [expr {max($nheight, 2 * [half_height n $nw])}] }
-    set x [expr {$x + $pitch}]
 }
 set xlast [expr {$x - $pitch}]
 set width [expr {$xlast + 0.805 + 0.265 + 0.3}]
