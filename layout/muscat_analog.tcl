@@ -53,39 +53,41 @@ proc read_ports {cell} {
     return $ports
 }
 
-# Place a built cell with its bounding box's lower-left at (x, y), upright or
-# upside down, and record how its ports map into the macro.
-proc place {cell name x y {flip 0}} {
+# Place a built cell with its bounding box's lower-left at (x, y), upright,
+# upside down (v) or turned by 180 degrees (r), and record how its ports map
+# into the macro.
+proc place {cell name x y {turn ""}} {
     global placed
     box 0um 0um 0um 0um
     getcell $cell child 0 0
     identify $name
     select cell $name
     lassign [box values] cx1 cy1 cx2 cy2
-    if {$flip} { upsidedown }
+    if {$turn ne ""} { upsidedown }
+    if {$turn eq "r"} { sideways }
     lassign [box values] x1 y1 x2 y2
     move [expr {$x - $x1}]um [expr {$y - $y1}]um
     select clear
-    set placed($name) [list $cell $x $y $cx1 $cy1 [expr {$cy2 - $cy1}] $flip \
-        [read_ports $cell]]
-    list $x $y [expr {$x + $cx2 - $cx1}] [expr {$y + $cy2 - $cy1}]
+    set box [list $x $y [expr {$x + $cx2 - $cx1}] [expr {$y + $cy2 - $cy1}]]
+    set placed($name) [list $box [list $cx1 $cy1 $cx2 $cy2] $turn [read_ports $cell]]
+    return $box
 }
 
 # A port's rectangle in the macro
 proc port_box {name net} {
     global placed
-    lassign $placed($name) cell x y cx1 cy1 height flip ports
+    lassign $placed($name) box cell turn ports
+    lassign $box x y
+    lassign $cell cx1 cy1 cx2 cy2
     lassign [dict get $ports $net] px1 py1 px2 py2
-    set x1 [expr {$x + $px1 - $cx1}]
-    set x2 [expr {$x + $px2 - $cx1}]
-    if {$flip} {
-        set y1 [expr {$y + $height - ($py2 - $cy1)}]
-        set y2 [expr {$y + $height - ($py1 - $cy1)}]
-    } else {
-        set y1 [expr {$y + $py1 - $cy1}]
-        set y2 [expr {$y + $py2 - $cy1}]
+    if {$turn eq "r"} {
+        lassign [list [expr {$cx2 + $cx1 - $px2}] [expr {$cx2 + $cx1 - $px1}]] px1 px2
     }
-    list $x1 $y1 $x2 $y2
+    if {$turn ne ""} {
+        lassign [list [expr {$cy2 + $cy1 - $py2}] [expr {$cy2 + $cy1 - $py1}]] py1 py2
+    }
+    list [expr {$x + $px1 - $cx1}] [expr {$y + $py1 - $cy1}] \
+        [expr {$x + $px2 - $cx1}] [expr {$y + $py2 - $cy1}]
 }
 
 proc port_x {name net} {
@@ -111,12 +113,13 @@ proc name_net {net layer x y} {
 # ==============================================================================
 
 # tia and stepgen stand side by side at the bottom with their Rf arrays
-# adjacent: stepgen sits 10.63 um lower, so both arrays start at the same
+# adjacent. stepgen sits 10.63 um lower, so both arrays start at the same
 # height, and two strip pitches to the right of the last tia strip, so the
-# ten replica strips continue the tia's own pitch of 1.89 um. The core sits
-# above them with its left edge just right of the tia output, bias beside
-# stepgen upside down with its bias lines facing the channel under the core,
-# and iobuf above the core, under the logic pins.
+# replica strips continue the tia's own pitch of 1.89 um. The core sits above
+# them with its left edge just right of the tia output, bias beside stepgen
+# upside down with its bias lines facing the channel under the core, and
+# iobuf turned over above the core, its clock output straight over the
+# core's clock input.
 set ring    5.0         ;# VSS outer and VDD inner ring, 2 um each
 set pitch   0.8         ;# track pitch of the channels
 set xtia    7.0
@@ -127,14 +130,16 @@ set xstep   [expr {$xtia + 70.23}]
 lassign [place tia     xtia     $xtia  $ytia]  tia_x1 tia_y1 tia_x2 tia_y2
 lassign [place stepgen xstepgen $xstep $ystep] step_x1 step_y1 step_x2 step_y2
 
-# Columns right of stepgen, one per net, from the first column outwards
+# Columns right of stepgen, one for each net, from the first outwards
 set xcolumns [expr {$step_x2 + 1.8}]
-set columns {IREF bias_ok vtrip vstep vbp vrefn vrefp en_core swing0_core swing1_core step vbn}
+set columns {
+    IREF bias_ok vtrip vstep vbp vrefn vrefp en_core swing0_core swing1_core step vbn
+}
 proc column_x {net} {
     expr {$::xcolumns + $::pitch * [lsearch $::columns $net]}
 }
 set xbias [expr {[column_x vbn] + 1.2}]
-lassign [place bias xbias $xbias 8.5 1] bias_x1 bias_y1 bias_x2 bias_y2
+lassign [place bias xbias $xbias 8.5 v] bias_x1 bias_y1 bias_x2 bias_y2
 
 # Channel over stepgen and bias, tracks from the bottom
 set ychannel [expr {max($step_y2, $bias_y2) + 1.2}]
@@ -143,25 +148,84 @@ proc row_y {net} {
     expr {$::ychannel + $::pitch * [lsearch $::rows $net]}
 }
 
-# The tia output rises just left of the core's left edge: the core's origin
-# lies 3 um right of that edge and the rising wire 2.5 um left of it.
+# The tia output rises 2.5 um left of the core's left edge, which lies 3 um
+# left of the core's origin.
 set xtia_out [port_x xtia out]
 set ycore [expr {[row_y vstep] + 1.0}]
 lassign [place core xcore [expr {$xtia_out + 2.5}] $ycore] core_x1 core_y1 core_x2 core_y2
 
 # Channel over the core
 set ytop [expr {$core_y2 + 1.2}]
-set tops {vrefp vrefn vbn}
+set tops {
+    vrefp vrefn vbn dec fine coarse clk_core preset en_core step swing1_core swing0_core
+}
 proc top_y {net} {
     expr {$::ytop + $::pitch * [lsearch $::tops $net]}
 }
 
+# iobuf's clk_core lies 1.92 um from its right edge, which turns to the left.
+set yiobuf [expr {[top_y [lindex $tops end]] + 1.4}]
+set xiobuf [expr {[port_x xcore clk] - 1.92}]
+lassign [place iobuf xiobuf $xiobuf $yiobuf r] io_x1 io_y1 io_x2 io_y2
+
 set width  [expr {$bias_x2 + 1.5 + $ring}]
-set height [expr {[top_y vbn] + 2.0 + $ring}]
+set height [expr {$io_y2 + 1.5 + $ring}]
+
+# ------------------------------------------------------------------------------
+# Macro pins
+# ------------------------------------------------------------------------------
+
+# Pins are collected as they are drawn and made in the netlist's port order.
+set order {
+    VDD VSS PD IREF CLK EN SWING1 SWING0 DATA READY clk_core en_core dec_d
+    bias_ok supply_ok preset_d coarse_d fine_d step_d ready_d data_d
+}
+proc edge_pin {net layer x1 y1 x2 y2} {
+    set ::edge($net) [list $layer $x1 $y1 $x2 $y2]
+}
+
+# A metal2 or metal3 wire from (x, y) straight to the lower or upper edge,
+# with its pin at the end
+proc to_edge {net layer x y side} {
+    set end [expr {$side eq "top" ? $::height : 0.0}]
+    rect $layer [expr {$x - 0.15}] [expr {min($y, $end)}] [expr {$x + 0.15}] [expr {max($y, $end)}]
+    if {$side eq "top"} {
+        edge_pin $net $layer [expr {$x - 0.15}] [expr {$end - 0.3}] [expr {$x + 0.15}] $end
+    } else {
+        edge_pin $net $layer [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.3
+    }
+}
 
 # ==============================================================================
 # Signal wiring
 # ==============================================================================
+
+# Block ports on metal3 at an upper or lower edge are met by a short metal3
+# stub, as wide as the via pad, and a via2 onto a metal2 wire that runs on
+# to y, where a via2 steps up to a metal3 track. A track next to the edge is
+# reached on metal3 alone.
+proc reach {name net y {track 1}} {
+    global placed
+    lassign [port_box $name $net] x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    lassign [lindex $placed($name) 0] bx1 by1 bx2 by2
+    if {abs($y2 - $by2) < abs($y1 - $by1)} {
+        set edge $y2
+        set pad [expr {$y2 + 0.4}]
+    } else {
+        set edge $y1
+        set pad [expr {$y1 - 0.4}]
+    }
+    if {$track && abs($y - $edge) < 1.2} {
+        vwire metal3 $x $edge $y
+        return $x
+    }
+    rect metal3 [expr {$x - 0.25}] [expr {min($edge, $pad)}] [expr {$x + 0.25}] [expr {max($edge, $pad)}]
+    via via2 $x $pad
+    vwire metal2 $x $pad $y
+    if {$track} { via via2 $x $y }
+    return $x
+}
 
 # ------------------------------------------------------------------------------
 # PD and the tia output
@@ -170,25 +234,19 @@ set height [expr {[top_y vbn] + 2.0 + $ring}]
 # pd and fb join just under the tia and leave straight down to the pin.
 set ypd [expr {$tia_y1 - 1.5}]
 foreach net {pd fb} {
-    set x [port_x xtia $net]
-    vwire metal3 $x $tia_y1 $ypd
+    vwire metal3 [port_x xtia $net] $tia_y1 $ypd
 }
 hwire metal3 $ypd [port_x xtia pd] [port_x xtia fb]
-set xpd [port_x xtia pd]
-vwire metal3 $xpd $ypd 0.15
-pin PD metal3 [expr {$xpd - 0.15}] 0 [expr {$xpd + 0.15}] 0.3
-name_net PD metal3 $xpd $ypd
+to_edge PD metal3 [port_x xtia pd] $ypd bottom
 
 # The output climbs on metal2 beside the core and turns into the core's own
 # tia wire, crossing only the two bias lines to the tia.
 set ytia_in [port_y xcore tia]
-rect metal3 [expr {$xtia_out - 0.25}] $tia_y2 [expr {$xtia_out + 0.25}] [expr {$tia_y2 + 0.4}]
-via via2 $xtia_out [expr {$tia_y2 + 0.4}]
-vwire metal2 $xtia_out [expr {$tia_y2 + 0.4}] $ytia_in
+reach xtia out $ytia_in 0
 hwire metal2 $ytia_in $xtia_out $core_x1
 name_net tia metal2 $xtia_out [expr {$tia_y2 + 2.0}]
 
-# hold stays inside the core, named here for the probes of the benches
+# hold stays inside the core, and is named here for the benches' probes.
 name_net hold metal2 [port_x xcore hold] [port_y xcore hold]
 
 # ------------------------------------------------------------------------------
@@ -202,6 +260,22 @@ hwire metal3 $ydump $x $core_x1
 via via3 $x $ydump
 vwire metal4 $x $ydump $ydfb
 hwire metal4 $ydfb $x $core_x1
+
+# ------------------------------------------------------------------------------
+# preset
+# ------------------------------------------------------------------------------
+
+# Down the core's left side, 6.5 um from the tia output, and across it on
+# metal3 into the core's preset wire
+set xpreset [expr {$core_x1 - 9.0}]
+set ypreset [port_y xcore preset]
+set xland   [expr {$core_x1 - 1.25}]
+vwire metal2 $xpreset $ypreset [top_y preset]
+via via2 $xpreset [top_y preset]
+via via2 $xpreset $ypreset
+hwire metal3 $ypreset $xpreset $xland
+via via2 $xland $ypreset
+hwire metal2 $ypreset $xland $core_x1
 
 # ------------------------------------------------------------------------------
 # Stepgen's ports to the columns
@@ -230,7 +304,7 @@ foreach {port net} $stubs {
 # Columns
 # ------------------------------------------------------------------------------
 
-# Each column runs from its lowest to its highest stop on metal2.
+# Each column runs on metal2 from its lowest to its highest stop.
 set ybottom [expr {$ring + 1.0}]
 array set stops [list \
     IREF        [list 0.15 [port_y xstepgen ifb]] \
@@ -240,27 +314,26 @@ array set stops [list \
     vbp         [list [port_y xstepgen vbp] [row_y vbp]] \
     vrefn       [list [port_y xstepgen vrefn] [top_y vrefn]] \
     vrefp       [list [port_y xstepgen vrefp] [top_y vrefp]] \
-    en_core     [list [port_y xstepgen en] [row_y en_core]] \
-    swing0_core [list [port_y xstepgen swing0] [expr {$ytop - 0.6}]] \
-    swing1_core [list [port_y xstepgen swing1] [expr {$ytop - 0.6}]] \
-    step        [list [port_y xstepgen step] [expr {$ytop - 0.6}]] \
+    en_core     [list [port_y xstepgen en] [top_y en_core]] \
+    swing0_core [list [port_y xstepgen swing0] [top_y swing0_core]] \
+    swing1_core [list [port_y xstepgen swing1] [top_y swing1_core]] \
+    step        [list [port_y xstepgen step] [top_y step]] \
     vbn         [list [row_y vbn] [top_y vbn]]]
 foreach net $columns {
     vwire metal2 [column_x $net] {*}$stops($net)
 }
-pin IREF metal2 [expr {[column_x IREF] - 0.15}] 0 [expr {[column_x IREF] + 0.15}] 0.3
+set x [column_x IREF]
+edge_pin IREF metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.3
 
 # ------------------------------------------------------------------------------
 # bias_ok and supply_ok
 # ------------------------------------------------------------------------------
 
 # Both leave the bias straight down to their pins, and bias_ok runs back
-# under stepgen's rail to its column.
+# under stepgen to its column.
 foreach net {bias_ok supply_ok} {
-    set x [port_x xbias $net]
     lassign [port_box xbias $net] x1 y1
-    vwire metal3 $x $y1 0.15
-    pin $net metal3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.3
+    to_edge $net metal3 [port_x xbias $net] $y1 bottom
 }
 hwire metal3 $ybottom [column_x bias_ok] [port_x xbias bias_ok]
 via via2 [column_x bias_ok] $ybottom
@@ -269,45 +342,25 @@ via via2 [column_x bias_ok] $ybottom
 # Channel over stepgen and bias
 # ------------------------------------------------------------------------------
 
-# Each track runs between its ends on metal3, and every end drops or rises
-# on metal2 to a port.
-proc track {net x1 x2} {
-    set y [row_y $net]
-    hwire metal3 $y $x1 $x2
-}
-
-proc rise {name net y} {
-    lassign [port_box $name $net] x1 y1 x2 y2
-    set x [expr {($x1 + $x2) / 2.0}]
-    rect metal3 [expr {$x - 0.25}] $y2 [expr {$x + 0.25}] [expr {$y2 + 0.4}]
-    via via2 $x [expr {$y2 + 0.4}]
-    vwire metal2 $x [expr {$y2 + 0.4}] $y
-    via via2 $x $y
-}
-
 foreach net {vtrip vstep vbp vrefn en_core vbn} {
     via via2 [column_x $net] [row_y $net]
 }
 
-# bias lines over the tia cross its output once, at right angles
-track vbp [port_x xtia vbp] [port_x xbias vbp]
-rise xtia vbp [row_y vbp]
-rise xbias vbp [row_y vbp]
-track vrefn [port_x xtia vrefn] [column_x vrefn]
-rise xtia vrefn [row_y vrefn]
+# The bias lines to the tia cross its output once, at right angles.
+hwire metal3 [row_y vbp] [reach xtia vbp [row_y vbp]] [reach xbias vbp [row_y vbp]]
+hwire metal3 [row_y vrefn] [reach xtia vrefn [row_y vrefn]] [column_x vrefn]
+hwire metal3 [row_y en_core] [column_x en_core] [reach xbias en [row_y en_core]]
+hwire metal3 [row_y vbn] [column_x vbn] [reach xbias vbn [row_y vbn]]
 
-track en_core [column_x en_core] [port_x xbias en]
-rise xbias en [row_y en_core]
-track vbn [column_x vbn] [port_x xbias vbn]
-rise xbias vbn [row_y vbn]
-
-# vtrip and vstep reach the core's lower edge from the two top tracks:
-# vstep on metal2, vtrip on its own metal3.
-track vstep [port_x xcore vstep] [column_x vstep]
-via via2 [port_x xcore vstep] [row_y vstep]
-vwire metal2 [port_x xcore vstep] [row_y vstep] $core_y1
-track vtrip [port_x xcore vtrip] [column_x vtrip]
-vwire metal3 [port_x xcore vtrip] [row_y vtrip] $core_y1
+# vtrip and vstep reach the core's lower edge from the two upper tracks,
+# vstep on metal2 and vtrip on its own metal3.
+set x [port_x xcore vstep]
+hwire metal3 [row_y vstep] $x [column_x vstep]
+via via2 $x [row_y vstep]
+vwire metal2 $x [row_y vstep] $core_y1
+set x [port_x xcore vtrip]
+hwire metal3 [row_y vtrip] $x [column_x vtrip]
+vwire metal3 $x [row_y vtrip] $core_y1
 name_net vstep metal3 [expr {[port_x xcore vstep] + 2.0}] [row_y vstep]
 name_net vtrip metal3 [expr {[port_x xcore vtrip] + 4.0}] [row_y vtrip]
 
@@ -315,17 +368,70 @@ name_net vtrip metal3 [expr {[port_x xcore vtrip] + 4.0}] [row_y vtrip]
 # Channel over the core
 # ------------------------------------------------------------------------------
 
-proc drop {net} {
+# Core ports on metal2 rise straight to their tracks. dec, on metal3, steps
+# down first.
+foreach net {vrefp vrefn vbn fine coarse} {
     set x [port_x xcore $net]
-    set y [top_y $net]
-    vwire metal2 $x $::core_y2 $y
-    via via2 $x $y
-    hwire metal3 $y $x [column_x $net]
-    via via2 [column_x $net] $y
+    vwire metal2 $x $core_y2 [top_y $net]
+    via via2 $x [top_y $net]
+}
+reach xcore dec [top_y dec]
+
+foreach net {vrefp vrefn vbn} {
+    hwire metal3 [top_y $net] [port_x xcore $net] [column_x $net]
+    via via2 [column_x $net] [top_y $net]
+}
+foreach {port net} {dec dec  fine fine  coarse coarse} {
+    hwire metal3 [top_y $net] [port_x xcore $port] [reach xiobuf $net [top_y $net]]
+}
+foreach net {step swing1_core swing0_core} {
+    hwire metal3 [top_y $net] [reach xiobuf $net [top_y $net]] [column_x $net]
+    via via2 [column_x $net] [top_y $net]
+}
+hwire metal3 [top_y preset] $xpreset [reach xiobuf preset [top_y preset]]
+
+# The clock drops straight from iobuf to the core, and its pin leaves beside
+# iobuf's left edge.
+set x [reach xiobuf clk_core [top_y clk_core]]
+vwire metal2 $x [top_y clk_core] $core_y2
+set xclk [expr {$io_x1 - 1.5}]
+hwire metal3 [top_y clk_core] $xclk $x
+via via2 $xclk [top_y clk_core]
+to_edge clk_core metal2 $xclk [top_y clk_core] top
+
+# en_core runs from the columns over iobuf's port to the tia's port, where
+# it turns up to its pin.
+set xen [reach xtia en [top_y en_core]]
+reach xiobuf en_core [top_y en_core]
+hwire metal3 [top_y en_core] $xen [column_x en_core]
+via via2 [column_x en_core] [top_y en_core]
+to_edge en_core metal2 $xen [top_y en_core] top
+
+# ------------------------------------------------------------------------------
+# Logic pins
+# ------------------------------------------------------------------------------
+
+# Chip pins rise straight from iobuf's upper edge.
+foreach net {CLK EN SWING1 SWING0 DATA READY} {
+    lassign [port_box xiobuf $net] x1 y1 x2 y2
+    to_edge $net metal3 [port_x xiobuf $net] $y2 top
 }
 
-foreach net {vrefp vrefn vbn} { drop $net }
-
+# The sequencer's nets leave iobuf's right edge on metal2 and turn up on
+# metal3, the lowest farthest out, so no riser passes another's stub.
+set nets {}
+foreach net {dec_d preset_d coarse_d fine_d step_d ready_d data_d} {
+    lappend nets [list $net [port_y xiobuf $net]]
+}
+set k 0
+foreach entry [lsort -real -decreasing -index 1 $nets] {
+    lassign $entry net y
+    set x [expr {$io_x2 + 1.0 + $k}]
+    hwire metal2 $y $io_x2 $x
+    via via2 $x $y
+    to_edge $net metal3 $x $y top
+    incr k
+}
 # ==============================================================================
 # Supply rings
 # ==============================================================================
@@ -349,8 +455,8 @@ foreach {net inset} {VSS 0.0 VDD 3.0} {
     }
 }
 rect metal4 0 [expr {$yvdd - 1.5}] 3.0 [expr {$yvdd + 1.5}]
-pin VDD metal4 0 [expr {$yvdd - 1.5}] 1.0 [expr {$yvdd + 1.5}]
-pin VSS metal4 0 0 2.0 2.0
+edge_pin VDD metal4 0 [expr {$yvdd - 1.5}] 1.0 [expr {$yvdd + 1.5}]
+edge_pin VSS metal4 0 0 2.0 2.0
 
 # A block rail reaches a ring on metal1 and climbs to it.
 proc tap {net y1 y2 from to} {
@@ -370,8 +476,8 @@ tap VSS $y1 $y2 $x1 0
 lassign [rail xtia VDD] x1 y1 x2 y2
 tap VDD $y1 $y2 $x1 0
 
-# stepgen and bias to the right side
-foreach name {xstepgen xbias} {
+# stepgen, bias and iobuf to the right side
+foreach name {xstepgen xbias xiobuf} {
     foreach net {VSS VDD} {
         lassign [rail $name $net] x1 y1 x2 y2
         tap $net $y1 $y2 $x2 $width
@@ -388,11 +494,15 @@ tap VSS $y1 $y2 $x2 $width
 # Output
 # ==============================================================================
 
+foreach net $order {
+    pin $net {*}$edge($net)
+}
+
 select top cell
 puts "muscat_analog size: [format %.2f $width] x [format %.2f $height] um"
 drc check
 drc catchup
-puts "muscat_analog: [llength [drc listall why]] DRC rules broken, [drc list count total] errors"
+puts "muscat_analog: [expr {[llength [drc listall why]] / 2}] DRC rules broken, [drc list count total] errors"
 foreach {why boxes} [drc listall why] {
     puts "  $why: [lrange $boxes 0 3]"
 }
