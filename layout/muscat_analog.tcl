@@ -53,6 +53,22 @@ proc read_ports {cell} {
     return $ports
 }
 
+# Bounding box of a device instance inside a built cell, read from its .mag
+proc device_box {cell name} {
+    set file [open build/layout/$cell.mag]
+    set lines [split [read $file] "\n"]
+    close $file
+    set scale [expr {[lsearch $lines "magscale 1 2"] >= 0 ? 0.005 : 0.01}]
+    set k [lsearch -regexp $lines "^use \\S+ +$name\$"]
+    if {$k < 0} { error "$cell holds no instance $name" }
+    lassign [lrange [lindex $lines [expr {$k + 2}]] 1 end] a b c d e f
+    lassign [lrange [lindex $lines [expr {$k + 3}]] 1 end] x1 y1 x2 y2
+    set xs [list [expr {$a * $x1 + $b * $y1 + $c}] [expr {$a * $x2 + $b * $y2 + $c}]]
+    set ys [list [expr {$d * $x1 + $e * $y1 + $f}] [expr {$d * $x2 + $e * $y2 + $f}]]
+    lmap v [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]] {expr {$v * $scale}}
+}
+
 # Place a built cell with its bounding box's lower-left at (x, y), upright,
 # upside down (v) or turned by 180 degrees (r), and record how its ports map
 # into the macro.
@@ -70,6 +86,18 @@ proc place {cell name x y {turn ""}} {
     select clear
     set box [list $x $y [expr {$x + $cx2 - $cx1}] [expr {$y + $cy2 - $cy1}]]
     set placed($name) [list $box [list $cx1 $cy1 $cx2 $cy2] $turn [read_ports $cell]]
+    return $box
+}
+
+# Move a placed cell to the right by dx and return its new box
+proc shift {name dx} {
+    global placed
+    select cell $name
+    move ${dx}um 0um
+    select clear
+    lassign [lindex $placed($name) 0] x1 y1 x2 y2
+    set box [list [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]
+    lset placed($name) 0 $box
     return $box
 }
 
@@ -113,19 +141,22 @@ proc name_net {net layer x y} {
 # ==============================================================================
 
 # tia and stepgen stand side by side at the bottom with their Rf arrays
-# adjacent. stepgen sits 10.63 um lower, so both arrays start at the same
-# height, and two strip pitches to the right of the last tia strip, so the
-# replica strips continue the tia's own pitch of 1.89 um. The core sits above
-# them with its left edge just right of the tia output, bias beside stepgen
-# upside down with its bias lines facing the channel under the core, and
-# iobuf turned over above the core, its clock output straight over the
-# core's clock input.
+# adjacent. Both arrays start at the same height, and the first replica strip
+# lies two strip pitches (1.89 um) right of the last tia strip, so the replica
+# strips continue the tia's own row. Each array's outer strip centre lies
+# 1.535 um inside its box. The core sits above them with its left edge just
+# right of the tia output, bias beside stepgen upside down with its bias lines
+# facing the channel under the core, and iobuf turned over above the core,
+# its clock output straight over the core's clock input.
 set ring    5.0         ;# VSS outer and VDD inner ring, 2 um each
 set pitch   0.8         ;# track pitch of the channels
 set xtia    7.0
 set ystep   7.0
-set ytia    [expr {$ystep + 10.63}]
-set xstep   [expr {$xtia + 70.23}]
+
+lassign [device_box tia xrf]     tia_rf_x1  tia_rf_y1  tia_rf_x2  tia_rf_y2
+lassign [device_box stepgen XRr] step_rf_x1 step_rf_y1 step_rf_x2 step_rf_y2
+set ytia  [expr {$ystep + $step_rf_y1 - $tia_rf_y1}]
+set xstep [expr {$xtia + $tia_rf_x2 + 2 * 1.89 - 2 * 1.535 - $step_rf_x1}]
 
 lassign [place tia     xtia     $xtia  $ytia]  tia_x1 tia_y1 tia_x2 tia_y2
 lassign [place stepgen xstepgen $xstep $ystep] step_x1 step_y1 step_x2 step_y2
@@ -163,10 +194,12 @@ proc top_y {net} {
     expr {$::ytop + $::pitch * [lsearch $::tops $net]}
 }
 
-# iobuf's clk_core lies 1.92 um from its right edge, which turns to the left.
+# iobuf is placed once, then moved so that its clk_core sits over the
+# core's clk.
 set yiobuf [expr {[top_y [lindex $tops end]] + 1.4}]
-set xiobuf [expr {[port_x xcore clk] - 1.92}]
-lassign [place iobuf xiobuf $xiobuf $yiobuf r] io_x1 io_y1 io_x2 io_y2
+place iobuf xiobuf 0 $yiobuf r
+lassign [shift xiobuf [expr {[port_x xcore clk] - [port_x xiobuf clk_core]}]] \
+    io_x1 io_y1 io_x2 io_y2
 
 set width  [expr {$bias_x2 + 1.5 + $ring}]
 set height [expr {$io_y2 + 1.5 + $ring}]
