@@ -273,7 +273,8 @@ hwire metal3 $ypd [port_x xtia pd] [port_x xtia fb]
 to_edge PD metal3 [port_x xtia pd] $ypd bottom
 
 # The output climbs on metal2 beside the core and turns into the core's own
-# tia wire, crossing only the two bias lines to the tia.
+# tia wire. Only the tia's two bias lines and preset cross it, each once and
+# at right angles.
 set ytia_in [port_y xcore tia]
 reach xtia out $ytia_in 0
 hwire metal2 $ytia_in $xtia_out $core_x1
@@ -531,6 +532,9 @@ foreach net $order {
     pin $net {*}$edge($net)
 }
 
+foreach name {xtia xstepgen xcore xbias xiobuf} {
+    puts "placed $name: [lmap v [lindex $placed($name) 0] {format %.2f $v}]"
+}
 select top cell
 puts "muscat_analog size: [format %.2f $width] x [format %.2f $height] um"
 drc check
