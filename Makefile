@@ -133,8 +133,11 @@ $(LAYDIR)/muscat_analog.gds: $(addprefix $(LAYDIR)/,$(addsuffix .gds,$(DRAWN)))
 
 layout: $(addprefix $(LAYDIR)/,$(addsuffix .gds,$(DRAWN))) $(LAYDIR)/muscat_analog.gds
 
-# The committed picture of the layout, made from the built GDS
+# The committed pictures of the layout, made from the built GDS
 doc/core_layout.png: $(LAYDIR)/core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ --width 900
+
+doc/macro_layout.png: $(LAYDIR)/muscat_analog.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@ --width 900
 
 .PHONY: layout

@@ -721,15 +721,17 @@ Ch and Cs. The core passes signoff's DRC check and matches its netlist
 in LVS with 142 devices and 16 ports (``signoff/core.toml``, CI of 88fddf2).
 The antenna rules are not run.
 
-The transimpedance stage, the step generator and the bias block are drawn
-as well, each by its own script in ``layout/`` from the kit's device
-generators, and each is signed off alone by its configuration of kind analog
-(``signoff/tia.toml``, ``stepgen.toml`` and ``bias.toml``) with DRC, LVS
-against its netlist without wire loads, a C-only extraction and the row of
-its locked limits, on a bench that loads the extraction with its neighbours
-as schematics. The chain's rows still simulate these three blocks from their
-schematics, and iobuf and the top cell are not drawn yet, so all of them
-stand in the pending list. The drawn blocks and their matching are listed in
+The transimpedance stage, the step generator, the bias block and the
+interface buffers are drawn as well, each by its own script in ``layout/``
+from the kit's device generators. tia, stepgen and bias are each signed off
+alone by a configuration of kind analog (``signoff/tia.toml``,
+``stepgen.toml`` and ``bias.toml``) with DRC, LVS against the block's
+netlist without wire loads, a C-only extraction and the row of its locked
+limits, on a bench that loads the extraction with its neighbours as
+schematics. iobuf has no configuration of its own, and its DRC and LVS are
+those of the macro. The chain's rows in ``signoff/muscat.toml`` still
+simulate tia, stepgen, bias and iobuf from their schematics, which stands in
+the pending list. The drawn blocks and their matching are listed in
 the following table.
 
 .. list-table::
@@ -752,10 +754,14 @@ the following table.
      - ``layout/bias.tcl``
      - 96.6 x 62.1
      - the beta multiplier's K = 8 pair as one row of W = 5 um, L = 0.5 um units, four of the eight-fold device on each side of the unit device, with a dummy at each end; its resistor as two series strips beside it; the supply monitor's divider and load chain as one array of 21 identical 0.35 x 50 um strips with a dummy at each end
+   * - iobuf
+     - ``layout/iobuf.tcl``
+     - 59.1 x 17.9
+     - one row of single-finger pfets under the VDD rail and one of nfets on the VSS rail, each buffer's devices together; the clock gate, its latch and the clock driver (four parallel 4 um pfet fingers and two 2.5 um nfet fingers) as one group at the right end, with clk_core on its own track and column
 
-Each block's rows were met on its extraction at the three corners in the
-run recorded by ``make drawn`` (``results/drawn.txt``), which ended in
-SIGNOFF PASS for each configuration. The figures are listed in the
+Each block's row was met on its extraction at the three corners, and the
+macro's at tt, in the runs recorded by ``make drawn`` (``results/drawn.txt``),
+which ended in SIGNOFF PASS for each configuration. The figures are listed in the
 following table.
 
 .. list-table::
@@ -781,6 +787,11 @@ following table.
      - 159.0 ns (93.3 to 159.0)
      - ss_cold, from EN
      - 5,996.9
+   * - macro_packet_typical
+     - 127 of 127 bits
+     - @@MP@@
+     - tt, 1 and 8 uA
+     - 67,729 (the macro)
 
 The replica's loop margin on the extraction is 80 to 84 deg, against about
 100 deg on the schematic, because rin carries about 74 fF of wiring (mostly
@@ -790,14 +801,67 @@ bias block starts 28 ns later on its extraction than on its schematic at tt
 come from the block benches run on each view while drawing, not from a
 recorded target.
 
+The five blocks are placed and wired into the macro by
+``layout/muscat_analog.tcl``, which also draws the supply rings and the pins
+and writes the macro's GDS and LEF into ``build/layout/``. The picture below
+is made by ``make doc/macro_layout.png`` from the built GDS.
+
+.. image:: macro_layout.png
+   :alt: layout of the macro
+
+The blocks' places in the macro are listed in the following table, as lower
+left and upper right corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Corners (um)
+     - Orientation
+   * - tia
+     - (7.0, 17.6) to (77.0, 51.6)
+     - upright
+   * - stepgen
+     - (77.2, 7.0) to (204.2, 73.2)
+     - upright
+   * - core
+     - (55.8, 79.4) to (186.8, 176.4)
+     - upright
+   * - bias
+     - (216.0, 8.5) to (312.7, 70.6)
+     - upside down
+   * - iobuf
+     - (118.1, 187.8) to (177.2, 205.7)
+     - turned by 180 degrees
+
+tia's Rf array ends at its right edge and stepgen's replica array begins at
+its left edge at the same height, so the ten replica strips continue tia's
+row at the same pitch and orientation. The tia output runs about 95 um on
+metal2 straight up the core's left edge and is crossed only at right angles,
+by vbp, vrefn and preset. iobuf stands over the core, so clk_core is one
+short vertical wire to the core's clock input and runs nowhere near tia or
+hold. A VSS ring outside a VDD ring on metal4 taps every block's rails, and
+the 21 pins of ``spice/muscat_analog.sp`` stand on the edge, VDD and VSS on
+metal4. The macro measures 319.2 x 212.2 um (67,729 um²).
+
+``signoff/macro.toml`` lists the drawn top cell alone. It runs DRC, LVS
+against ``spice/muscat_analog.sp`` with the blocks' netlists and without
+the wire-load estimates (322 devices and 21 ports), the check of the LEF,
+and macro_packet_typical: the 127-bit packet at tt on both backgrounds on the
+extraction of the whole macro, with the sequencer in d_cosim. The figures
+are those of ``make drawn`` (``results/drawn.txt``).
+
 12. Verification
 ----------------
 
 Every row of section 4 is judged by ``signoff run`` on ``signoff/muscat.toml``
 and ``signoff/core.toml`` at every landing, and the drawn blocks' rows of
-section 11 by ``signoff/tia.toml``, ``stepgen.toml`` and ``bias.toml``. Most testbenches are plain ngspice
-decks in ``benches/``. The full chain is ``spice/muscat.sp``, which adds the
-sequencer in d_cosim to the analog chain of ``spice/muscat_analog.sp``. The
+section 11 by ``signoff/tia.toml``, ``stepgen.toml``, ``bias.toml`` and
+``macro.toml``. Most testbenches are plain ngspice decks in ``benches/``.
+The full chain is ``spice/muscat.sp``, which adds the sequencer in d_cosim
+(``spice/muscat_sequencer.sp``) to the analog chain of
+``spice/muscat_analog.sp``; the macro's bench puts the same sequencer around
+the extracted macro. The
 supply testbench uses ``spice/muscat_gates.sp`` instead, with the sequencer's
 routed netlist on the kit's standard-cell SPICE. The testbenches are listed in
 the following table.
@@ -865,6 +929,9 @@ the following table.
    * - stepgen_block
      - the extracted stepgen alone (``signoff/stepgen.toml``) with the bias, tia and core schematics in data mode on code 11; the replica loop and the reference follower loop with the bench's IREF source and with a 0.3 pF pin, each by double injection
      - pm_deg and each loop's margin
+   * - macro_packet
+     - the extracted macro (``signoff/macro.toml``) with the sequencer in d_cosim: acquisition, then the 127-bit PRBS-7 packet at 4 uA, from the same stimulus and measurement as packet (``benches/packet.inc``)
+     - bits_ok
    * - bias_block
      - the extracted bias alone (``signoff/bias.toml``) with the tia, stepgen and core schematics on its outputs; EN rising, and a 10 us supply ramp with EN high
      - t_start_ns, supply_ok's rising level, bias_ok's time

@@ -23,14 +23,17 @@ with the design, the layout, the SWING codes, noise and sensitivity, the
 power-down and the recorded sweeps. The core (preamplifier, latch, charge pump,
 hold and step capacitors, preset switch and dump follower) is drawn, and every
 row of the chain simulates its C-only extraction. The transimpedance stage,
-the step generator and the bias block are drawn too, and each is signed off
-alone on its extraction (`signoff/tia.toml`, `stepgen.toml`, `bias.toml`),
-while the chain still runs them, and iobuf, from their schematics with
-junction areas and estimated wire loads. The sequencer runs in d_cosim,
-except in the supply testbench, where its routed netlist runs on the kit's
-standard cells.
+the step generator, the bias block and the interface buffers are drawn too,
+tia, stepgen and bias are each signed off alone on their extractions
+(`signoff/tia.toml`, `stepgen.toml`, `bias.toml`), and the five blocks are
+placed and wired into one macro with its pins and LEF
+(`layout/muscat_analog.tcl`, signed off by `signoff/macro.toml`, which
+decodes the packet on the extraction of the whole macro). The chain's rows
+still run tia, stepgen, bias and iobuf from their schematics with junction
+areas and estimated wire loads. The sequencer runs in d_cosim, except in the
+supply testbench, where its routed netlist runs on the kit's standard cells.
 
-![Layout of the core](doc/core_layout.png)
+![Layout of the macro](doc/macro_layout.png)
 
 The rows and their worst figures over the corners, backgrounds and mismatch
 samples are listed below, from one `bash .ci/run` in a fresh clone of commit
@@ -68,10 +71,12 @@ configuration SIGNOFF PASS), are listed below.
 | tia | tia_block_phase_margin | at least 45 deg | 83.56 deg | 2,380 um² |
 | stepgen | stepgen_block_phase_margin | at least 45 deg | 63.98 deg | 8,412.5 um² |
 | bias | bias_block_startup | at most 300 ns | 159.0 ns | 5,996.9 um² |
+| macro (all five blocks) | macro_packet_typical | 127 of 127 bits | @@MP@@ | 67,729 um² |
 
-Items that are not built yet stand in `signoff/pending`, which CI prints:
-iobuf and the macro with its LEF, the chain on the drawn blocks'
-extractions, and one crossed corner that only `make crossed` can hold.
+The core measures 12,707 um² and iobuf 1,056 um². Items that are not built
+yet stand in `signoff/pending`, which CI prints: the chain's rows on the
+drawn blocks' extractions, and one crossed corner that only `make crossed`
+can hold.
 
 ## 2. Getting started
 
@@ -135,10 +140,10 @@ included.
 | `make supply_step` | a 50 mV supply step either way after READY, against none, at the three corners |
 | `make swing` | the four SWING codes on the chain at tt (`swing_chain`) and on the model at the three corners (`swing_model`) |
 | `make blocks` | the preamplifier's block testbench at the three corners, on the schematic |
-| `make drawn` | `signoff run` of each drawn block's own configuration, with its row table |
+| `make drawn` | `signoff run` of the configurations of tia, stepgen, bias and the macro, with their row tables |
 | `make crossed` | startup, tia_loop, core_acquire and acquire at the six crossed corners of `benches/crossed.toml` |
 | `make plots` | the datasheet's plots from the last `signoff run` and `make swing_model` |
-| `make doc/core_layout.png` | the layout picture from the built GDS |
+| `make doc/core_layout.png`, `make doc/macro_layout.png` | the layout pictures from the built GDS |
 
 ## 3. Tools
 
@@ -168,11 +173,11 @@ CI accepts while the design is unfinished, and `SIGNOFF FAIL` or
 | Path | Content |
 |---|---|
 | `xschem/` | one schematic for each cell |
-| `spice/` | the chain in hand-written SPICE, with the sequencer in d_cosim or on standard cells |
+| `spice/` | the chain in hand-written SPICE, with the sequencer in d_cosim (`muscat_sequencer.sp`) or on standard cells |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `logic/` | the cocotb testbench of the sequencer and its reset test |
 | `flow/` | the stock OpenROAD flow of the sequencer: settings, constraints and `run.sh` |
-| `layout/` | Magic scripts of the core and its three blocks, of tia, stepgen and bias, and the picture script |
+| `layout/` | Magic scripts of the core and its three blocks, of tia, stepgen, bias and iobuf, of the macro, and the picture script |
 | `benches/` | ngspice decks, the model's block decks, the packet stimulus and the crossed corners |
 | `muscat/` | measurement code, the loop model and the command testbenches |
 | `tests/` | tests of `muscat/`; `tests/cases/faults/` holds the planted faults |
