@@ -789,7 +789,7 @@ following table.
      - 5,996.9
    * - macro_packet_typical
      - 127 of 127 bits
-     - @@MP@@
+     - 127 on both backgrounds
      - tt, 1 and 8 uA
      - 67,729 (the macro)
 

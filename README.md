@@ -71,7 +71,7 @@ configuration SIGNOFF PASS), are listed below.
 | tia | tia_block_phase_margin | at least 45 deg | 83.56 deg | 2,380 um² |
 | stepgen | stepgen_block_phase_margin | at least 45 deg | 63.98 deg | 8,412.5 um² |
 | bias | bias_block_startup | at most 300 ns | 159.0 ns | 5,996.9 um² |
-| macro (all five blocks) | macro_packet_typical | 127 of 127 bits | @@MP@@ | 67,729 um² |
+| macro (all five blocks) | macro_packet_typical | 127 of 127 bits | 127 on both backgrounds | 67,729 um² |
 
 The core measures 12,707 um² and iobuf 1,056 um². Items that are not built
 yet stand in `signoff/pending`, which CI prints: the chain's rows on the
