@@ -195,8 +195,10 @@ define record
 	cat results/$(1).txt
 endef
 
-# The sign-off runs of the drawn blocks alone, each with its row table
-BLOCKCONFIGS := $(filter-out signoff/muscat.toml signoff/core.toml,$(CONFIGS))
+# The sign-off runs of the drawn blocks alone and of the macro, each with its
+# row table. The macro's configuration stands outside signoff/ while its
+# packet runs do not fit the CI budget beside the chain's.
+BLOCKCONFIGS := $(filter-out signoff/muscat.toml signoff/core.toml,$(CONFIGS)) benches/macro.toml
 
 drawn: netlist layout
 	@mkdir -p results

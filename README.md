@@ -27,8 +27,11 @@ the step generator, the bias block and the interface buffers are drawn too,
 tia, stepgen and bias are each signed off alone on their extractions
 (`signoff/tia.toml`, `stepgen.toml`, `bias.toml`), and the five blocks are
 placed and wired into one macro with its pins and LEF
-(`layout/muscat_analog.tcl`, signed off by `signoff/macro.toml`, which
-decodes the packet on the extraction of the whole macro). The chain's rows
+(`layout/muscat_analog.tcl`), whose configuration `benches/macro.toml`
+passes DRC, LVS and the LEF check and decodes the packet on the extraction
+of the whole macro in `make drawn`. It stands outside `signoff/`, so CI
+does not run it yet, because with it CI took 34.0 minutes (pending row
+macro-ci). The chain's rows
 still run tia, stepgen, bias and iobuf from their schematics with junction
 areas and estimated wire loads. The sequencer runs in d_cosim, except in the
 supply testbench, where its routed netlist runs on the kit's standard cells.
@@ -37,30 +40,31 @@ supply testbench, where its routed netlist runs on the kit's standard cells.
 
 The rows and their worst figures over the corners, backgrounds and mismatch
 samples are listed below, from one `bash .ci/run` in a fresh clone of commit
-88fddf2, which ended in SIGNOFF PASS on both configurations with all five
-planted faults caught. Section 4 of the datasheet gives where each was worst.
+c20f3a3, which ended in SIGNOFF PASS on all six configurations of that
+commit with all six planted faults caught. Section 4 of the datasheet gives
+where each was worst.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
 | threshold_error | within 12 mV | 1.94 mV | extracted core, schematic chain |
-| threshold_error_mismatch | within 12 mV | 2.92 mV (tt, 20 samples) | extracted core, schematic chain |
+| threshold_error_mismatch | within 12 mV | 2.25 mV (tt, 20 samples) | extracted core, schematic chain |
 | ready_time | at most 2 us | 1.247 us | extracted core, schematic chain |
 | hold_droop | within 3 mV over 10 us | -0.018 mV | extracted core, schematic chain |
 | packet, packet_typical | 127 of 127 bits | 127 | extracted core, schematic chain |
 | supply_current | at most 400 uA | 248.3 uA | extracted core, schematic chain, sequencer on standard cells |
 | tia_phase_margin | at least 45 deg | 66.25 deg | extracted core, schematic chain |
-| bias_startup | at most 300 ns | 118.2 ns | schematic |
+| bias_startup | at most 300 ns | 118.3 ns | schematic |
 | model_agreement | within 3 mV | -0.79 mV | model against the chain |
 | sensitivity (stretch) | at most 1.5 uA | 0.98 uA | model |
-| offset_bypassed (stretch) | baseline | 4.48 mV sigma | extracted core, schematic chain |
+| offset_bypassed (stretch) | baseline | 3.82 mV sigma | extracted core, schematic chain |
 | sequencer_icarus, sequencer_verilator, sequencer_reset | 0 | 0 | logic |
 | flow_route, flow setup and hold slack | 0 violations, slack at least 0 | 0; 0.137 ns least | stock flow |
 | core_threshold_error | within 12 mV | 0.78 mV | extracted core alone |
 | replica_match (project) | 0.97 to 1.03 | 0.997 | extracted core, schematic chain |
 | model_threshold_error (project) | within 12 mV | 1.69 mV | model |
-| pump fine steps (project, corners and mismatch) | 0.4 to 0.6 mV | 0.440 to 0.543 mV | extracted core, schematic chain |
-| pump coarse steps (project, corners and mismatch) | 2.25 to 3.75 mV | 2.598 to 3.520 mV | extracted core, schematic chain |
-| preset_resistance (project, corners and mismatch) | at most 10 kOhm | 5.97 kOhm | extracted core, schematic chain |
+| pump fine steps (project, corners and mismatch) | 0.4 to 0.6 mV | 0.440 to 0.579 mV | extracted core, schematic chain |
+| pump coarse steps (project, corners and mismatch) | 2.25 to 3.75 mV | 2.620 to 3.487 mV | extracted core, schematic chain |
+| preset_resistance (project, corners and mismatch) | at most 10 kOhm | 6.64 kOhm | extracted core, schematic chain |
 | powerdown_current (project) | at most 1 uA | 0.563 uA (ff_hot) | extracted core, schematic chain |
 
 The drawn blocks' own rows, from `make drawn` (`results/drawn.txt`, each
@@ -97,32 +101,40 @@ configuration, the simulation time of each bench and the pending list.
 `bash .ci/run` installs the Python packages into `build/venv` and runs
 `make test` with a scratch HOME.
 
-CI ran `bash .ci/run` in a fresh clone of 88fddf2 on 8 cores in 27.6
-minutes, with the two configurations side by side. The simulations took
+CI ran `bash .ci/run` in a fresh clone of 88fddf2, with the chain's and the
+core's configurations, on 8 cores in 27.6 minutes. The simulations took
 165 CPU minutes, listed by bench below as `make test` prints them. Each
 figure is the sum of the runs' wall times, and each run is one
-single-threaded process, so the sum stands for its CPU time.
+single-threaded process, so the sum stands for its CPU time. The same
+benches in the CI of c20f3a3, which ran six configurations side by side and
+took 34.0 minutes, are in the last column; there every run was slower,
+because up to 13 runs shared the 8 cores.
 
-| Bench | Runs | CPU minutes |
-|---|---|---|
-| acquire | 26 | 43.2 |
-| model | 9 | 33.3 |
-| droop | 3 | 19.7 |
-| packet | 6 | 19.1 |
-| supply | 1 | 14.2 |
-| cpump | 23 | 8.9 |
-| tia_loop | 6 | 8.4 |
-| offset | 10 | 6.9 |
-| startup | 3 | 4.5 |
-| core_acquire | 3 | 3.6 |
-| flow | 1 | 2.3 |
-| logic | 1 | 0.4 |
-| powerdown | 3 | 0.4 |
+| Bench | Runs | CPU minutes, 88fddf2 | c20f3a3 |
+|---|---|---|---|
+| acquire | 26 | 43.2 | 58.7 |
+| model | 9 | 33.3 | 39.8 |
+| droop | 3 | 19.7 | 23.6 |
+| packet | 6 | 19.1 | 27.3 |
+| supply | 1 | 14.2 | 17.5 |
+| cpump | 23 | 8.9 | 12.9 |
+| tia_loop | 6 | 8.4 | 8.6 |
+| offset | 10 | 6.9 | 8.0 |
+| startup | 3 | 4.5 | 6.0 |
+| core_acquire | 3 | 3.6 | 6.1 |
+| flow | 1 | 2.3 | 2.9 |
+| logic | 1 | 0.4 | 0.4 |
+| powerdown | 3 | 0.4 | 0.5 |
+| macro_packet | 2 | | 35.1 |
+| bias_block | 3 | | 4.9 |
+| tia_block | 6 | | 1.1 |
+| stepgen_block | 3 | | 1.0 |
 
 The flow's figure is the wall time of its command, whose OpenROAD steps
-may use more than one thread. The planted faults
-(4.1 and 3.0 minutes of wall time for the two configurations) and the
-sequencer's flow in the build come on top.
+may use more than one thread. The planted faults (4.1 and 3.0 minutes of
+wall time for the two configurations of 88fddf2) and the sequencer's flow
+in the build come on top. The macro's configuration now stands outside
+`signoff/` and runs in `make drawn`, so CI runs the other five.
 
 The worst threshold error and time to ready away from tt come from
 `make mismatch_corners`: 10 fixed-seed samples at ss_cold and at ff_hot on
