@@ -377,3 +377,16 @@ extraction at tt, run while the block was drawn.
    and the replica loop's margin fell from about 100 to 80 to 84 deg. The
    row holds with margin, so the bus was left as drawn. The chain still uses
    the schematic's estimate until it simulates the drawn blocks.
+
+9.3 A resume that stalled after the first stop
+   Once Rf was split into units, the new device instances drew other
+   mismatch, and in CI of 5e72050 acquire at tt, 1 uA, sample 3 and offset
+   at tt, sample 7 stopped short of their second stop with no figure. With
+   KLU, ngspice reports the first stop of every run as a failed iteration
+   and lowers the XSPICE devices' trtol, and in these two samples the resume
+   from that first stop, taken during the acquisition, could not go on.
+   Without KLU the same deck ran through. The threshold search now takes
+   its first stop at 2 ns, before anything switches, and both samples run
+   (acquire at tt with 3 samples and offset at tt with 7, ``signoff sim``
+   at 8f42b5a), with the nominal figures and the offsets of the other
+   samples unchanged within 0.03 mV.
