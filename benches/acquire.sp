@@ -11,4 +11,5 @@ vdd vdd 0 {vdd}
 
 .include benches/pins.inc
 .include benches/chain.inc
+.tran 0.5n {tlast + 1u} 0 2n
 .end

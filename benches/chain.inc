@@ -2,9 +2,10 @@
 * chain.inc     Chain, photocurrent and threshold search after READY
 * ==============================================================================
 
-* The including deck drives VDD and the pins, and sets the search window:
-* READY is polled once a period from tfirst, and a READY still low at tlast
-* fails the run.
+* The including deck drives VDD and the pins, sets the search window and
+* gives the transient, .tran 0.5n {tlast + 1u} 0 2n, with uic where every
+* node starts at 0 V. READY is polled once a period from tfirst, and a READY
+* still low at tlast fails the run.
 
 .include spice/muscat.sp
 
@@ -38,7 +39,6 @@ ipd   pd 0 dc {ibg}
 * sparse solver, with the same figures to five digits. A 2 ns maximum step
 * saved a tenth of the time with the same threshold.
 .option reltol=1e-4 klu
-.tran 0.5n {tlast + 1u} 0 2n
 
 .control
 set search_source = ipd

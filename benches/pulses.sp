@@ -21,4 +21,5 @@ ren   en_src en_pin 1k
 
 .include benches/drive.inc
 .include benches/chain.inc
+.tran 0.5n {tlast + 1u} 0 2n
 .end

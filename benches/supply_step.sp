@@ -13,4 +13,5 @@ vdd vdd 0 pwl(0 {vdd} 1.6u {vdd} 1.61u {vdd+dvdd})
 
 .include benches/pins.inc
 .include benches/chain.inc
+.tran 0.5n {tlast + 1u} 0 2n
 .end
