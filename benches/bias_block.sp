@@ -25,10 +25,10 @@ vdda  vdd_a 0 {vdd}
 ven_a   en_src_a 0 pwl(0 0 100n 0 101n {vdd})
 ren_a   en_src_a en_a 1.5k
 
-xbias_a    vdd_a 0 en_a vbp_a vbn_a bias_ok_a supply_ok_a bias
+xbias_a    vdd_a 0 en_a vbp_a vbn_a bias_ok_a supply_ok_a iref_low_a bias
 xtia_a     vdd_a 0 pd_a pd_a tia_a en_a vbp_a vrefn_a tia
 xstepgen_a vdd_a 0 iref_a vdd_a vdd_a 0 en_a vbp_a vrefn_a vrefp_a
-+          vstep_a vtrip_a rin_a rin_a iref_a bias_ok_a stepgen
++          vstep_a vtrip_a rin_a rin_a iref_a bias_ok_a iref_low_a stepgen
 xcore_a    vdd_a 0 tia_a hold_a vtrip_a vstep_a 0 0 0 0
 +          vbn_a vrefn_a vrefp_a dec_a dump_a dump_a core
 
@@ -55,10 +55,10 @@ vsense_a sense_a 0 0.9
 vddb  vdd_b 0 pwl(0 0 10u {vdd})
 ren_b vdd_b en_b 1.5k
 
-xbias_b    vdd_b 0 en_b vbp_b vbn_b bias_ok_b supply_ok_b bias
+xbias_b    vdd_b 0 en_b vbp_b vbn_b bias_ok_b supply_ok_b iref_low_b bias
 xtia_b     vdd_b 0 pd_b pd_b tia_b en_b vbp_b vrefn_b tia
 xstepgen_b vdd_b 0 iref_b vdd_b vdd_b 0 en_b vbp_b vrefn_b vrefp_b
-+          vstep_b vtrip_b rin_b rin_b iref_b bias_ok_b stepgen
++          vstep_b vtrip_b rin_b rin_b iref_b bias_ok_b iref_low_b stepgen
 xcore_b    vdd_b 0 tia_b hold_b vtrip_b vstep_b 0 0 0 0
 +          vbn_b vrefn_b vrefp_b dec_b dump_b dump_b core
 

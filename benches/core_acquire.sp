@@ -97,7 +97,7 @@ Iirefa  0       irefa   1u
 Ipda    pda     0       1u
 Xtiaa   vdda 0 pda pda tiaa vdda vbpa vrefna tia
 Xstepa  vdda 0 irefa vdda vdda 0 vdda vbpa vrefna vrefpa vstepa vtripa rina rina irefa
-+       bias_oka stepgen
++       bias_oka iref_lowa stepgen
 Xbiasa  vdda 0 vdda vbpa vbna bias_oka supply_oka bias
 
 Xpvbn   pvbn vbna 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1

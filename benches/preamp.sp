@@ -74,9 +74,9 @@ rhold   hs      hold    {rh}
 
 xtia    VDD 0 pd pd tia en vbp vrefn tia
 xstep   VDD 0 IREF swing1 swing0 step en vbp vrefn vrefp vstep vtrip rin rin IREF bias_ok
-+       stepgen
++       iref_low stepgen
 xcore   VDDC 0 tia hold vtrip vstep clk preset coarse fine vbn vrefn vrefp dec dump dump core
-xbias   VDD 0 en vbp vbn bias_ok supply_ok bias
+xbias   VDD 0 en vbp vbn bias_ok supply_ok iref_low bias
 xio     VDD 0 pin_clk pin_en pin_sw1 pin_sw0 pin_data pin_rdy clk en swing1 swing0 dec dec_d
 +       preset_d coarse_d fine_d step_d ready_d data_d preset coarse fine step iobuf
 

@@ -19,13 +19,13 @@ vba   vdd_a vbias_a 0
 
 * The logic's drive inputs sit at 0, the reset state of the sequencer.
 
-xbias_a    vbias_a 0 en_a vbp_a vbn_a bias_ok_a supply_ok_a bias
+xbias_a    vbias_a 0 en_a vbp_a vbn_a bias_ok_a supply_ok_a iref_low_a bias
 xiobuf_a   vdd_a 0 clk_pin_a en_pin_a swing1_pin_a swing0_pin_a data_a ready_a
 +          clk_a en_a swing1_a swing0_a dec_a dec_d_a
 +          0 0 0 0 0 0 preset_a coarse_a fine_a step_a iobuf
 xtia_a     vdd_a 0 pd_a pd_a tia_a en_a vbp_a vrefn_a tia
 xstepgen_a vdd_a 0 iref_a swing1_a swing0_a step_a en_a vbp_a vrefn_a vrefp_a
-+          vstep_a vtrip_a rin_a rin_a iref_a bias_ok_a stepgen
++          vstep_a vtrip_a rin_a rin_a iref_a bias_ok_a iref_low_a stepgen
 xcore_a    vdd_a 0 tia_a hold_a vtrip_a vstep_a clk_a preset_a coarse_a fine_a
 +          vbn_a vrefn_a vrefp_a dec_a dump_a dump_a core
 
@@ -65,13 +65,13 @@ vsense_a sense_a 0 0.9
 vddb  vdd_b 0 pwl(0 0 10u {vdd} 11u {vdd} 21u 0)
 vbb   vdd_b vbias_b 0
 
-xbias_b    vbias_b 0 en_b vbp_b vbn_b bias_ok_b supply_ok_b bias
+xbias_b    vbias_b 0 en_b vbp_b vbn_b bias_ok_b supply_ok_b iref_low_b bias
 xiobuf_b   vdd_b 0 clk_pin_b en_pin_b swing1_pin_b swing0_pin_b data_b ready_b
 +          clk_b en_b swing1_b swing0_b dec_b dec_d_b
 +          0 0 0 0 0 0 preset_b coarse_b fine_b step_b iobuf
 xtia_b     vdd_b 0 pd_b pd_b tia_b en_b vbp_b vrefn_b tia
 xstepgen_b vdd_b 0 iref_b swing1_b swing0_b step_b en_b vbp_b vrefn_b vrefp_b
-+          vstep_b vtrip_b rin_b rin_b iref_b bias_ok_b stepgen
++          vstep_b vtrip_b rin_b rin_b iref_b bias_ok_b iref_low_b stepgen
 xcore_b    vdd_b 0 tia_b hold_b vtrip_b vstep_b clk_b preset_b coarse_b fine_b
 +          vbn_b vrefn_b vrefp_b dec_b dump_b dump_b core
 

@@ -32,10 +32,10 @@ Cdec     dec      0        5f
 .include build/netlist/tia.spice
 .include build/netlist/core.spice
 
-Xbias    VDD 0 en vbp vbn bias_ok supply_ok bias
+Xbias    VDD 0 en vbp vbn bias_ok supply_ok iref_low bias
 Xtia     VDD 0 pd pd tia en vbp vrefn tia
 Xstepgen VDD 0 pin_iref swing1 swing0 step en vbp vrefn vrefp vstep vtrip rin rfb ifb
-+        bias_ok stepgen
++        bias_ok iref_low stepgen
 Xcore    VDD 0 tia hold vtrip vstep clk preset coarse fine vbn vrefn vrefp dec dump
 +        dump core
 

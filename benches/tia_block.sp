@@ -32,9 +32,9 @@ Ciref    iref     0        2p
 .include build/netlist/core.spice
 
 Xtia     VDD 0 pd fb tia en vbp vrefn tia
-Xbias    VDD 0 en vbp vbn bias_ok supply_ok bias
+Xbias    VDD 0 en vbp vbn bias_ok supply_ok iref_low bias
 Xstepgen VDD 0 iref swing1 swing0 step en vbp vrefn vrefp vstep vtrip rin rin iref
-+        bias_ok stepgen
++        bias_ok iref_low stepgen
 Xcore    VDD 0 tia hold vtrip vstep clk preset coarse fine vbn vrefn vrefp dec
 +        dump dump core
 

@@ -42,12 +42,12 @@ Vdatad   data_d   0        0
 * Chain
 * ------------------------------------------------------------------------------
 
-Xbias    VDD 0 en vbp vbn bias_ok supply_ok bias
+Xbias    VDD 0 en vbp vbn bias_ok supply_ok iref_low bias
 Xio      VDD 0 pin_clk pin_en pin_sw1 pin_sw0 pin_data pin_rdy clk en swing1 swing0 dec dec_d
 +        preset_d coarse_d fine_d step_d ready_d data_d preset coarse fine step iobuf
 Xtia     VDD 0 pd tfb tia en vbp vrefn tia
 Xstepgen VDD 0 pin_iref swing1 swing0 step en vbp vrefn vrefp vstep vtrip rin rfb ifb
-+        bias_ok stepgen
++        bias_ok iref_low stepgen
 Xcore    VDD 0 tia hold vtrip vstep clk preset coarse fine vbn vrefn vrefp dec dump dfb core
 
 * Hold has no DC path of its own once frozen, so the operating point would

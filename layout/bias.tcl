@@ -31,7 +31,7 @@ set channels {
     M1P {en vbp en_b}
     U1  {en_b vbp core_gate vbn kick}
     L2  {bias_ok monitor_out monitor_ok_b timer monitor_ok supply_ok timer_b}
-    M2N {monitor_tap monitor_ok en_b monitor_out timer monitor_ok_b timer_b}
+    M2N {monitor_tap monitor_ok en_b monitor_out timer monitor_ok_b timer_b iref_low}
     M2P {vbp timer en_b monitor_ok_b monitor_out timer_b monitor_ok}
     U2  {monitor_ok_b timer monitor_ok bias_ok monitor_top supply_ok monitor_supply timer_b}
 }
@@ -67,6 +67,7 @@ set rows(N2) {
     mi4n        n 0.42 1    1 {VSS monitor_ok_b}                              monitor_ok
     mi5n        n 2    0.15 1 {VSS supply_ok}                                 monitor_ok_b
     mn10        n 0.42 0.15 1 {VSS timer}                                     en_b
+    mn12        n 0.42 0.15 1 {VSS timer}                                     iref_low
     mi1n        n 0.42 0.15 1 {VSS timer_b}                                   timer
     mi2n        n 0.42 0.15 1 {VSS bias_ok}                                   timer_b
 }
@@ -81,7 +82,7 @@ set rows(P2) {
     mi3p        p 4    1    1 {VDD monitor_ok}                                monitor_out
     mi4p        p 2    0.15 1 {VDD monitor_ok_b}                              monitor_ok
     mi5p        p 1    0.5  1 {VDD supply_ok}                                 monitor_ok_b
-    mp6         p 1    1    1 {VDD timer}                                     vbp
+    mp6         p 0.5  1    1 {VDD timer}                                     vbp
     mi1p        p 0.84 0.15 1 {VDD timer_b}                                   timer
     mi2p        p 1.1  0.18 1 {VDD bias_ok}                                   timer_b
 }
@@ -106,6 +107,7 @@ set columns {
     6 monitor_ok   {L2 M2N M2P U2}
     7 bias_ok      {L2 U2 top}
     8 supply_ok    {L2 U2 top}
+    9 iref_low     {M2N top}
 }
 
 # ------------------------------------------------------------------------------
@@ -369,7 +371,7 @@ foreach {k net stops} $columns {
 
 # Top plate (timer) on metal4 over to the timer column, bottom plate (VSS)
 # down to the upper tier's VSS rail beside its own plate contacts.
-set xcap [expr {[column_x 8] + 1.8}]
+set xcap [expr {[column_x 9] + 1.8}]
 set ycap [expr {$rail(VSS2) + 0.6}]
 device sky130_fd_pr__cap_mim_m3_1 xc1 $xcap $ycap {w 16 l 16}
 set y [expr {$ycap + 8.2}]

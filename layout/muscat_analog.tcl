@@ -165,11 +165,12 @@ lassign [place stepgen xstepgen $xstep $ystep] step_x1 step_y1 step_x2 step_y2
 set xcolumns [expr {$step_x2 + 1.8}]
 set columns {
     IREF bias_ok vtrip vstep vbp vrefn vrefp en_core swing0_core swing1_core step vbn
+    iref_low
 }
 proc column_x {net} {
     expr {$::xcolumns + $::pitch * [lsearch $::columns $net]}
 }
-set xbias [expr {[column_x vbn] + 1.2}]
+set xbias [expr {[column_x iref_low] + 1.2}]
 lassign [place bias xbias $xbias 8.5 v] bias_x1 bias_y1 bias_x2 bias_y2
 
 # Channel over stepgen and bias, tracks from the bottom
@@ -326,7 +327,7 @@ vwire metal2 $x [port_y xstepgen rin] [port_y xstepgen rfb]
 set stubs {
     iref IREF  ifb IREF  bias_ok bias_ok  vtrip vtrip  vstep vstep  vbp vbp
     vrefn vrefn  vrefp vrefp  en en_core  swing0 swing0_core
-    swing1 swing1_core  step step
+    swing1 swing1_core  step step  iref_low iref_low
 }
 foreach {port net} $stubs {
     set y [port_y xstepgen $port]
@@ -340,6 +341,7 @@ foreach {port net} $stubs {
 
 # Each column runs on metal2 from its lowest to its highest stop.
 set ybottom [expr {$ring + 1.0}]
+set ylink   [expr {$ybottom + $pitch}]
 array set stops [list \
     IREF        [list 0.15 [port_y xstepgen ifb]] \
     bias_ok     [list $ybottom [port_y xstepgen bias_ok]] \
@@ -352,7 +354,8 @@ array set stops [list \
     swing0_core [list [port_y xstepgen swing0] [top_y swing0_core]] \
     swing1_core [list [port_y xstepgen swing1] [top_y swing1_core]] \
     step        [list [port_y xstepgen step] [top_y step]] \
-    vbn         [list [row_y vbn] [top_y vbn]]]
+    vbn         [list [row_y vbn] [top_y vbn]] \
+    iref_low    [list $ylink [port_y xstepgen iref_low]]]
 foreach net $columns {
     vwire metal2 [column_x $net] {*}$stops($net)
 }
@@ -371,6 +374,15 @@ foreach net {bias_ok supply_ok} {
 }
 hwire metal3 $ybottom [column_x bias_ok] [port_x xbias bias_ok]
 via via2 [column_x bias_ok] $ybottom
+
+# iref_low, which holds the bias_ok timer in reset while stepgen pulls the
+# IREF pin up, runs under the bias on metal2 from the last column and rises
+# into the bias on metal3.
+set x [port_x xbias iref_low]
+lassign [port_box xbias iref_low] x1 y1
+hwire metal2 $ylink [column_x iref_low] $x
+via via2 $x $ylink
+vwire metal3 $x $ylink $y1
 
 # ------------------------------------------------------------------------------
 # Channel over stepgen and bias

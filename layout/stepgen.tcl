@@ -21,7 +21,7 @@ set pitch   0.8         ;# metal3 track pitch
 set gap     0.6         ;# between device rings
 
 # Tracks in each channel, checked against what the channel needs
-array set tracks {1 8 2 13 3 7 4 11 5 9}
+array set tracks {1 8 2 13 3 9 4 11 5 10}
 
 set kinds {1 n 2 n 3 n 4 n 5 p}
 
@@ -176,6 +176,9 @@ foreach name {XMrgain XMtrip} drain {rmid vtrip} gate {rin vtrip} {
     }
     set x [expr {$x + 0.53 + $gap}]
 }
+
+# The start-up detector, four IREF units as two fingers of the row's width
+set x [expr {[fet XMdet 2 $x 4 4 2 {VSS iref_low VSS} vgate c] + $gap}]
 set xend(2) $x
 
 # ------------------------------------------------------------------------------
@@ -213,7 +216,9 @@ set x [row 3 [expr {$xarray + $gap}] {
     {XMsel2b 1 0.15 1 {code2 icode} swing1 l}
     {XMsel4a 1 0.15 1 {code4a icode} swing1 l}
     {XMsel4b2 1 0.15 1 {code4m icode} swing0 l}
-    {XMsel4b1 1 0.15 1 {code4b code4m} swing1 l}}]
+    {XMsel4b1 1 0.15 1 {code4b code4m} swing1 l}
+    {XMdrst 0.42 0.15 1 {VSS iref_low} en_b l}
+    {XMsin 0.42 0.15 1 {VSS pull_b} iref_low l}}]
 set xend(3) $x
 
 set x [row 4 [expr {$xarray + $gap}] {
@@ -249,7 +254,11 @@ set x [row 5 $xrow [list \
     {XMrcsw 1 0.15 1 {rcbias rvcas} en_b l} \
     [list XMrload 2 1 7 $rload vbp c] \
     [list XMtload 2 1 6 $tload vbp c] \
-    {XMtsw 4 0.15 1 {vtload vtrip} en_b l}]]
+    {XMtsw 4 0.15 1 {vtload vtrip} en_b l} \
+    {XMdload 0.42 8 1 {VDD iref_low} vbp c} \
+    {XMsip 0.84 0.15 1 {VDD pull_b} iref_low l} \
+    {XMpu 4 1 2 {VDD pusrc VDD} vbp c} \
+    {XMpsw 1 0.5 1 {pusrc iref} pull_b l}]]
 set xend(5) $x
 
 set width [expr {ceil(max($xend(1), $xend(2), $xend(3), $xend(4), $xend(5)) + 1.0)}]
@@ -347,12 +356,13 @@ set spines {
     rfoot 36.2  en_b 37.2  en 38.2  xref 39.2  fdrain 40.2  rvcas 41.2
     vtrip 42.2  boost 43.2  bias_ok 44.2  icode 46.2  code2 47.2
     code4a 48.2  code4b 49.2  dump 106.2  step_b 107.2  step 108.2
+    iref_low 109.2  pull_b 110.2
 }
 
 # Ports leave on metal3 at the right edge, each from one channel.
 set pins {
     rin 1  rfb 1  bias_ok 1  vrefn 2  vrefp 2  vstep 2  vtrip 2  iref 2
-    ifb 2  en 2  swing1 3  swing0 3  step 4  vbp 5
+    ifb 2  en 2  iref_low 2  swing1 3  swing0 3  step 4  vbp 5
 }
 
 # ------------------------------------------------------------------------------

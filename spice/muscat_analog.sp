@@ -14,10 +14,10 @@
 * Buffered copies of the pins carry a suffix because SPICE names ignore case.
 xtia     VDD VSS PD PD tia en_core vbp vrefn tia
 xstepgen VDD VSS IREF swing1_core swing0_core step en_core vbp vrefn vrefp vstep vtrip
-+        rin rin IREF bias_ok stepgen
++        rin rin IREF bias_ok iref_low stepgen
 xcore    VDD VSS tia hold vtrip vstep clk_core preset coarse fine vbn vrefn vrefp dec
 +        dump dump core
-xbias    VDD VSS en_core vbp vbn bias_ok supply_ok bias
+xbias    VDD VSS en_core vbp vbn bias_ok supply_ok iref_low bias
 xiobuf   VDD VSS CLK EN SWING1 SWING0 DATA READY clk_core en_core swing1_core swing0_core
 +        dec dec_d preset_d coarse_d fine_d step_d ready_d data_d preset coarse fine step
 +        iobuf

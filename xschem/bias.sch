@@ -30,8 +30,9 @@ T {no kick while off} 2030 -50 0 0 0.2 0.2 {}
 T {L=2 limits the kick to tens of uA, so the overshoot stays near 3x} 2100 120 0 0 0.2 0.2 {}
 T {The kick is a level, not an edge, so the core also leaves zero current on a supply ramp with en high.} 1650 150 0 0 0.2 0.2 {}
 T {bias_ok timer} 2640 -420 0 0 0.4 0.4 {}
-T {half unit, charges C1 with Iu/2} 2760 -280 0 0 0.2 0.2 {}
-T {0.5 pF, bias_ok 50 to 120 ns after the current settles} 2680 120 0 0 0.2 0.2 {}
+T {quarter unit, charges C1 with Iu/4} 2760 -280 0 0 0.2 0.2 {}
+T {0.5 pF: bias_ok 100 to 230 ns after the current settles (180 to 360 ns after en),
+within SETTLE's 8 cycles, and over 0.1 us after a pull-up of the IREF pin ends} 2680 120 0 0 0.2 0.2 {}
 T {reset while kicking} 2880 145 0 0 0.2 0.2 {}
 T {reset while off} 3100 145 0 0 0.2 0.2 {}
 T {minimum} 3340 120 0 0 0.2 0.2 {}
@@ -168,7 +169,8 @@ N 3680 -210 3680 -240 {lab=VDD}
 N 3680 -240 3680 -320 {lab=VDD}
 N 3680 -90 3680 -60 {lab=VSS}
 N 3680 -60 3680 100 {lab=VSS}
-N 3120 -150 3360 -150 {lab=timer}
+N 3120 -150 3240 -150 {lab=timer}
+N 3240 -150 3360 -150 {lab=timer}
 N 3400 -150 3520 -150 {lab=timer_b}
 N 3520 -150 3640 -150 {lab=timer_b}
 N 3680 -150 3950 -150 {lab=bias_ok}
@@ -193,7 +195,8 @@ N 1980 100 2280 100 {lab=VSS}
 N 2280 100 2720 100 {lab=VSS}
 N 2720 100 2920 100 {lab=VSS}
 N 2920 100 3120 100 {lab=VSS}
-N 3120 100 3400 100 {lab=VSS}
+N 3120 100 3240 100 {lab=VSS}
+N 3240 100 3400 100 {lab=VSS}
 N 3400 100 3680 100 {lab=VSS}
 N -180 460 -80 460 {lab=monitor_supply}
 N -80 460 -40 460 {lab=monitor_supply}
@@ -378,7 +381,7 @@ C {lab_wire.sym} 2120 -150 0 1 {name=l13 lab=kick}
 C {lab_pin.sym} 1740 -90 0 0 {name=l14 lab=core_gate}
 C {lab_pin.sym} 2060 -90 0 1 {name=l15 lab=en_b}
 C {lab_pin.sym} 2280 -160 0 1 {name=l16 lab=vbp}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 -230 0 0 {name=MP6 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -230 0 0 {name=MP6 W=0.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 -30 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 -90 0 0 {name=MN9 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3100 -90 0 0 {name=MN10 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -465,3 +468,11 @@ C {sky130_fd_pr/pfet_01v8.sym} -200 430 0 0 {name=MP8 W=12 L=0.25 nf=1 mult=1 ad
 C {lab_pin.sym} -260 430 0 0 {name=l57 lab=en_b}
 C {lab_wire.sym} -40 440 0 0 {name=l58 lab=monitor_supply}
 C {lab_pin.sym} -40 490 0 1 {name=l59 lab=VDD}
+T {reset while the IREF pin
+is pulled up} 3180 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3220 -90 0 0 {name=MN12 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 3240 -150 3240 -120 {lab=timer}
+N 3240 -90 3240 -60 {lab=VSS}
+N 3240 -60 3240 100 {lab=VSS}
+N 3160 -90 3200 -90 {lab=iref_low}
+C {ipin.sym} 3160 -90 0 0 {name=p209 lab=iref_low}

@@ -589,3 +589,83 @@ C {sky130_fd_pr/nfet_01v8.sym} 2600 -170 0 0 {name=Mnorn2 W=0.42 L=0.15 nf=1 mul
 C {lab_pin.sym} 2540 -170 0 0 {name=l99 lab=en_b}
 C {lab_pin.sym} 2660 -170 0 1 {name=l100 lab=VSS}
 C {lab_pin.sym} 2620 -110 0 1 {name=l101 lab=VSS}
+T {Start-up pull-up of the IREF pin. After a cold start the pin charges
+on its own 1 uA at 0.4 V/us. While Mdet, a copy of the IREF device,
+carries less than Mdload, Mpu pulls the pin up, and iref_low holds
+the bias_ok timer in reset, so the sequencer stays in SETTLE until
+the pin is up.} 3000 -560 0 0 0.2 0.2 {}
+T {Four IREF units: 0.5 uA at
+the working level} 2860 -100 0 0 0.15 0.15 {}
+T {W 0.42, L 8 on vbp: 0.20 to 0.26 uA,
+so the trip lies at 0.41 to 0.51 of
+IREF at every corner, and in use Mdet
+sinks twice Mdload's current} 2830 -330 0 0 0.15 0.15 {}
+T {Holds iref_low
+low while en is low} 3230 -100 0 0 0.15 0.15 {}
+T {minimum} 3440 -300 0 0 0.15 0.15 {}
+T {Four vbp units as two fingers,
+15 to 25 uA: the pin's 2.5 pF reach
+their level in about 0.1 us} 3690 -400 0 0 0.15 0.15 {}
+T {Off while iref_low is low. L = 0.5 um
+keeps its leakage into the pin small} 3690 -250 0 0 0.15 0.15 {}
+N 3000 -420 3680 -420 {lab=VDD}
+C {lab_pin.sym} 3000 -420 0 0 {name=l108 lab=VDD}
+N 3000 -40 3680 -40 {lab=VSS}
+C {lab_pin.sym} 3000 -40 0 0 {name=l109 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3060 -360 0 0 {name=Mdload W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 3080 -420 3080 -390 {lab=VDD}
+N 3080 -360 3120 -360 {lab=VDD}
+C {lab_pin.sym} 3120 -360 0 1 {name=l110 lab=VDD}
+N 3040 -360 3000 -360 {lab=vbp}
+C {lab_pin.sym} 3000 -360 0 0 {name=l111 lab=vbp}
+N 3080 -330 3080 -240 {lab=iref_low}
+C {sky130_fd_pr/nfet_01v8.sym} 3060 -150 0 0 {name=Mdet W=8 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 3080 -240 3080 -180 {lab=iref_low}
+N 3040 -150 3000 -150 {lab=vgate}
+C {lab_pin.sym} 3000 -150 0 0 {name=l112 lab=vgate}
+N 3080 -150 3120 -150 {lab=VSS}
+C {lab_pin.sym} 3120 -150 0 1 {name=l113 lab=VSS}
+N 3080 -120 3080 -40 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -150 0 0 {name=Mdrst W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 3080 -240 3220 -240 {lab=iref_low}
+N 3220 -240 3220 -180 {lab=iref_low}
+N 3180 -150 3150 -150 {lab=en_b}
+C {lab_pin.sym} 3150 -150 0 0 {name=l114 lab=en_b}
+N 3220 -150 3260 -150 {lab=VSS}
+C {lab_pin.sym} 3260 -150 0 1 {name=l115 lab=VSS}
+N 3220 -120 3220 -40 {lab=VSS}
+C {lab_wire.sym} 3150 -240 0 0 {name=l116 lab=iref_low}
+C {sky130_fd_pr/pfet_01v8.sym} 3380 -330 0 0 {name=Msip W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 3400 -420 3400 -360 {lab=VDD}
+N 3400 -330 3440 -330 {lab=VDD}
+C {lab_pin.sym} 3440 -330 0 1 {name=l117 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3380 -180 0 0 {name=Msin W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 3400 -180 3440 -180 {lab=VSS}
+C {lab_pin.sym} 3440 -180 0 1 {name=l118 lab=VSS}
+N 3400 -150 3400 -40 {lab=VSS}
+N 3220 -240 3330 -240 {lab=iref_low}
+N 3330 -330 3330 -240 {lab=iref_low}
+N 3330 -240 3330 -180 {lab=iref_low}
+N 3330 -330 3360 -330 {lab=iref_low}
+N 3330 -180 3360 -180 {lab=iref_low}
+N 3400 -300 3400 -240 {lab=pull_b}
+N 3400 -240 3400 -210 {lab=pull_b}
+N 3400 -240 3600 -240 {lab=pull_b}
+C {lab_wire.sym} 3500 -240 0 0 {name=l119 lab=pull_b}
+C {sky130_fd_pr/pfet_01v8.sym} 3620 -360 0 0 {name=Mpu W=8 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 3640 -420 3640 -390 {lab=VDD}
+N 3640 -360 3680 -360 {lab=VDD}
+C {lab_pin.sym} 3680 -360 0 1 {name=l120 lab=VDD}
+N 3600 -360 3570 -360 {lab=vbp}
+C {lab_pin.sym} 3570 -360 0 0 {name=l121 lab=vbp}
+N 3640 -330 3640 -270 {lab=pusrc}
+C {lab_wire.sym} 3640 -300 0 0 {name=l122 lab=pusrc}
+C {sky130_fd_pr/pfet_01v8.sym} 3620 -240 0 0 {name=Mpsw W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 3640 -240 3680 -240 {lab=VDD}
+C {lab_pin.sym} 3680 -240 0 1 {name=l123 lab=VDD}
+N 3640 -210 3640 -150 {lab=iref}
+N 3640 -150 3680 -150 {lab=iref}
+C {lab_pin.sym} 3680 -150 0 1 {name=l124 lab=iref}
+N 3960 -100 4050 -100 {lab=iref_low}
+C {lab_pin.sym} 3960 -100 0 0 {name=l125 lab=iref_low}
+C {opin.sym} 4050 -100 0 0 {name=p17 lab=iref_low}
