@@ -184,12 +184,13 @@ gates: $(FLOWDIR)/sequencer.spice
 # ------------------------------------------------------------------------------
 
 # Each target keeps what signoff sim printed, failures included. The fourth
-# argument names the configuration, signoff/muscat.toml by default.
+# argument names the configuration, signoff/muscat.toml by default, and
+# JOBS=N limits the runs at a time (all cores by default).
 define record
 	@mkdir -p results
 	{ echo "# $(1).txt: written by 'make $(1)' from signoff sim, not by hand"; \
 	  for bench in $(2); do \
-	      signoff sim $(or $(4),signoff/muscat.toml) $$bench $(3) --out $(BUILD)/$(1) 2>&1; \
+	      signoff sim $(or $(4),signoff/muscat.toml) $$bench $(3) $(if $(JOBS),-j $(JOBS)) --out $(BUILD)/$(1) 2>&1; \
 	      echo "# $$bench: exit status $$?"; \
 	  done; } > results/$(1).txt
 	cat results/$(1).txt
@@ -210,10 +211,10 @@ drawn: netlist layout
 	  done; } > results/drawn.txt
 	cat results/drawn.txt
 
-# Supply ramps of 10 and 100 us with EN high, through READY and the threshold
-# error, at the three corners.
+# Supply ramps of 0.2, 10 and 100 us from 0 V with EN high, through READY and
+# the threshold error, at the three corners.
 ramps: build
-	$(call record,ramps,ramp,--at tramp=10u$(comma)100u)
+	$(call record,ramps,ramp,--at tramp=0.2u$(comma)10u$(comma)100u)
 
 # EN pulses of 30 ns in COARSE and in READY, each followed by a whole
 # acquisition, then the threshold error, at the three corners.
@@ -255,6 +256,11 @@ crossed: build
 mismatch_corners: build
 	$(call record,mismatch_corners,acquire,--corner ss_cold$(comma)ff_hot --samples 10)
 
+# The cold start in mismatch: ten fixed-seed samples at ss_cold and ff_hot on
+# 1 uA of background, beside the nominal runs (benches/coldstart_mismatch.toml).
+coldstart_mismatch: build
+	$(call record,coldstart_mismatch,coldstart,--corner ss_cold$(comma)ff_hot --samples 10 --at ibg=1u,benches/coldstart_mismatch.toml)
+
 comma := ,
 
-.PHONY: ramps blocks crossed pulses supply_step swing swing_chain swing_model mismatch_corners drawn
+.PHONY: ramps blocks crossed pulses supply_step swing swing_chain swing_model mismatch_corners coldstart_mismatch drawn
