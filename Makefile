@@ -33,21 +33,35 @@ build: netlist rtl layout gates
 # Checks run by continuous integration
 # ------------------------------------------------------------------------------
 
-# The configurations run side by side. The chain's takes every core, and
-# each of the others one, because their runs are short and few.
+# The stock flow of the sequencer, which only the chain's configuration
+# needs (its supply and flow benches), starts first and runs beside the
+# netlists, the layouts, pytest and the block configurations, two cores each.
+# The chain's configuration starts once the flow is done and takes every
+# core.
 CORES ?= $(shell nproc)
+BLOCK_CONFIGS := $(filter-out signoff/muscat.toml,$(CONFIGS))
 
-test: build
-	$(PYTHON) -m pytest -q
+test:
+	@mkdir -p $(BUILD)
+	@rm -f $(BUILD)/signoff-*.status
+	@$(MAKE) --no-print-directory gates > $(BUILD)/gates.log 2>&1 & gates=$$!; \
+	$(MAKE) --no-print-directory netlist rtl layout && $(PYTHON) -m pytest -q || \
+	    { wait $$gates; exit 1; }; \
+	run() { name=$$(basename $$1 .toml); \
+	        signoff run -j $$2 $$1 > $(BUILD)/signoff-$$name.log 2>&1; \
+	        echo $$? > $(BUILD)/signoff-$$name.status; }; \
+	for config in $(BLOCK_CONFIGS); do run $$config 2 & done; \
+	if wait $$gates; then \
+	    cat $(BUILD)/gates.log; run signoff/muscat.toml $(CORES) & \
+	else \
+	    cat $(BUILD)/gates.log; echo "error: the flow of the sequencer failed" >&2; \
+	fi; \
+	wait
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    if [ $$name = muscat ]; then jobs=$(CORES); else jobs=1; fi; \
-	    { signoff run -j $$jobs $$config > $(BUILD)/signoff-$$name.log 2>&1; \
-	      echo $$? > $(BUILD)/signoff-$$name.status; } & \
-	done; wait
-	@for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    echo "== signoff run $$config"; cat $(BUILD)/signoff-$$name.log; \
+	    echo "== signoff run $$config"; \
+	    test -f $(BUILD)/signoff-$$name.status || { echo "error: $$config did not run" >&2; exit 1; }; \
+	    cat $(BUILD)/signoff-$$name.log; \
 	    status=$$(cat $(BUILD)/signoff-$$name.status); \
 	    verdict=$$(tail -n 1 $(BUILD)/signoff-$$name.log); \
 	    case "$$verdict" in \
