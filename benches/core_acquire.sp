@@ -98,7 +98,7 @@ Ipda    pda     0       1u
 Xtiaa   vdda 0 pda pda tiaa vdda vbpa vrefna tia
 Xstepa  vdda 0 irefa vdda vdda 0 vdda vbpa vrefna vrefpa vstepa vtripa rina rina irefa
 +       bias_oka iref_lowa stepgen
-Xbiasa  vdda 0 vdda vbpa vbna bias_oka supply_oka bias
+Xbiasa  vdda 0 vdda vbpa vbna bias_oka supply_oka iref_lowa bias
 
 Xpvbn   pvbn vbna 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1
 +       ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
