@@ -225,10 +225,14 @@ drawn: netlist layout
 	  done; } > results/drawn.txt
 	cat results/drawn.txt
 
-# Supply ramps of 0.2, 10 and 100 us from 0 V with EN high, through READY and
-# the threshold error, at the three corners.
+# Supply ramps of 0.2 and 10 us from 0 V with EN high, through READY and the
+# threshold error, at the three corners, and the 100 us ramp on its own,
+# because each of its runs simulates ten times as long as a 10 us ramp.
 ramps: build
-	$(call record,ramps,ramp,--at tramp=0.2u$(comma)10u$(comma)100u)
+	$(call record,ramps,ramp,--at tramp=0.2u$(comma)10u)
+
+ramps_100u: build
+	$(call record,ramps_100u,ramp,--at tramp=100u)
 
 # EN pulses of 30 ns in COARSE and in READY, each followed by a whole
 # acquisition, then the threshold error, at the three corners.
@@ -277,4 +281,4 @@ coldstart_mismatch: build
 
 comma := ,
 
-.PHONY: ramps blocks crossed pulses supply_step swing swing_chain swing_model mismatch_corners coldstart_mismatch drawn
+.PHONY: ramps ramps_100u blocks crossed pulses supply_step swing swing_chain swing_model mismatch_corners coldstart_mismatch drawn

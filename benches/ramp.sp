@@ -3,7 +3,8 @@
 * ramp.sp     Supply ramp with EN high, then the threshold search
 * ==============================================================================
 
-* READY is polled from 1 us after the ramp's end.
+* Every node starts at 0 V (uic, no operating point). READY is polled from
+* 1 us after the ramp's end.
 .param ibg=1u imod=4u tramp=10u tfirst={tramp+1u} tlast={tramp+3.2u}
 
 * ------------------------------------------------------------------------------
@@ -17,7 +18,7 @@ ven   en_src 0 pwl(0 0 {tramp} {vdd})
 ren   en_src en_pin 1k
 
 .include benches/chain.inc
-.tran 0.5n {tlast + 1u} 0 2n
+.tran 0.5n {tlast + 1u} 0 2n uic
 
 * ------------------------------------------------------------------------------
 * Supply monitor

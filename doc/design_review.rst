@@ -392,3 +392,26 @@ both configurations, and its figures are in the datasheet, section 4.
        joined to nothing in the core's circuit, at the corner of the run,
        before the transient.
      - core_threshold_error (CI); ``make crossed`` (recorded).
+
+5. Review of the cold start
+---------------------------
+
+A testbench that raises EN 0.5 us after a 0.2 us supply ramp from 0 V found
+the finding below once the macro was drawn. CI in the last column is the
+whole ``bash .ci/run`` of each landing since the row was added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 34 26 22
+
+   * - Name
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-34 cold-start reference
+     - serious
+     - EN 0.5 us after a 0.2 us ramp from 0 V: the IREF pin, on its own
+       1 uA, settles 3.5 us late.
+     - Start-up pull-up of the pin; its detector holds bias_ok.
+     - ready_time_cold_start (CI).

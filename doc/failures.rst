@@ -390,3 +390,54 @@ extraction at tt, run while the block was drawn.
    (acquire at tt with 3 samples and offset at tt with 7, ``signoff sim``
    at 8f42b5a), with the nominal figures and the offsets of the other
    samples unchanged within 0.03 mV.
+
+10. Cold start
+--------------
+
+The figures of this section come from the coldstart testbench (EN 0.5 us
+after a 0.2 us supply ramp from 0 V, extracted core, schematic chain), run
+with ``signoff sim`` at tt, ss_cold and ff_hot on 1 and 8 uA. The runs
+before 12764d1 used netlists of stepgen and bias patched by hand before the
+schematics were drawn.
+
+10.1 READY late after a cold start
+   With every node at 0 V the IREF pin charged on its own 1 uA into the
+   source's 2 pF and the pin's 0.5 pF, about 0.4 V/us, and reached its
+   working level of 1.2 to 1.5 V some 3.5 us after the supply. The
+   sequencer waited for supply_ok and bias_ok alone, which rose within
+   0.5 us, so SETTLE, COARSE and FINE ran with Ioff, the replica's share,
+   the code current and the pump sources near zero, and COARSE chased tia
+   when the reference arrived: READY came 5.77 us (1 uA) and 5.81 us (8 uA)
+   after EN at tt (0d2bc75). No testbench had raised EN soon after a cold
+   start: acquire, packet and pulses start from an operating point with
+   the pin already at its level, and the ramps of ``make ramps`` were 10 and
+   100 us long. stepgen now pulls the pin up while a copy of the IREF device
+   carries less than about half of IREF, and the same signal, iref_low,
+   holds the bias_ok timer in reset.
+
+10.2 A pull-up that overshoots into SETTLE
+   The first pull-up, four vbp units switched off by the detector, ended
+   0.2 to 0.3 us after EN, but the detector sees vgate, which lags the pin
+   through the follower, and its drain falls slowly, so the pin overshot
+   by about 0.1 V and tia by several hundred millivolts. The sequencer
+   left SETTLE at its eighth cycle while tia was still settling (preset_mv
+   18.7 mV at tt), and READY came 2.53 us after EN at tt and 3.61 us at
+   ss_cold with 2 and 4 returns to COARSE. With iref_low holding the timer,
+   which charged C1 with half a unit, tt gave 1.45 to 1.73 us, the latter
+   with one return, depending on the detector's load. The timer now charges
+   C1 with a quarter unit, so bias_ok comes 180 to 360 ns after EN on a
+   warm start, inside SETTLE's 8 cycles, and more than 0.1 us after the
+   pull-up ends: 1.41 us at tt, 1.53 us at ss_cold and 1.33 to 1.37 us at
+   ff_hot, no return to COARSE (12764d1).
+
+10.3 One mismatch sample late at ff_hot (open)
+   ``make coldstart_mismatch`` ran the cold start with 10 fixed-seed
+   samples at ss_cold and at ff_hot on 1 uA. Nineteen samples raised READY
+   1.33 to 1.69 us after EN with no return to COARSE, but ff_hot sample 10
+   needed two and came at 2.167 us. At ff_hot SETTLE ends about 0.1 us after
+   the pull-up, the shortest wait of the timer over the corners, while the
+   pin still settles from its overshoot at the largest nVt: tia is 12 to
+   14 mV above its final level in every ff_hot sample and within 0.6 mV only
+   0.4 us later, and in this sample FINE did not find its four reversals
+   while tia drifted. A wait after the pull-up that does not shorten at
+   ff_hot is not built yet; the case stands in the pending list.

@@ -595,19 +595,19 @@ carries less than Mdload, Mpu pulls the pin up, and iref_low holds
 the bias_ok timer in reset, so the sequencer stays in SETTLE until
 the pin is up.} 3000 -560 0 0 0.2 0.2 {}
 T {Four IREF units: 0.5 uA at
-the working level} 2860 -100 0 0 0.15 0.15 {}
+the working level} 2780 -100 0 0 0.15 0.15 {}
 T {W 0.42, L 8 on vbp: 0.20 to 0.26 uA,
 so the trip lies at 0.41 to 0.51 of
 IREF at every corner, and in use Mdet
-sinks twice Mdload's current} 2830 -330 0 0 0.15 0.15 {}
+sinks twice Mdload's current} 2680 -330 0 0 0.15 0.15 {}
 T {Holds iref_low
 low while en is low} 3230 -100 0 0 0.15 0.15 {}
 T {minimum} 3440 -300 0 0 0.15 0.15 {}
 T {Four vbp units as two fingers,
 15 to 25 uA: the pin's 2.5 pF reach
-their level in about 0.1 us} 3690 -400 0 0 0.15 0.15 {}
+their level in about 0.1 us} 3760 -400 0 0 0.15 0.15 {}
 T {Off while iref_low is low. L = 0.5 um
-keeps its leakage into the pin small} 3690 -250 0 0 0.15 0.15 {}
+keeps its leakage into the pin small} 3760 -250 0 0 0.15 0.15 {}
 N 3000 -420 3680 -420 {lab=VDD}
 C {lab_pin.sym} 3000 -420 0 0 {name=l108 lab=VDD}
 N 3000 -40 3680 -40 {lab=VSS}

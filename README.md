@@ -72,10 +72,10 @@ configuration SIGNOFF PASS), are listed below.
 
 | Block | Row | Limit | Figure | Area |
 |---|---|---|---|---|
-| tia | tia_block_phase_margin | at least 45 deg | 83.56 deg | 2,380 um² |
-| stepgen | stepgen_block_phase_margin | at least 45 deg | 63.98 deg | 8,412.5 um² |
-| bias | bias_block_startup | at most 300 ns | 159.0 ns | 5,996.9 um² |
-| macro (all five blocks) | macro_packet_typical | 127 of 127 bits | 127 on both backgrounds | 67,729 um² |
+| tia | tia_block_phase_margin | at least 45 deg | 83.33 deg | 2,380 um² |
+| stepgen | stepgen_block_phase_margin | at least 45 deg | 63.92 deg | 9,746.9 um² |
+| bias | bias_block_startup | at most 300 ns | 168.6 ns | 6,121 um² |
+| macro (all five blocks) | macro_packet_typical | 127 of 127 bits | 127 on both backgrounds | 72,079 um² |
 
 The core measures 12,707 um² and iobuf 1,056 um². Items that are not built
 yet stand in `signoff/pending`, which CI prints: the chain's rows on the
@@ -142,12 +142,14 @@ both backgrounds, 40 in all, all raised READY, the latest at 1.527 us, and
 the worst threshold error was 3.05 mV (ss_cold, 1 uA, sample 10).
 
 Longer sweeps are make targets whose results are kept in `results/`, failures
-included.
+included. `JOBS=N` limits the runs at a time.
 
 | Target | Content |
 |---|---|
 | `make mismatch_corners` | acquire with 10 fixed-seed mismatch samples at ss_cold and ff_hot on both backgrounds, beside the nominal runs |
-| `make ramps` | supply ramps of 10 and 100 us with EN high, through READY and the threshold error, at the three corners |
+| `make ramps` | supply ramps of 0.2 and 10 us from 0 V with EN high, through READY and the threshold error, at the three corners |
+| `make ramps_100u` | the same with a 100 us ramp, ten times as long a run as the 10 us ramp |
+| `make coldstart_mismatch` | the cold start (EN 0.5 us after a 0.2 us ramp from 0 V) with 10 fixed-seed mismatch samples at ss_cold and ff_hot on 1 uA, beside the nominal runs |
 | `make pulses` | 30 ns EN pulses in COARSE and in READY, each through to READY again, at the three corners |
 | `make supply_step` | a 50 mV supply step either way after READY, against none, at the three corners |
 | `make swing` | the four SWING codes on the chain at tt (`swing_chain`) and on the model at the three corners (`swing_model`) |
