@@ -35,17 +35,28 @@ build: netlist rtl layout gates
 
 # The stock flow of the sequencer, which only the chain's configuration
 # needs (its supply and flow benches), starts first and runs beside the
-# netlists, the layouts, pytest and the block configurations, two cores each.
+# Python packages' install into build/venv, the netlists, the layouts,
+# pytest and the block configurations, two cores each. The flow's own
+# Python step needs no package, so it runs before or after the install.
 # The chain's configuration starts once the flow is done and takes every
 # core.
 CORES ?= $(shell nproc)
 BLOCK_CONFIGS := $(filter-out signoff/muscat.toml,$(CONFIGS))
 
+# The Python packages that the project imports, in build/venv. Put
+# build/venv/bin first on PATH to use them, as .ci/run does.
+venv: $(BUILD)/venv/installed
+
+$(BUILD)/venv/installed: requirements.txt
+	python3 -m venv $(BUILD)/venv
+	$(BUILD)/venv/bin/pip install -q -r requirements.txt
+	touch $@
+
 test:
 	@mkdir -p $(BUILD)
 	@rm -f $(BUILD)/signoff-*.status
 	@$(MAKE) --no-print-directory gates > $(BUILD)/gates.log 2>&1 & gates=$$!; \
-	$(MAKE) --no-print-directory netlist rtl layout && $(PYTHON) -m pytest -q || \
+	$(MAKE) --no-print-directory venv netlist rtl layout && $(PYTHON) -m pytest -q || \
 	    { wait $$gates; exit 1; }; \
 	run() { name=$$(basename $$1 .toml); \
 	        signoff run -j $$2 $$1 > $(BUILD)/signoff-$$name.log 2>&1; \
@@ -118,7 +129,7 @@ $(NETDIR)/muscat_analog.lvs.spice: spice/muscat_analog.sp $(MACRO_LVS)
 netlist: $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)) $(addsuffix .lvs.spice,$(DRAWN))) \
 	$(NETDIR)/muscat_analog.lvs.spice
 
-.PHONY: all build test netlist
+.PHONY: all build test netlist venv
 
 $(NETDIR)/core.spice: $(wildcard xschem/preamp.sch xschem/latch.sch xschem/cpump.sch xschem/core_*.sch)
 

@@ -98,8 +98,9 @@ threshold error at tt. `make test` also runs the sequencer through the stock
 flow (`build/flow/sequencer.spice`), which the supply testbench and the flow
 bench need, and ends with the verdict of `signoff run` for each
 configuration, the simulation time of each bench and the pending list.
-`bash .ci/run` installs the Python packages into `build/venv` and runs
-`make test` with a scratch HOME.
+`make test` first installs the Python packages into `build/venv`
+(`make venv`), and `bash .ci/run` runs it with a scratch HOME and
+`build/venv/bin` first on PATH.
 
 CI ran `bash .ci/run` in a fresh clone of 88fddf2, with the chain's and the
 core's configurations, on 8 cores in 27.6 minutes. The simulations took
