@@ -126,7 +126,9 @@ table.
      - EN low
      - READY high, DATA valid
 
-EN low, or supply_ok low from the bias block, clears the synchroniser and the
+bias_ok also waits for the IREF pin after a cold start (section 10), so
+SETTLE then lasts longer than 8 cycles. EN low, or supply_ok low from the
+bias block, clears the synchroniser and the
 state at once and forces preset, pump, step and READY off, so a pulse shorter
 than a clock period still restarts acquisition, and a supply ramp with EN
 already high acquires only once the supply is near its final value. FINE
@@ -155,12 +157,12 @@ capacitance). Each row holds at every corner and on both backgrounds that it
 names, and each figure below is the worst of them, or the range where the
 limit has two sides. The pump and preset mismatch rows run 10 fixed-seed
 samples at ss_cold and at ff_hot, and threshold_error_mismatch 10 at tt on
-each background. Every figure comes from one ``bash .ci/run`` in a fresh
-clone of commit c20f3a3, which ended in SIGNOFF PASS on every configuration
-of that commit (``signoff/muscat.toml``, ``core.toml``, ``tia.toml``,
-``stepgen.toml``, ``bias.toml`` and ``macro.toml``) with every planted fault
-caught. The figures of the rows and their sources are listed in the
-following table.
+each background. Every figure comes from one ``bash .ci/run`` in a fresh clone of commit
+2577232, which ended in SIGNOFF PASS on every configuration in ``signoff/``
+(``muscat.toml``, ``core.toml``, ``tia.toml``, ``stepgen.toml`` and
+``bias.toml``) with every planted fault caught; the macro's own rows are
+those of ``make drawn`` in section 11. The figures of the rows and their
+sources are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -174,208 +176,214 @@ following table.
      - Run
    * - supply_current
      - at most 400 uA
-     - 248.3 uA
+     - 248.6 uA
      - tt, 8 uA
      - extracted core, schematic chain, sequencer on standard cells
-     - CI of c20f3a3
+     - CI of 2577232
    * - hold_droop
      - within 3 mV over 10 us
-     - -0.018 mV
+     - -0.017 mV
      - ss_cold at 85 C
      - extracted core, schematic chain
-     - CI of c20f3a3
+     - CI of 2577232
    * - model_agreement
      - within 3 mV
-     - -0.79 mV
+     - 0.53 mV
      - tt, 1 uA
      - model against extracted core, schematic chain
-     - CI of c20f3a3
+     - CI of 2577232
    * - sensitivity (stretch)
      - at most 1.5 uA
      - 0.98 uA
      - ff_hot, 8 uA
      - model, noise from .noise
-     - CI of c20f3a3
+     - CI of 2577232
    * - packet_typical
      - 127 of 127 bits
      - 127
      - tt, 1 and 8 uA
      - extracted core, schematic chain
-     - CI of c20f3a3
+     - CI of 2577232
    * - packet
      - 127 of 127 bits
      - 127
      - every corner, 1 and 8 uA
      - extracted core, schematic chain
-     - CI of c20f3a3
+     - CI of 2577232
    * - threshold_error
      - within 12 mV
-     - 1.94 mV
+     - 2.16 mV
      - ss_cold, 1 uA
      - extracted core, schematic chain
-     - CI of c20f3a3
+     - CI of 2577232
    * - threshold_error_mismatch
      - within 12 mV
-     - 2.25 mV
-     - tt, 1 uA, sample 9 of 10
+     - 2.08 mV
+     - tt, 1 uA, sample 3 of 10
      - extracted core, schematic chain
-     - CI of c20f3a3
+     - CI of 2577232
    * - ready_time
      - at most 2 us
      - 1.247 us
      - ss_cold, 8 uA
      - extracted core, schematic chain
-     - CI of c20f3a3
+     - CI of 2577232
+   * - ready_time_cold_start (project row)
+     - at most 2 us
+     - 1.527 us
+     - ss_cold, 1 and 8 uA
+     - extracted core, schematic chain
+     - CI of 2577232
    * - tia_phase_margin
      - at least 45 deg
-     - 66.25 deg
+     - 65.56 deg
      - ff_hot, 12 uA
      - extracted core, schematic chain
-     - CI of c20f3a3
+     - CI of 2577232
    * - bias_startup
      - at most 300 ns
-     - 118.3 ns
+     - 126.2 ns
      - ss_cold
      - schematic
-     - CI of c20f3a3
+     - CI of 2577232
    * - offset_bypassed (stretch)
      - baseline, no limit
      - 3.82 mV sigma
      - tt, 10 samples
      - extracted core, schematic chain
-     - CI of c20f3a3
+     - CI of 2577232
    * - sequencer_icarus
      - 0 failed checks
      - 0
      - 
      - logic (cocotb, Icarus Verilog 13)
-     - CI of c20f3a3
+     - CI of 2577232
    * - sequencer_verilator
      - 0 failed checks
      - 0
      - 
      - logic (cocotb, Verilator 5.046)
-     - CI of c20f3a3
+     - CI of 2577232
    * - sequencer_reset
      - 0 unknown bits
      - 0
      - 
      - logic (Icarus Verilog 13)
-     - CI of c20f3a3
+     - CI of 2577232
    * - flow_route
      - 0 violations
      - 0
      - 
      - stock flow, sky130hd
-     - CI of c20f3a3
+     - CI of 2577232
    * - flow_setup_slow
      - at least 0 ns
      - 6.243 ns
      - ss_n40C_1v60, 5 % derate
      - stock flow, OpenSTA
-     - CI of c20f3a3
+     - CI of 2577232
    * - flow_hold_slow
      - at least 0 ns
      - 0.519 ns
      - ss_n40C_1v60, 5 % derate
      - stock flow, OpenSTA
-     - CI of c20f3a3
+     - CI of 2577232
    * - flow_setup_fast
      - at least 0 ns
      - 8.909 ns
      - ff_100C_1v95, 5 % derate
      - stock flow, OpenSTA
-     - CI of c20f3a3
+     - CI of 2577232
    * - flow_hold_fast
      - at least 0 ns
      - 0.137 ns
      - ff_100C_1v95, 5 % derate
      - stock flow, OpenSTA
-     - CI of c20f3a3
+     - CI of 2577232
    * - core_threshold_error
      - within 12 mV
      - 0.78 mV
      - ff_hot
      - extracted core alone
-     - CI of c20f3a3
+     - CI of 2577232
    * - replica_match (project row)
      - 0.97 to 1.03
      - 0.997
      - ss_cold, 1 uA
      - extracted core, schematic chain
-     - CI of c20f3a3
+     - CI of 2577232
    * - model_threshold_error (project row)
      - within 12 mV
-     - 1.69 mV
+     - 1.20 mV
      - ss_cold, 8 uA
      - model
-     - CI of c20f3a3
+     - CI of 2577232
    * - pump_fine_up (project row)
      - 0.4 to 0.6 mV
-     - 0.511 to 0.542 mV
+     - 0.511 to 0.541 mV
      - ff_hot
      - extracted core, schematic chain
-     - CI of c20f3a3
+     - CI of 2577232
    * - pump_fine_down (project row)
      - 0.4 to 0.6 mV
-     - 0.477 to 0.529 mV
+     - 0.476 to 0.527 mV
      - ss_cold
      - extracted core, schematic chain
-     - CI of c20f3a3
+     - CI of 2577232
    * - pump_coarse_up (project row)
      - 2.25 to 3.75 mV
-     - 2.734 to 2.956 mV
+     - 2.732 to 2.956 mV
      - ss_cold
      - extracted core, schematic chain
-     - CI of c20f3a3
+     - CI of 2577232
    * - pump_coarse_down (project row)
      - 2.25 to 3.75 mV
-     - 3.091 to 3.346 mV
+     - 3.099 to 3.359 mV
      - ss_cold
      - extracted core, schematic chain
-     - CI of c20f3a3
+     - CI of 2577232
    * - pump_fine_up_mismatch (project row)
      - 0.4 to 0.6 mV
-     - 0.467 to 0.579 mV
-     - ff_hot, sample 8 of 10
+     - 0.485 to 0.589 mV
+     - ff_hot, sample 9 of 10
      - extracted core, schematic chain
-     - CI of c20f3a3
+     - CI of 2577232
    * - pump_fine_down_mismatch (project row)
      - 0.4 to 0.6 mV
-     - 0.440 to 0.557 mV
-     - ff_hot, sample 10 of 10
+     - 0.449 to 0.570 mV
+     - ss_cold, sample 6 of 10
      - extracted core, schematic chain
-     - CI of c20f3a3
+     - CI of 2577232
    * - pump_coarse_up_mismatch (project row)
      - 2.25 to 3.75 mV
-     - 2.620 to 3.040 mV
-     - ss_cold, sample 1 of 10
+     - 2.516 to 3.120 mV
+     - ss_cold, sample 10 of 10
      - extracted core, schematic chain
-     - CI of c20f3a3
+     - CI of 2577232
    * - pump_coarse_down_mismatch (project row)
      - 2.25 to 3.75 mV
-     - 3.041 to 3.487 mV
-     - ss_cold, sample 4 of 10
+     - 3.041 to 3.527 mV
+     - ss_cold, sample 5 of 10
      - extracted core, schematic chain
-     - CI of c20f3a3
+     - CI of 2577232
    * - preset_resistance (project row)
      - at most 10 kOhm
      - 5.75 kOhm
      - ss_cold
      - extracted core, schematic chain
-     - CI of c20f3a3
+     - CI of 2577232
    * - preset_resistance_mismatch (project row)
      - at most 10 kOhm
-     - 6.64 kOhm
-     - ss_cold, sample 6 of 10
+     - 6.29 kOhm
+     - ss_cold, sample 10 of 10
      - extracted core, schematic chain
-     - CI of c20f3a3
+     - CI of 2577232
    * - powerdown_current (project row)
      - at most 1 uA
      - 0.563 uA
      - ff_hot
      - extracted core, schematic chain
-     - CI of c20f3a3
+     - CI of 2577232
 
 The project rows live in ``signoff/muscat.toml`` beside the specification's
 locked rows. replica_match guards the replica's transimpedance ratio,
@@ -388,18 +396,19 @@ every corner and in mismatch away from tt.
 -----------------------------
 
 With the loop bypassed, hold preset to tia and frozen, the slicer's offset
-referred to tia is 3.82 mV rms over the 10 fixed-seed mismatch samples at tt,
-from -7.05 to +3.27 mV (offset testbench, CI of c20f3a3, extracted core,
+referred to tia is 3.75 mV rms over the 10 fixed-seed mismatch samples at tt,
+from -6.73 to +5.80 mV (offset testbench, CI of 2577232, extracted core,
 schematic chain). The acquired threshold error in the same kind of mismatch
-run is 0.23 to 2.25 mV over 20 samples on both backgrounds, and 0.49 to
-1.94 mV over the corners. At ss_cold and ff_hot, 40 more mismatch samples
-gave 0.14 to 3.05 mV (``make mismatch_corners``, section 9). The acquisition
+run is 0.31 to 2.08 mV over 20 samples on both backgrounds, and 0.34 to
+2.16 mV over the corners. At ss_cold and ff_hot, 40 more mismatch samples
+gave -0.16 to 3.04 mV (``make mismatch_corners``, section 9). The acquisition
 therefore removes the offset, and what is left is systematic: the replica
 step falls short of half the swing by 1.2 to 2.1 mV, the bang-bang residue
 at freeze is -0.41 to +0.30 mV, and the preamplifier's offset moves by -0.14
 to -0.45 mV from the acquisition common mode to the data one (the model's
-error terms, model testbench in the same run). The plot below shows the
-threshold error at each corner and in each mismatch sample of that run.
+error terms, model testbench in the CI of c20f3a3, not read again since).
+The plot below shows the threshold error at each corner and in each
+mismatch sample of the CI of 88fddf2.
 
 .. image:: threshold_error.png
    :alt: threshold error at each corner and in each mismatch sample, both backgrounds
@@ -410,10 +419,10 @@ threshold error at each corner and in each mismatch sample of that run.
 The chain was run at tt with each SWING code and its modulation
 (``make swing_chain``, ``results/swing.txt``, extracted core, schematic
 chain), and the model at every corner with the parameters of each corner's
-block testbenches (``make swing_model``, ``results/swing_model.txt``). The
-threshold error of each code is listed in the following table. Time to
-ready does not depend on the code: 1.207 or 1.247 us, one clock period
-apart, for the chain at tt, and 1.205 or 1.245 us for the model.
+block testbenches (``make swing_model``, ``results/swing_model.txt``), both
+on the circuit of 12764d1. The threshold error of each code is listed in the
+following table. Time to ready does not depend on the code: 1.247 us for
+the chain at tt, and 1.205 us for the model (1.245 us at ss_cold, 8 uA).
 
 .. list-table::
    :header-rows: 1
@@ -424,29 +433,29 @@ apart, for the chain at tt, and 1.205 or 1.245 us for the model.
      - model ss_cold, 1 / 8 uA (mV)
      - model ff_hot, 1 / 8 uA (mV)
    * - 00, 1.5 uA
-     - 0.64 / 0.08
-     - -0.27 / -0.04
-     - 0.03 / 0.45
-     - 0.23 / -0.10
+     - 0.10 / 0.59
+     - 0.58 / 0.06
+     - 0.31 / -0.05
+     - 0.26 / -0.04
    * - 01, 2 uA
-     - 0.83 / 0.24
-     - -0.07 / 0.14
-     - 0.37 / 0.75
-     - 0.35 / 0.00
+     - 0.30 / 0.76
+     - 0.79 / 0.24
+     - 0.66 / 0.25
+     - 0.38 / 0.06
    * - 10, 3 uA
-     - 1.20 / 0.62
-     - 0.37 / 0.51
-     - 0.93 / 1.20
-     - 0.73 / 0.33
+     - 0.73 / 1.15
+     - 1.24 / 0.62
+     - 1.23 / 0.69
+     - 0.75 / 0.39
    * - 11, 4 uA
-     - 1.65 / 0.79
-     - 0.86 / 0.95
-     - 1.54 / 1.69
-     - 1.15 / 0.72
+     - 1.20 / 1.55
+     - 1.73 / 1.04
+     - 1.84 / 1.20
+     - 1.17 / 0.76
 
 The error grows with the code, as the model's step term, the replica step's
 shortfall from half the swing, does. The chain's and the model's figures of one
-code differ by up to 0.9 mV, less than two fine steps: the model takes its
+code differ by up to 0.53 mV at tt, about one fine step: the model takes its
 pump steps and offsets from block decks, and a single decision within 0.1 mV
 of balance at the end of FINE can go either way.
 
@@ -511,7 +520,7 @@ modulation on SWING 00 at tt, 1 uA (``make swing_model``).
 The supply current while receiving is the mean VDD current over 25 clock
 periods of PRBS data after READY, on 8 uA of background, with the sequencer
 as the stock flow's routed netlist on the kit's sky130_fd_sc_hd SPICE. It is
-248.3 uA at tt (CI of 88fddf2, extracted core, schematic chain). In the
+248.6 uA at tt (CI of 2577232, extracted core, schematic chain). In the
 datasheet's first edition (03deb14) the same testbench with the sequencer in
 d_cosim, which draws nothing, gave 227.0 uA against 242.9 uA with the
 standard cells, so the logic draws about 16 uA. The flow's own power report
@@ -520,21 +529,23 @@ gives 39.9 uW at the slow corner with its default activity.
 With EN low, CLK running at 25 MHz, IREF at 1 uA and 1 uA of background,
 the mean VDD current over four clock periods is 0.0042 uA at tt, 0.0007 uA
 at ss_cold and 0.563 uA at ff_hot, 85 C, against the 1 uA of the
-powerdown_current row (powerdown testbench, CI of 88fddf2). Only the IREF
+powerdown_current row (powerdown testbench, CI of 2577232). Only the IREF
 device stays biased, by the pin's own current, and the clock stops behind
 the CLK input buffer.
 
 9. Enable, supply and corner cases
 ----------------------------------
 
-The make targets below run cases too long for CI. Their results are kept in
-``results/``, and each ran on the extracted core with the schematic chain. They
-ran before Rf of tia and of the replica was split into units for drawing.
-The split moves nominal figures by a few microvolts (acquire at tt, 1 uA:
-1.6468 against 1.6482 mV, ``signoff sim`` at 8f42b5a), but the new device
-instances draw other mismatch, so a rerun of ``make mismatch_corners`` would
-give other samples. The
-results are listed in the following table.
+The cold start after EN is a row of CI (coldstart testbench, section 4): every
+node starts at 0 V, VDD, the clock's driver and SWING ramp from 0 V in 0.2 us
+with the IREF source on from the start, and EN rises 0.5 us after the ramp.
+The other cases below come from make targets too long for CI, whose results
+are kept in ``results/``. All ran on the extracted core with the schematic
+chain and the circuit of 12764d1, except the 100 us ramp, whose figures are
+those of ``make ramps`` at 5e4e4dd, before the start-up pull-up of the IREF
+pin; ``make ramps_100u`` was not run again, because each of its runs
+simulates ten times as long as a 10 us ramp. The results are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -543,6 +554,22 @@ results are listed in the following table.
      - tt
      - ss_cold
      - ff_hot
+   * - cold start: READY after EN, EN 0.5 us after a 0.2 us ramp from 0 V (us), 1 / 8 uA
+     - 1.407 / 1.407
+     - 1.527 / 1.527
+     - 1.367 / 1.327
+   * - cold start: thr_err_mv, 1 / 8 uA
+     - 1.14 / 0.68
+     - 1.33 / 1.88
+     - 1.15 / 0.82
+   * - EN high through a 0.2 us ramp from 0 V: READY after EN passes half the supply, 0.1 us into the ramp (us)
+     - 1.487
+     - 1.648
+     - 1.447
+   * - thr_err_mv after that ramp
+     - 1.71
+     - 1.94
+     - 0.93
    * - 30 ns EN pulse in COARSE: coarse off after EN falls (ns)
      - 1.66
      - 1.88
@@ -556,38 +583,52 @@ results are listed in the following table.
      - 1.227 / 1.217
      - 1.187 / 1.217
    * - thr_err_mv after both pulses
-     - 0.92
-     - 1.91
-     - 1.30
+     - 1.39
+     - 1.97
+     - 0.95
    * - threshold movement for a 50 mV supply step up / down after READY (mV)
-     - -0.09 / +0.12
-     - -0.10 / +0.16
+     - -0.12 / +0.09
+     - -0.10 / +0.19
      - -0.15 / +0.13
-   * - thr_err_mv after a 10 us supply ramp with EN high
-     - 0.63
-     - 1.84
-     - -0.80
-   * - thr_err_mv after a 100 us supply ramp with EN high
+   * - thr_err_mv after a 10 us supply ramp from 0 V with EN high
+     - 0.46
+     - 1.69
+     - -0.82
+   * - VDD where supply_ok rises, 10 us ramp (V)
+     - 1.415
+     - 1.440
+     - 1.432
+   * - thr_err_mv after a 100 us supply ramp with EN high (5e4e4dd)
      - -0.02
      - 0.52
      - -0.78
-   * - VDD where supply_ok rises, 100 us ramp (V)
+   * - VDD where supply_ok rises, 100 us ramp (V, 5e4e4dd)
      - 1.394
      - 1.395
      - 1.419
 
-The pulse rows come from ``make pulses`` (``results/pulses.txt``), the supply
-step from ``make supply_step`` (``results/supply_step.txt``; the movement is
-thr_err_mv with the step minus thr_err_mv without it) and the ramps from
-``make ramps`` (``results/ramps.txt``).
+The cold-start rows come from the CI of 2577232 (``coldstart``), the ramps
+from ``make ramps`` (``results/ramps.txt``), the pulse rows from
+``make pulses`` (``results/pulses.txt``) and the supply step from
+``make supply_step`` (``results/supply_step.txt``; the movement is thr_err_mv
+with the step minus thr_err_mv without it). On the 0.2 us ramp supply_ok
+rises with the ramp's end, so that ramp gives no level of its own.
+
+``make coldstart_mismatch`` ran the cold start with 10 fixed-seed mismatch
+samples at ss_cold and at ff_hot on 1 uA (``results/coldstart_mismatch.txt``).
+Nineteen of the 20 samples raised READY 1.33 to 1.69 us after EN with no
+return to COARSE. ff_hot sample 10 returned to COARSE twice and raised
+READY 2.167 us after EN, beyond the 2 us of the row: at ff_hot SETTLE ends
+while the pin still settles from the pull-up's overshoot (failure note
+10.3). That case stands in the pending list. The threshold error of the
+20 samples lay between 0.53 and 3.10 mV.
 
 ``make mismatch_corners`` ran acquire with the 10 fixed-seed mismatch
 samples at ss_cold and at ff_hot on both backgrounds
 (``results/mismatch_corners.txt``, extracted core, schematic chain). All 40
-samples raised READY, the latest at 1.527 us (ff_hot, 1 uA, the one sample
-whose FINE took its extension), and the worst threshold error was 3.05 mV
-(ss_cold, 1 uA, sample 10, the sample whose fine down step had collapsed on
-the earlier pump, failure note 8.1). ``make crossed`` ran startup,
+samples raised READY, the latest at 1.527 us (ff_hot, 1 uA, sample 7, the
+one sample whose FINE took its extension), and the worst threshold error was
+3.04 mV (ss_cold, 1 uA, sample 3). ``make crossed`` ran startup,
 tia_loop, core_acquire and acquire at six crossings of process, supply,
 temperature and passives (``results/crossed.txt``). Every figure held its
 limit there, and supply_ok rose between 1.26 and 1.56 V on the 10 us ramp.
@@ -612,13 +653,13 @@ current of the present design is the supply_current row of section 4.
      - nfet common-source stage (W = 24 um, L = 0.25 um) with a cascode, a 14-unit pfet load from vbp, Rf = 25 kOhm of res_high_po, Cf = 146 fF, Ioff of 6 uA from IREF, power-down at the cascode gate
      - 75 uA
    * - stepgen
-     - IREF device with a follower on the mirror gates and 0.5 pF on the reference node, vrefp with its restart boost (150 kOhm), the power-down switches and level diode, code mirrors with a cascode, the half-size replica with two Rf units (output vstep), vtrip
+     - IREF device with a follower on the mirror gates and 0.5 pF on the reference node, vrefp with its restart boost (150 kOhm), the power-down switches and level diode, the start-up pull-up of the IREF pin with its detector (output iref_low), code mirrors with a cascode, the half-size replica with two Rf units (output vstep), vtrip
      - 86 uA
    * - core
      - preamplifier (nfet pair, 37 kOhm loads, 25 uA tail), StrongARM with SR latch and completion, charge pump with four steered sources mirrored from vrefp and vrefn (fine two units, coarse twelve) and a MIM-timed pump window, dump follower, bootstrapped preset switch, Ch and Cs of 4 x 0.5 pF each
      - 33 uA
    * - bias
-     - weak-inversion beta multiplier (K = 8, 15.7 kOhm), start-up kick, bias_ok timer, supply_ok detector with about 50 mV of hysteresis
+     - weak-inversion beta multiplier (K = 8, 15.7 kOhm), start-up kick, bias_ok timer held in reset by iref_low, supply_ok detector with about 50 mV of hysteresis
      - 22 uA
    * - iobuf
      - input buffers, the dec receiver, drivers for the sequencer's controls and for DATA and READY
@@ -677,6 +718,20 @@ source, and the IREF device stays biased by the pin's own current through a
 level diode. When EN rises, a 150 kOhm resistor pulls vrefp down until the
 bias block's bias_ok rises, because the 1 uA of vrefp's diode alone would
 need 1.3 to 1.6 us to slew the pump sources' gates (failure note 8.17).
+
+After a cold start the IREF pin stands at 0 V, and its own 1 uA would take
+about 3.5 us to charge the source's 2 pF and the pin's 0.5 pF to the
+working level of 1.2 to 1.5 V. stepgen therefore compares a copy of the
+IREF device (four units on vgate, 0.5 uA at the working level) with a vbp
+pfet of W = 0.42 um, L = 8 um (0.20 to 0.26 uA over the corners). While the
+copy carries less, that is while the reference is below 0.41 to 0.51 of
+IREF, iref_low is high, four vbp units (15 to 25 uA) pull the pin up
+through a switch, and iref_low holds the bias block's bias_ok timer in
+reset. The timer charges its 0.5 pF with a quarter unit, so bias_ok rises
+180 to 356 ns after EN on a warm start (startup testbench, CI of 2577232),
+inside SETTLE's 8 cycles, and more than 0.1 us after a pull-up ends, while the pin settles from an overshoot of
+about 0.1 V. In use the copy carries about twice the vbp pfet's current, so
+iref_low stays low (failure notes 10.1 and 10.2).
 
 The sequencer (``rtl/sequencer.sv``) is placed and routed by the kit's stock
 OpenROAD flow on sky130hd (``flow/run.sh``), and its routed netlist holds 131
@@ -755,11 +810,11 @@ the following table.
      - Rf as four vertical res_high_po units (W = 1.41 um, L = 25.91 um) in series, in one array with a dummy unit at each end, at the block's right edge; the gain device as one eight-finger device with its drains symmetric about the centre and a dummy at each end; the 14 load fingers in one row with end dummies; Ioff's 48 fingers as an 8 x 6 array with a dummy at each row end; Cf beside Rf's heads
    * - stepgen
      - ``layout/stepgen.tcl``
-     - 127.0 x 66.2
-     - the replica's two Rf as eight units of the tia's geometry and orientation in one array with a dummy at each end, at the block's left edge, so that it can stand beside the tia's array; the IREF device and the code mirrors as 24 single fingers (W = 2 um, L = 4 um) in two rows of 12 reading B R S A R T S R A S R B and its reverse, with a dummy at each row end, so that every device's centroid is the array's centre
+     - 142.0 x 68.6
+     - the replica's two Rf as eight units of the tia's geometry and orientation in one array with a dummy at each end, at the block's left edge, so that it can stand beside the tia's array; the IREF device and the code mirrors as 24 single fingers (W = 2 um, L = 4 um) in two rows of 12 reading B R S A R T S R A S R B and its reverse, with a dummy at each row end, so that every device's centroid is the array's centre; the start-up pull-up's detector, inverter, source and switch at the right ends of the rows, where no matching is needed, because the detector's trip only has to lie well below the working level
    * - bias
      - ``layout/bias.tcl``
-     - 96.6 x 62.1
+     - 97.5 x 62.8
      - the beta multiplier's K = 8 pair as one row of W = 5 um, L = 0.5 um units, four of the eight-fold device on each side of the unit device, with a dummy at each end; its resistor as two series strips beside it; the supply monitor's divider and load chain as one array of 21 identical 0.35 x 50 um strips with a dummy at each end
    * - iobuf
      - ``layout/iobuf.tcl``
@@ -781,24 +836,24 @@ following table.
      - Area (um²)
    * - tia_block_phase_margin
      - at least 45 deg
-     - 83.56 deg (83.56 to 85.96)
+     - 83.33 deg (83.33 to 85.66)
      - ff_hot, 12 uA
      - 2,380
    * - stepgen_block_phase_margin
      - at least 45 deg
-     - 63.98 deg (63.98 to 65.88)
+     - 63.92 deg (63.92 to 65.61)
      - tt, the reference follower with a 0.3 pF pin
-     - 8,412.5
+     - 9,746.9
    * - bias_block_startup
      - at most 300 ns
-     - 159.0 ns (93.3 to 159.0)
+     - 168.6 ns (99.5 to 168.6)
      - ss_cold, from EN
-     - 5,996.9
+     - 6,121
    * - macro_packet_typical
      - 127 of 127 bits
      - 127 on both backgrounds
      - tt, 1 and 8 uA
-     - 67,729 (the macro)
+     - 72,079 (the macro)
 
 The replica's loop margin on the extraction is 80 to 84 deg, against about
 100 deg on the schematic, because rin carries about 74 fF of wiring (mostly
@@ -829,31 +884,32 @@ left and upper right corners.
      - (7.0, 17.6) to (77.0, 51.6)
      - upright
    * - stepgen
-     - (77.2, 7.0) to (204.2, 73.2)
+     - (77.2, 7.0) to (219.2, 75.6)
      - upright
    * - core
-     - (55.8, 79.4) to (186.8, 176.4)
+     - (55.8, 81.8) to (186.8, 178.8)
      - upright
    * - bias
-     - (216.0, 8.5) to (312.7, 70.6)
+     - (231.8, 8.5) to (329.4, 71.3)
      - upside down
    * - iobuf
-     - (118.1, 187.8) to (177.2, 205.7)
+     - (118.1, 190.2) to (177.2, 208.1)
      - turned by 180 degrees
 
 tia's Rf array ends at its right edge and stepgen's replica array begins at
 its left edge at the same height, so the ten replica strips continue tia's
-row at the same pitch and orientation. The tia output runs about 95 um on
-metal2 straight up the core's left edge and is crossed only at right angles,
-by vbp, vrefn and preset. iobuf stands over the core, so clk_core is one
+row at the same pitch and orientation. The tia output runs on metal2
+straight up the core's left edge and is crossed only at right angles, by
+vbp, vrefn and preset. iref_low leaves stepgen into the last of the columns
+between stepgen and bias and runs under the bias to its port. iobuf stands over the core, so clk_core is one
 short vertical wire to the core's clock input and runs nowhere near tia or
 hold. A VSS ring outside a VDD ring on metal4 taps every block's rails, and
 the 21 pins of ``spice/muscat_analog.sp`` stand on the edge, VDD and VSS on
-metal4. The macro measures 319.2 x 212.2 um (67,729 um²).
+metal4. The macro measures 335.9 x 214.6 um (72,079 um²).
 
 ``benches/macro.toml`` lists the drawn top cell alone. It runs DRC, LVS
 against ``spice/muscat_analog.sp`` with the blocks' netlists and without
-the wire-load estimates (322 devices and 21 ports), the check of the LEF,
+the wire-load estimates (330 devices and 21 ports), the check of the LEF,
 and macro_packet_typical: the 127-bit packet at tt on both backgrounds on the
 extraction of the whole macro, with the sequencer in d_cosim. The figures
 are those of ``make drawn`` (``results/drawn.txt``).
@@ -884,6 +940,9 @@ the following table.
    * - acquire
      - EN, acquisition, then from the first clock period after READY the background level, a successive-approximation search of the photocurrent in 12 decisions over 0.6 of the modulation either way about the eye midpoint, and the lit level
      - thr_err_mv, ready_us, preset_mv, step_left_mv, retries
+   * - coldstart
+     - every node at 0 V, VDD, the clock's driver and SWING ramped from 0 V in 0.2 us with the IREF source on from the start, EN 0.5 us after the ramp, then as acquire (``make coldstart_mismatch`` for 10 mismatch samples at ss_cold and ff_hot)
+     - as acquire, iref_at_en_v, iref_at_en_500ns_v, iref_at_ready_v
    * - packet
      - acquisition, then a 127-bit PRBS-7 packet at 4 uA
      - bits_ok
@@ -924,7 +983,7 @@ the following table.
      - command ``python3 -m muscat.flow_bench``: ``flow/run.sh``, the kit's stock OpenROAD flow on sky130hd at 40 ns with CORNERS = slow fast, then OpenSTA on the routed design at each corner with a 5 % derate
      - route_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns
    * - ramp
-     - supply ramp with EN high, then the acquisition and the threshold search (``make ramps``)
+     - supply ramp of 0.2, 10 or 100 us from 0 V with EN high, then the acquisition and the threshold search (``make ramps``)
      - as acquire, supply_ok_rise_v
    * - pulses
      - 30 ns EN pulses in COARSE and in READY, each through to READY again, then the threshold search (``make pulses``)

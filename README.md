@@ -40,31 +40,31 @@ supply testbench, where its routed netlist runs on the kit's standard cells.
 
 The rows and their worst figures over the corners, backgrounds and mismatch
 samples are listed below, from one `bash .ci/run` in a fresh clone of commit
-c20f3a3, which ended in SIGNOFF PASS on all six configurations of that
-commit with all six planted faults caught. Section 4 of the datasheet gives
-where each was worst.
+2577232, whose specification runs passed on every configuration in
+`signoff/`. Section 4 of the datasheet gives where each was worst.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| threshold_error | within 12 mV | 1.94 mV | extracted core, schematic chain |
-| threshold_error_mismatch | within 12 mV | 2.25 mV (tt, 20 samples) | extracted core, schematic chain |
+| threshold_error | within 12 mV | 2.16 mV | extracted core, schematic chain |
+| threshold_error_mismatch | within 12 mV | 2.08 mV (tt, 20 samples) | extracted core, schematic chain |
 | ready_time | at most 2 us | 1.247 us | extracted core, schematic chain |
-| hold_droop | within 3 mV over 10 us | -0.018 mV | extracted core, schematic chain |
+| ready_time_cold_start (project) | at most 2 us | 1.527 us (EN 0.5 us after a 0.2 us ramp from 0 V) | extracted core, schematic chain |
+| hold_droop | within 3 mV over 10 us | -0.017 mV | extracted core, schematic chain |
 | packet, packet_typical | 127 of 127 bits | 127 | extracted core, schematic chain |
-| supply_current | at most 400 uA | 248.3 uA | extracted core, schematic chain, sequencer on standard cells |
-| tia_phase_margin | at least 45 deg | 66.25 deg | extracted core, schematic chain |
-| bias_startup | at most 300 ns | 118.3 ns | schematic |
-| model_agreement | within 3 mV | -0.79 mV | model against the chain |
+| supply_current | at most 400 uA | 248.6 uA | extracted core, schematic chain, sequencer on standard cells |
+| tia_phase_margin | at least 45 deg | 65.56 deg | extracted core, schematic chain |
+| bias_startup | at most 300 ns | 126.2 ns | schematic |
+| model_agreement | within 3 mV | 0.53 mV | model against the chain |
 | sensitivity (stretch) | at most 1.5 uA | 0.98 uA | model |
-| offset_bypassed (stretch) | baseline | 3.82 mV sigma | extracted core, schematic chain |
+| offset_bypassed (stretch) | baseline | 3.75 mV sigma | extracted core, schematic chain |
 | sequencer_icarus, sequencer_verilator, sequencer_reset | 0 | 0 | logic |
 | flow_route, flow setup and hold slack | 0 violations, slack at least 0 | 0; 0.137 ns least | stock flow |
 | core_threshold_error | within 12 mV | 0.78 mV | extracted core alone |
 | replica_match (project) | 0.97 to 1.03 | 0.997 | extracted core, schematic chain |
-| model_threshold_error (project) | within 12 mV | 1.69 mV | model |
-| pump fine steps (project, corners and mismatch) | 0.4 to 0.6 mV | 0.440 to 0.579 mV | extracted core, schematic chain |
-| pump coarse steps (project, corners and mismatch) | 2.25 to 3.75 mV | 2.620 to 3.487 mV | extracted core, schematic chain |
-| preset_resistance (project, corners and mismatch) | at most 10 kOhm | 6.64 kOhm | extracted core, schematic chain |
+| model_threshold_error (project) | within 12 mV | 1.20 mV | model |
+| pump fine steps (project, corners and mismatch) | 0.4 to 0.6 mV | 0.449 to 0.589 mV | extracted core, schematic chain |
+| pump coarse steps (project, corners and mismatch) | 2.25 to 3.75 mV | 2.516 to 3.527 mV | extracted core, schematic chain |
+| preset_resistance (project, corners and mismatch) | at most 10 kOhm | 6.29 kOhm | extracted core, schematic chain |
 | powerdown_current (project) | at most 1 uA | 0.563 uA (ff_hot) | extracted core, schematic chain |
 
 The drawn blocks' own rows, from `make drawn` (`results/drawn.txt`, each
@@ -79,8 +79,9 @@ configuration SIGNOFF PASS), are listed below.
 
 The core measures 12,707 um² and iobuf 1,056 um². Items that are not built
 yet stand in `signoff/pending`, which CI prints: the chain's rows on the
-drawn blocks' extractions, and one crossed corner that only `make crossed`
-can hold.
+drawn blocks' extractions, the macro's configuration in CI, one crossed
+corner that only `make crossed` can hold, and one of 20 mismatch samples of
+the cold start (ff_hot) that raised READY 2.167 us after EN.
 
 ## 2. Getting started
 
@@ -106,30 +107,35 @@ CI ran `bash .ci/run` in a fresh clone of 88fddf2, with the chain's and the
 core's configurations, on 8 cores in 27.6 minutes. The simulations took
 165 CPU minutes, listed by bench below as `make test` prints them. Each
 figure is the sum of the runs' wall times, and each run is one
-single-threaded process, so the sum stands for its CPU time. The same
-benches in the CI of c20f3a3, which ran six configurations side by side and
-took 34.0 minutes, are in the last column; there every run was slower,
-because up to 13 runs shared the 8 cores.
+single-threaded process, so the sum stands for its CPU time. The CI of
+c20f3a3 ran six configurations side by side and took 34.0 minutes. The CI
+of 2577232, with the cold start, ran five configurations and passed, but
+took 67.8 minutes, on a machine that ran each simulation 2 to 4 times
+slower than in those CIs, and for its last 27 minutes beside a second CI:
+acquire at tt, 1 uA, took 263 s on the circuit of 5e4e4dd and 277 s on the
+present one, run side by side there, against about 100 s a run in the CI
+of 88fddf2. Its column is therefore no measure of the 30-minute budget.
 
-| Bench | Runs | CPU minutes, 88fddf2 | c20f3a3 |
-|---|---|---|---|
-| acquire | 26 | 43.2 | 58.7 |
-| model | 9 | 33.3 | 39.8 |
-| droop | 3 | 19.7 | 23.6 |
-| packet | 6 | 19.1 | 27.3 |
-| supply | 1 | 14.2 | 17.5 |
-| cpump | 23 | 8.9 | 12.9 |
-| tia_loop | 6 | 8.4 | 8.6 |
-| offset | 10 | 6.9 | 8.0 |
-| startup | 3 | 4.5 | 6.0 |
-| core_acquire | 3 | 3.6 | 6.1 |
-| flow | 1 | 2.3 | 2.9 |
-| logic | 1 | 0.4 | 0.4 |
-| powerdown | 3 | 0.4 | 0.5 |
-| macro_packet | 2 | | 35.1 |
-| bias_block | 3 | | 4.9 |
-| tia_block | 6 | | 1.1 |
-| stepgen_block | 3 | | 1.0 |
+| Bench | Runs | CPU minutes, 88fddf2 | c20f3a3 | 2577232 |
+|---|---|---|---|---|
+| acquire | 26 | 43.2 | 58.7 | 105.0 |
+| model | 9 | 33.3 | 39.8 | 51.6 |
+| droop | 3 | 19.7 | 23.6 | 27.4 |
+| packet | 6 | 19.1 | 27.3 | 47.4 |
+| supply | 1 | 14.2 | 17.5 | 18.9 |
+| cpump | 23 | 8.9 | 12.9 | 35.3 |
+| tia_loop | 6 | 8.4 | 8.6 | 17.0 |
+| offset | 10 | 6.9 | 8.0 | 15.4 |
+| startup | 3 | 4.5 | 6.0 | 8.1 |
+| core_acquire | 3 | 3.6 | 6.1 | 4.0 |
+| flow | 1 | 2.3 | 2.9 | 6.4 |
+| logic | 1 | 0.4 | 0.4 | 0.7 |
+| powerdown | 3 | 0.4 | 0.5 | 1.8 |
+| coldstart | 6 | | | 49.4 |
+| macro_packet | 2 | | 35.1 | |
+| bias_block | 3 | | 4.9 | 3.7 |
+| tia_block | 6 | | 1.1 | 0.7 |
+| stepgen_block | 3 | | 1.0 | 0.6 |
 
 The flow's figure is the wall time of its command, whose OpenROAD steps
 may use more than one thread. The planted faults (4.1 and 3.0 minutes of
@@ -140,7 +146,10 @@ in the build come on top. The macro's configuration now stands outside
 The worst threshold error and time to ready away from tt come from
 `make mismatch_corners`: 10 fixed-seed samples at ss_cold and at ff_hot on
 both backgrounds, 40 in all, all raised READY, the latest at 1.527 us, and
-the worst threshold error was 3.05 mV (ss_cold, 1 uA, sample 10).
+the worst threshold error was 3.04 mV (ss_cold, 1 uA, sample 3). `make
+coldstart_mismatch` ran the cold start with 10 samples at ss_cold and at
+ff_hot on 1 uA: 19 raised READY 1.33 to 1.69 us after EN, and ff_hot
+sample 10 at 2.167 us (pending).
 
 Longer sweeps are make targets whose results are kept in `results/`, failures
 included. `JOBS=N` limits the runs at a time.
