@@ -723,15 +723,19 @@ After a cold start the IREF pin stands at 0 V, and its own 1 uA would take
 about 3.5 us to charge the source's 2 pF and the pin's 0.5 pF to the
 working level of 1.2 to 1.5 V. stepgen therefore compares a copy of the
 IREF device (four units on vgate, 0.5 uA at the working level) with a vbp
-pfet of W = 0.42 um, L = 8 um (0.20 to 0.26 uA over the corners). While the
-copy carries less, that is while the reference is below 0.41 to 0.51 of
-IREF, iref_low is high, four vbp units (15 to 25 uA) pull the pin up
-through a switch, and iref_low holds the bias block's bias_ok timer in
-reset. The timer charges its 0.5 pF with a quarter unit, so bias_ok rises
-180 to 356 ns after EN on a warm start (startup testbench, CI of 2577232),
-inside SETTLE's 8 cycles, and more than 0.1 us after a pull-up ends, while the pin settles from an overshoot of
-about 0.1 V. In use the copy carries about twice the vbp pfet's current, so
-iref_low stays low (failure notes 10.1 and 10.2).
+pfet of W = 0.42 um, L = 8 um. While the copy carries less, that is while
+the reference is below 0.41 to 0.51 of IREF, iref_low is high, four vbp
+units pull the pin up through a switch, and iref_low holds the bias block's
+bias_ok timer in reset. The vbp pfet carries 0.20 to 0.26 uA and the four
+units 15 to 25 uA over the corners (operating point of the bias schematic
+with each pfet into 0.5 V, run by hand while sizing), and the pin overshoots
+by about 0.1 V when the pull-up ends (chain transient at the three corners,
+run by hand while sizing). The timer charges its 0.5 pF with a quarter
+unit, so bias_ok rises 180 to 356 ns after EN on a warm start (startup
+testbench, CI of 2577232), inside SETTLE's 8 cycles, and more than 0.1 us
+after a pull-up ends, while the pin settles. In use the copy carries about
+twice the vbp pfet's current, so iref_low stays low (failure notes 10.1 and
+10.2).
 
 The sequencer (``rtl/sequencer.sv``) is placed and routed by the kit's stock
 OpenROAD flow on sky130hd (``flow/run.sh``), and its routed netlist holds 131
